@@ -1,0 +1,50 @@
+* ==============================================================================
+* source_array.sp  Binary-weighted cascoded PMOS source DAC
+* ==============================================================================
+* Bit k is 2^k unit cells in parallel, one kit device with m = 2^k. The three
+* balance-only units (e0n..e2n) carry anodic codes 64 to 66.
+
+.subckt source_array b0n b1n b2n b3n b4n b5n e0n e1n e2n vbp vcp xp vdd
+
+* bit 0
+xs0  s0 vbp vdd vdd sg13_hv_pmos w=16u l=3u   m=1   $ 48 um2 for 0.7% unit sigma, gm/Id near 10
+xc0  c0 vcp s0  vdd sg13_hv_pmos w=24u l=1u   m=1   $ weak inversion, drop under 0.12 V; L of 1 um keeps edge charge low
+xw0  xp b0n c0  vdd sg13_hv_pmos w=2u  l=0.4u m=1   $ 10 mV drop at 2 uA
+
+* bit 1
+xs1  s1 vbp vdd vdd sg13_hv_pmos w=16u l=3u   m=2
+xc1  c1 vcp s1  vdd sg13_hv_pmos w=24u l=1u   m=2
+xw1  xp b1n c1  vdd sg13_hv_pmos w=2u  l=0.4u m=2
+
+* bit 2
+xs2  s2 vbp vdd vdd sg13_hv_pmos w=16u l=3u   m=4
+xc2  c2 vcp s2  vdd sg13_hv_pmos w=24u l=1u   m=4
+xw2  xp b2n c2  vdd sg13_hv_pmos w=2u  l=0.4u m=4
+
+* bit 3
+xs3  s3 vbp vdd vdd sg13_hv_pmos w=16u l=3u   m=8
+xc3  c3 vcp s3  vdd sg13_hv_pmos w=24u l=1u   m=8
+xw3  xp b3n c3  vdd sg13_hv_pmos w=2u  l=0.4u m=8
+
+* bit 4
+xs4  s4 vbp vdd vdd sg13_hv_pmos w=16u l=3u   m=16
+xc4  c4 vcp s4  vdd sg13_hv_pmos w=24u l=1u   m=16
+xw4  xp b4n c4  vdd sg13_hv_pmos w=2u  l=0.4u m=16
+
+* bit 5
+xs5  s5 vbp vdd vdd sg13_hv_pmos w=16u l=3u   m=32
+xc5  c5 vcp s5  vdd sg13_hv_pmos w=24u l=1u   m=32
+xw5  xp b5n c5  vdd sg13_hv_pmos w=2u  l=0.4u m=32
+
+* balance-only units
+xse0 t0 vbp vdd vdd sg13_hv_pmos w=16u l=3u   m=1   $ one unit each, so codes 64 to 66 step by one LSB
+xce0 u0 vcp t0  vdd sg13_hv_pmos w=24u l=1u   m=1
+xwe0 xp e0n u0  vdd sg13_hv_pmos w=2u  l=0.4u m=1
+xse1 t1 vbp vdd vdd sg13_hv_pmos w=16u l=3u   m=1
+xce1 u1 vcp t1  vdd sg13_hv_pmos w=24u l=1u   m=1
+xwe1 xp e1n u1  vdd sg13_hv_pmos w=2u  l=0.4u m=1
+xse2 t2 vbp vdd vdd sg13_hv_pmos w=16u l=3u   m=1
+xce2 u2 vcp t2  vdd sg13_hv_pmos w=24u l=1u   m=1
+xwe2 xp e2n u2  vdd sg13_hv_pmos w=2u  l=0.4u m=1
+
+.ends source_array

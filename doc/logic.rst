@@ -1,0 +1,230 @@
+Balance logic
+=============
+
+1. Design
+---------
+
+The balance logic (``rtl/balance_ctrl.sv``) sequences the biphasic cycle and
+holds the anodic code as the cathodic code plus a balance trim of at most
+±3 LSB. It runs from the 200 kHz bench clock, and every flop has an
+asynchronous clear. Each output that reaches a level shifter is registered, so
+a phase decode cannot glitch.
+
+At the end of each cycle the logic reads the window comparator through two-flop
+synchronisers and moves the trim one LSB against the residual. A take-back rule
+damps the loop after an amplitude change, and the trim is held where a step
+would have no effect.
+
+2. Ports
+--------
+
+The ports are listed in the following table.
+
+============================ ===== ==========================================================
+Port                         Dir   Function
+============================ ===== ==========================================================
+``clk``                      in    200 kHz clock (5 us)
+``rst_n``                    in    Asynchronous reset, active low
+``stim_en``                  in    Stimulation enable, looked at only between cycles
+``cath_code[5:0]``           in    Cathodic amplitude, taken at the start of each cycle
+``trim_start[2:0]``          in    Signed trim loaded at reset, -3 to +3 (-4 loads as -3)
+``hi``, ``lo``               in    Window comparator outputs, asynchronous
+``sink_bits[5:0]``           out   Cathodic code during the cathodic phase, else 0
+``sink_on``                  out   High during the cathodic phase
+``source_bits[5:0]``         out   Anodic code during the anodic phase (63 for codes 64 to 66), else 0
+``source_extra[2:0]``        out   Balance-only units: 001, 011 and 111 for codes 64, 65 and 66
+``source_on``                out   High during the anodic phase
+``anod_code[6:0]``           out   Present anodic code, cathodic code plus trim, 0 to 66
+============================ ===== ==========================================================
+
+3. Sequence
+-----------
+
+A cycle lasts 40 clocks. Clock k is the period after the k-th rising edge of
+the cycle, and the edge that starts the cycle is edge 0. The phases are given
+in the following table.
+
+============ ======== ======== ==================================
+Phase        Clocks   Time     Outputs
+============ ======== ======== ==================================
+Cathodic     0 to 9   50 us    ``sink_on`` high, ``sink_bits``
+Interphase   10, 11   10 us    all off
+Anodic       12 to 21 50 us    ``source_on`` high, ``source_bits``
+Idle         22 to 39 90 us    all off
+============ ======== ======== ==================================
+
+A cycle starts on a rising edge at which ``stim_en`` is high and the logic is
+idle or at the end of clock 39. ``cath_code`` is registered on that edge and
+holds for the whole cycle. A cycle that has started always completes with both
+phases, whatever ``stim_en`` does meanwhile. While ``stim_en`` is low between
+cycles the counter idles, no phase is driven and the trim is frozen. The
+update at the end of the last completed cycle still applies.
+
+Asserting ``rst_n`` turns every phase output off at once, puts the counter in
+idle and clears the synchronisers. The trim then reads ``trim_start``, which
+must be held steady until the first rising clock edge after ``rst_n`` is
+released, when it is stored. ``anod_code`` reads the clamped start trim until
+the first cycle registers a cathodic code.
+
+4. Balance trim
+---------------
+
+The comparator outputs pass two flops, so the update at the edge that ends
+clock 39 uses the values sampled at the edge that begins clock 38. ``hi`` and
+``lo`` must therefore be settled 10 us before the cycle ends. The trim is
+updated by the rules in the following table, in order of priority.
+
+============================================ ==================================================
+Condition at the end of a cycle              Action
+============================================ ==================================================
+Cathodic code 0                              Trim and excursion count held
+``lo`` alone, trim below +3, sum below 66    Trim +1, excursion count +1
+``hi`` alone, trim above -3, sum above 0     Trim -1, excursion count -1
+Neither ``hi`` nor ``lo``                    Trim minus half the excursion count, rounded
+                                             toward zero, then the count is cleared
+Both, or a step that the rows above block    Trim and excursion count held
+============================================ ==================================================
+
+The sum is the cathodic code plus the trim before clamping, so the trim is not
+stepped further once ``anod_code`` is clamped at 0 or at 66. At cathodic code 0
+neither phase is driven.
+
+The excursion count is the net number of steps made since the residual last
+left the window. Taking back half of it when the residual re-enters damps the
+overshoot that the plain one-bit integrator shows after an amplitude change.
+
+5. Co-simulation
+----------------
+
+The ngspice benches run the logic through d_cosim with Icarus. The shell
+``rtl/balance_shell.sv`` wraps it in one input vector and one output vector,
+and ``make rtl`` compiles both into ``build/rtl/balance_shell.vvp``. d_cosim
+maps the first node of each bracket to the most significant bit of the vector,
+and the smoke test of section 6.3 reads back codes that would change under any
+reversed bus. The instance port order is given in the following table.
+
+======== =====================================================================================
+Vector   Nodes, first to last (bit 13 or 23 down to bit 0)
+======== =====================================================================================
+inputs   ``clk rst_n stim_en cath5 cath4 cath3 cath2 cath1 cath0 trim2 trim1 trim0 hi lo``
+outputs  ``sink5 .. sink0 sink_on src5 .. src0 ext2 ext1 ext0 source_on anod6 .. anod0``
+======== =====================================================================================
+
+An ``adc_bridge`` reports an unknown state while its input crosses the band
+between its thresholds. The shell resolves that state to 0, and ``rst_n`` to
+released, so a slow edge is seen once.
+
+``benches/balance_logic.inc`` defines the subcircuit ``balance_logic``, whose
+ports are all analog nodes in this order:
+
+* ``rst_n stim_en cath0 .. cath5 trim0 trim1 trim2 hi lo`` (inputs)
+* ``sink_b0 .. sink_b5 sink_on src_b0 .. src_b5 src_e0 src_e1 src_e2 source_on`` (outputs)
+* ``anod0 .. anod6`` (read-back of ``anod_code``)
+
+The inputs pass an ``adc_bridge`` with thresholds at 0.3 and 0.7 of dvdd. Each
+output leaves a ``dac_bridge`` (0 to dvdd, 0.5 ns edges) through 1 kOhm. The
+clock is a ``d_osc`` inside the subcircuit, in the event domain with its
+control input on ground, whose first rising edge falls at 5 us.
+
+6. Verification
+---------------
+
+6.1 Testbench
+~~~~~~~~~~~~~
+
+``tests/logic/balance_ctrl_tb.sv`` places a behavioural electrode model and a
+reference model of the rules above around the RTL. Every clock it compares all
+outputs with the reference, checks the phase lengths and order independently,
+and counts unknown outputs. The electrode moves the residual by the delivered
+anodic code times (1 + anodic gain) less the cathodic code times (1 + cathodic
+gain), in mV a cycle. The comparator sets ``hi`` above the window plus its high
+offset and ``lo`` below minus the window less its low offset, 1.234 us after
+the edge that begins clock 30, and every clock while the counter idles. Random
+choices use a fixed seed.
+``tests/logic/run_bench.py`` builds and runs the testbench and prints
+``failures = N``.
+
+6.2 Results
+~~~~~~~~~~~
+
+The results in the following table come from ``signoff sim
+signoff/stimdriver.toml logic`` on the RTL with the behavioural electrode model,
+not from transistors. The run made 6,938,421 checks with 0 failures and took
+about 18 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 8 47
+
+   * - Case
+     - Runs
+     - Result
+   * - Amplitude steps 30 to 40, 62 to 54, 62 to 20 and 20 to 62, trim start
+       ±3, start residual ±63 mV, anodic gain ±1.5%, 60 and 300 cycles
+     - 64
+     - Pass, worst residual after the first excursion 38.2 mV
+   * - ``stim_en`` falling at clocks 5, 10, 15 and 30
+     - 4
+     - Pass, the cycle completes with both phases and the trim then stays
+       frozen for 240 clocks with ``hi`` asserted
+   * - ``stim_en`` low from clock 15 to clock 25
+     - 1
+     - Pass, no cycle dropped
+   * - ``rst_n`` at clocks 3, 5 and 16, trim start -4, -1 and +3
+     - 3
+     - Pass, outputs off at once, counter idle, trim from ``trim_start``
+   * - Locked, cathodic 62, trim start +1, 60 cycles
+     - 1
+     - Pass, worst residual 31.0 mV
+   * - Trim start -3 at cathodic 62
+     - 1
+     - Pass, ``lo`` asserted, anodic code back to 62, worst residual 33.0 mV
+   * - Damping, window ±32.7 mV, anodic gain -3.9%, cathodic 63 to 3 and back
+       four times, comparator offsets 0/0, +3/+3, +3/-3 and -3/+3 mV
+     - 4
+     - Pass, worst residual 37.1, 39.1, 38.4 and 40.0 mV
+   * - Cathodic code 0
+     - 1
+     - Pass, no phase, trim held with ``hi`` asserted
+   * - Clamp at 0 (cathodic 2, trim start -2)
+     - 1
+     - Pass, trim held at -2 with ``hi`` asserted
+   * - Codes 64 to 66
+     - 1
+     - Pass, ``source_bits`` 63 and ``source_extra`` 001, 011 and 111
+   * - ``trim_start`` of -4
+     - 1
+     - Pass, loads as -3
+   * - Random codes, enables, resets, gains and comparator states, 40,000 clocks
+     - 1
+     - Pass
+
+In the damping case the trim alternates between +2 and +3 at cathodic 63 once
+settled, as expected for an anodic side 3.9% weak.
+
+6.3 Co-simulation smoke test
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/logic_smoke.sp`` drives the include from bench sources for two and a
+half cycles, with cathodic code 37 and trim start +1, then cathodic 63. ``hi``
+is asserted over the end of the first cycle and ``lo`` over the end of the
+second. The figures in the following table come from ``signoff sim
+signoff/stimdriver.toml logic_smoke`` and were equal at tt, slow_cold and
+fast_hot.
+
+====================== ========= =========================================
+Figure                 Value     Meaning
+====================== ========= =========================================
+first_sink_on_us       5.0017    First ``sink_on`` edge (clock edge at 5 us)
+cathodic_us            50        Width of ``sink_on``
+interphase_us          10        ``sink_on`` fall to ``source_on`` rise
+anodic_us              50        Width of ``source_on``
+period_us              200       Between the first two ``sink_on`` edges
+sink_code_read         37        ``sink_bits`` in the first cathodic phase
+source_code_read       38        Source code in the first anodic phase
+anod_code_start        38        ``anod_code`` in the first cycle
+anod_code_after_hi     37        ``anod_code`` after ``hi``
+source_code_top        64        Source code at cathodic 63 after ``lo``
+source_extra_read      1         ``source_extra`` read with binary weights
+anod_code_after_lo     64        ``anod_code`` after ``lo``
+====================== ========= =========================================

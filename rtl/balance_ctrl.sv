@@ -1,0 +1,194 @@
+// ==============================================================================
+// balance_ctrl.sv  Biphasic sequencer and anodic balance trim
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module balance_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       stim_en,
+    input  logic [5:0] cath_code,
+    input  logic [2:0] trim_start,
+    input  logic       hi,
+    input  logic       lo,
+    output logic [5:0] sink_bits,
+    output logic       sink_on,
+    output logic [5:0] source_bits,
+    output logic [2:0] source_extra,
+    output logic       source_on,
+    output logic [6:0] anod_code
+);
+
+  // ----------------------------------------------------------------------------
+  // Constants
+  // ----------------------------------------------------------------------------
+
+  localparam logic [5:0]        CATHODIC_LAST = 6'd9;
+  localparam logic [5:0]        ANODIC_FIRST  = 6'd12;
+  localparam logic [5:0]        ANODIC_LAST   = 6'd21;
+  localparam logic [5:0]        CYCLE_LAST    = 6'd39;
+  localparam logic signed [7:0] CODE_TOP      = 8'sd66;
+  localparam logic signed [2:0] TRIM_MAX      = 3'sd3;
+  localparam logic signed [2:0] TRIM_MIN      = -3'sd3;
+
+  // ----------------------------------------------------------------------------
+  // Comparator synchronisers
+  // ----------------------------------------------------------------------------
+
+  logic [1:0] hi_sync;
+  logic [1:0] lo_sync;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      hi_sync <= 2'b00;
+      lo_sync <= 2'b00;
+    end else begin
+      hi_sync <= {hi_sync[0], hi};
+      lo_sync <= {lo_sync[0], lo};
+    end
+  end
+
+  logic window_high;
+  logic window_low;
+  logic window_clear;
+
+  assign window_high  = hi_sync[1] & ~lo_sync[1];
+  assign window_low   = lo_sync[1] & ~hi_sync[1];
+  assign window_clear = ~hi_sync[1] & ~lo_sync[1];
+
+  // ----------------------------------------------------------------------------
+  // Cycle counter
+  // ----------------------------------------------------------------------------
+
+  logic       running;
+  logic [5:0] count;
+  logic [5:0] cathodic;           // cath_code taken at the start of the cycle
+
+  logic       cycle_end;
+  logic       cycle_start;
+  logic       next_running;
+  logic [5:0] next_count;
+  logic [5:0] next_cathodic;
+
+  // stim_en is looked at only between cycles, so a started cycle always completes
+  assign cycle_end   = running && (count == CYCLE_LAST);
+  assign cycle_start = (!running || cycle_end) && stim_en;
+
+  always_comb begin
+    next_running  = running;
+    next_count    = count + 6'd1;
+    next_cathodic = cathodic;
+    if (cycle_start) begin
+      next_running  = 1'b1;
+      next_count    = 6'd0;
+      next_cathodic = cath_code;
+    end else if (cycle_end || !running) begin
+      next_running = 1'b0;
+      next_count   = 6'd0;
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Balance trim
+  // ----------------------------------------------------------------------------
+
+  logic signed [2:0] trim_held;
+  logic              trim_loaded;
+  logic signed [3:0] excursion;   // net steps since the residual left the window
+
+  logic signed [2:0] trim_reset;
+  logic signed [2:0] trim;
+  logic signed [3:0] trim_wide;
+  logic signed [3:0] trim_back;
+  logic signed [2:0] trim_damped;
+  logic signed [7:0] anodic_sum;
+  logic signed [3:0] take_back;
+  logic signed [2:0] next_trim;
+  logic signed [3:0] next_excursion;
+
+  // Until the first clock after reset the trim reads straight from trim_start,
+  // which keeps every flop a plain asynchronous-clear flop.
+  assign trim_reset  = (trim_start == 3'b100) ? TRIM_MIN : $signed(trim_start);
+  assign trim        = trim_loaded ? trim_held : trim_reset;
+  assign anodic_sum  = $signed({2'b00, cathodic}) + trim;
+
+  // Cathodic 63 with trim +3 gives 66 at most, so only the floor is clamped.
+  assign anod_code   = anodic_sum[7] ? 7'd0 : anodic_sum[6:0];
+
+  // half the excursion, rounded toward zero
+  assign take_back   = (excursion + $signed({3'b000, excursion[3]})) >>> 1;
+  assign trim_wide   = trim;
+  assign trim_back   = trim_wide - take_back;
+  assign trim_damped = trim_back[2:0];
+
+  always_comb begin
+    next_trim      = trim;
+    next_excursion = excursion;
+    if (cycle_end && cathodic != 6'd0) begin
+      if (window_low && trim != TRIM_MAX && anodic_sum < CODE_TOP) begin
+        next_trim      = trim + 3'sd1;
+        next_excursion = excursion + 4'sd1;
+      end else if (window_high && trim != TRIM_MIN && anodic_sum > 8'sd0) begin
+        next_trim      = trim - 3'sd1;
+        next_excursion = excursion - 4'sd1;
+      end else if (window_clear) begin
+        next_trim      = trim_damped;
+        next_excursion = 4'sd0;
+      end
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // State registers
+  // ----------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      running     <= 1'b0;
+      count       <= 6'd0;
+      cathodic    <= 6'd0;
+      trim_held   <= 3'sd0;
+      trim_loaded <= 1'b0;
+      excursion   <= 4'sd0;
+    end else begin
+      running     <= next_running;
+      count       <= next_count;
+      cathodic    <= next_cathodic;
+      trim_held   <= next_trim;
+      trim_loaded <= 1'b1;
+      excursion   <= next_excursion;
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Phase outputs
+  // ----------------------------------------------------------------------------
+
+  logic cathodic_next;
+  logic anodic_next;
+
+  // Outputs are registered so the level shifters never see a decode glitch.
+  // The anodic code cannot change inside a cycle, so its present value serves.
+  assign cathodic_next = next_running && (next_count <= CATHODIC_LAST) && (next_cathodic != 6'd0);
+  assign anodic_next   = next_running && (next_count >= ANODIC_FIRST) && (next_count <= ANODIC_LAST)
+                         && (next_cathodic != 6'd0);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sink_on      <= 1'b0;
+      sink_bits    <= 6'd0;
+      source_on    <= 1'b0;
+      source_bits  <= 6'd0;
+      source_extra <= 3'b000;
+    end else begin
+      sink_on      <= cathodic_next;
+      sink_bits    <= cathodic_next ? next_cathodic : 6'd0;
+      source_on    <= anodic_next;
+      source_bits  <= !anodic_next ? 6'd0 : anod_code[6] ? 6'd63 : anod_code[5:0];
+      source_extra <= !anodic_next ? 3'b000
+                      : {anod_code >= 7'd66, anod_code >= 7'd65, anod_code >= 7'd64};
+    end
+  end
+
+endmodule

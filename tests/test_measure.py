@@ -1,0 +1,171 @@
+# ==============================================================================
+# test_measure.py  Known-answer tests of the channel figures
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from stimdriver.measure import (charge_error_pct, charge_per_phase, dnl_inl, edge_time,
+                                last_cycle, mismatch_pct, residual_per_cycle,
+                                settling_time)
+from stimdriver.waves import WaveError
+
+LSB = 2e-6
+
+
+def dac(errors, lsb=LSB):
+    return np.array([lsb * (code + errors.get(code, 0.0)) for code in range(64)])
+
+
+def pwl(points, step):
+    times = np.arange(0.0, points[-1][0] + step / 2, step)
+    return times, np.interp(times, *zip(*points))
+
+
+# ------------------------------------------------------------------------------
+# DAC linearity
+# ------------------------------------------------------------------------------
+
+def test_dnl_inl_known_answer():
+    assert dnl_inl(dac({20: 0.2, 21: 0.4, 22: 0.6, 23: 0.3})) == pytest.approx((0.3, 0.6))
+
+
+def test_dnl_inl_uses_endpoint_lsb():
+    assert dnl_inl(3e-6 + 1.5 * dac({})) == pytest.approx((0.0, 0.0), abs=1e-9)
+
+    # Step of 0.63 nominal LSB at the major carry, so the endpoint LSB is 1.01
+    step = dac({code: 0.63 for code in range(32, 64)})
+    assert dnl_inl(step) == pytest.approx((1.63 / 1.01 - 1, 0.31 / 1.01))
+
+
+@pytest.mark.parametrize("errors, answer", [
+    ({10: 0.3, 50: -0.1}, (0.3, 0.3)),
+    ({10: -0.1, 50: 0.3}, (0.3, 0.3)),
+    ({10: 0.1, 11: 0.2, 50: 0.15}, (0.2, 0.2)),
+    ({10: 0.15, 50: 0.1, 51: 0.2}, (0.2, 0.2)),
+])
+def test_dnl_inl_worst_in_either_order(errors, answer):
+    assert dnl_inl(dac(errors)) == pytest.approx(answer)
+
+
+def test_dnl_inl_source_printed_negative():
+    errors = {40: -0.45, 41: -0.2}
+    assert dnl_inl(-dac(errors)) == pytest.approx(dnl_inl(dac(errors)))
+
+
+def test_dnl_inl_rejects_bad_input():
+    with pytest.raises(WaveError, match="magnitude"):
+        dnl_inl(dac({}) - 130e-6)
+    with pytest.raises(WaveError, match="64"):
+        dnl_inl(dac({})[:63])
+    currents = dac({})
+    currents[5] = math.nan
+    with pytest.raises(WaveError, match="finite"):
+        dnl_inl(currents)
+
+
+def test_mismatch_sign():
+    assert mismatch_pct(-120e-6, 121.2e-6) == pytest.approx(1.0)
+    assert mismatch_pct(120e-6, -118.8e-6) == pytest.approx(-1.0)
+
+
+# ------------------------------------------------------------------------------
+# Pulse charge
+# ------------------------------------------------------------------------------
+
+def biphasic(cath=100e-6, anod=100e-6, offset=0.0):
+    us = 1e-6
+    return [(offset, 0), (offset + 10 * us, 0), (offset + 20 * us, -cath),
+            (offset + 60 * us, -cath), (offset + 70 * us, 0), (offset + 80 * us, 0),
+            (offset + 90 * us, anod), (offset + 130 * us, anod), (offset + 140 * us, 0),
+            (offset + 200 * us, 0)]
+
+
+def test_charge_includes_slow_edges():
+    t, i = pwl(biphasic(anod=110e-6), 1e-6)
+    phases = charge_per_phase(t, i, 50e-6)
+    assert [sign for *_, sign in phases] == [-1, 1]
+    assert phases[0][2] == pytest.approx(-5e-9)
+    assert phases[1][2] == pytest.approx(5.5e-9)
+    assert phases[0][:2] == pytest.approx((10e-6, 70e-6))
+
+
+def test_charge_drops_phase_cut_by_record():
+    t, i = pwl(biphasic()[:7], 1e-6)
+    phases = charge_per_phase(t, i, 50e-6)
+    assert len(phases) == 1 and phases[0][3] == -1
+
+
+def test_charge_splits_at_sign_change():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    i = np.array([0.0, -1.0, -1.0, 1.0, 1.0, 0.0])
+    phases = charge_per_phase(t, i, 0.5)
+    assert [charge for _, _, charge, _ in phases] == pytest.approx([-1.75, 1.75])
+
+
+@pytest.mark.parametrize("charges", [(-6.174e-9, 6.363e-9), (-6.363e-9, 6.174e-9)])
+def test_charge_error_worst_in_either_order(charges):
+    phases = [(0.0, 1.0, charges[0], -1), (2.0, 3.0, charges[1], 1)]
+    assert charge_error_pct(phases, 6.3e-9, (0, 1)) == pytest.approx(2.0)
+    assert charge_error_pct(phases, 6.3e-9, (1,)) == pytest.approx(
+        100 * abs(abs(charges[1]) / 6.3e-9 - 1))
+
+
+def test_last_cycle_and_sign():
+    t, i = pwl(biphasic() + biphasic(cath=90e-6, offset=200e-6)[1:], 1e-6)
+    phases = charge_per_phase(t, i, 50e-6)
+    assert last_cycle(phases) == (2, 3)
+    assert charge_error_pct(phases, 5e-9, last_cycle(phases)) == pytest.approx(10.0)
+    with pytest.raises(WaveError, match="anodic"):
+        last_cycle(charge_per_phase(t, -i, 50e-6))
+
+
+# ------------------------------------------------------------------------------
+# Residual
+# ------------------------------------------------------------------------------
+
+def test_residual_at_sample_times():
+    t = np.linspace(0.0, 1e-3, 11)
+    v_mid = np.full(t.size, 1.65)
+    v_elec = v_mid + 40.0 * (t - 0.5e-3)
+    residual = residual_per_cycle(t, v_elec, v_mid, [0.25e-3, 0.95e-3])
+    assert residual == pytest.approx([-0.01, 0.018])
+    with pytest.raises(WaveError, match="outside"):
+        residual_per_cycle(t, v_elec, v_mid, [1.2e-3])
+
+
+# ------------------------------------------------------------------------------
+# Edges and settling
+# ------------------------------------------------------------------------------
+
+LOGIC = [(0.0, 0.0), (1e-6, 0.0), (1.1e-6, 1.2), (5e-6, 1.2), (5.2e-6, 0.0), (8e-6, 0.0),
+         (8.1e-6, 1.2), (9e-6, 1.2)]
+
+
+def test_edge_time():
+    t, v = zip(*LOGIC)
+    assert edge_time(t, v, 0.6) == pytest.approx(1.05e-6)
+    assert edge_time(t, v, 0.6, rising=False) == pytest.approx(5.1e-6)
+    assert edge_time(t, v, 0.6, after=2e-6) == pytest.approx(8.05e-6)
+    assert edge_time(t, v, 0.3) == pytest.approx(1.025e-6)
+    with pytest.raises(WaveError, match="falling"):
+        edge_time(t, v, 0.6, rising=False, after=6e-6)
+
+
+@pytest.mark.parametrize("final", [-126e-6, 126e-6])
+def test_settling_first_order(final):
+    tau, delay, t_edge = 0.1e-6, 0.2e-6, 1e-6
+    t = np.linspace(0.0, 4e-6, 40001)
+    i = final * (1 - np.exp(-np.clip(t - t_edge - delay, 0, None) / tau))
+    answer = delay + tau * math.log(100)
+    assert settling_time(t, i, t_edge, 4e-6) == pytest.approx(answer, rel=1e-3)
+    assert settling_time(t, i, t_edge, 4e-6, band=0.02) == pytest.approx(
+        delay + tau * math.log(50), rel=1e-3)
+
+
+def test_settling_never_settles():
+    t = np.linspace(0.0, 4e-6, 401)
+    with pytest.raises(WaveError, match="settle"):
+        settling_time(t, 1e-6 + 30.0 * t, 1e-6, 4e-6)
