@@ -10,9 +10,12 @@ CONFIG  := signoff/stimdriver.toml
 # Build
 # ------------------------------------------------------------------------------
 
-.PHONY: all rtl test signoff channel clean
+.PHONY: all setup rtl test signoff channel clean
 
 all: rtl
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
 rtl: build/rtl/balance_shell.vvp
 
@@ -24,13 +27,14 @@ build/rtl/balance_shell.vvp: rtl/balance_ctrl.sv rtl/balance_shell.sv
 # Checks
 # ------------------------------------------------------------------------------
 
-test: all
+test: setup all
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) tests/logic/run_bench.py
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-channel: all
+channel: setup all
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
 clean:

@@ -16,7 +16,7 @@ vvdd_up   vdd_up   0 {vdd}
 vdvdd_up  dvdd_up  0 {dvdd}
 vin_up    src_up   0 pulse(0 {dvdd} 1u {edge} {edge} 2u 10u)
 rin_up    src_up   in_up 1k
-xup       in_up out_up outb_up dvdd_up vdd_up 0 level_up
+xup       in_up out_up outb_up 0 dvdd_up vdd_up 0 level_up
 cout_up   out_up   0 0.3p
 coutb_up  outb_up  0 0.3p
 
@@ -39,8 +39,8 @@ vvdd_pu   vdd_pu   0 {vdd}
 vdvdd_pu  dvdd_pu  0 pwl(0 0 1u 0 11u {dvdd})
 rhigh_pu  dvdd_pu  in_high 1k
 rlow_pu   in_low   0 1k
-xpu_high  in_high out_high outb_high dvdd_pu vdd_pu 0 level_up
-xpu_low   in_low  out_low  outb_low  dvdd_pu vdd_pu 0 level_up
+xpu_high  in_high out_high outb_high 0 dvdd_pu vdd_pu 0 level_up
+xpu_low   in_low  out_low  outb_low  0 dvdd_pu vdd_pu 0 level_up
 cout_high out_high  0 0.3p
 coutb_high outb_high 0 0.3p
 cout_low  out_low   0 0.3p

@@ -3,7 +3,9 @@
 * stability.sp  Regulated-cascode loop gain, codes 1, 8 and 63
 * ==============================================================================
 * Each loop is broken between the op-amp output (drive) and the output device
-* gate (gate), which the channel joins. The loop gain is taken from one voltage
+* gate (gate), which the channel joins. The margin is wrapped into -180 to
+* 180 degrees, since an unstable op-amp shows a phase past -180 that cph
+* unwraps upward. The loop gain is taken from one voltage
 * and one current injection at the break, which accounts for the loading on
 * both sides.
 
@@ -34,23 +36,23 @@ vbit4 in4 0 0
 vbit5 in5 0 0
 von   inon  0 {dvdd}
 voff  inoff 0 0
-xls0  in0   sb0 sb0n dvdd vdd 0 level_up
-xls1  in1   sb1 sb1n dvdd vdd 0 level_up
-xls2  in2   sb2 sb2n dvdd vdd 0 level_up
-xls3  in3   sb3 sb3n dvdd vdd 0 level_up
-xls4  in4   sb4 sb4n dvdd vdd 0 level_up
-xls5  in5   sb5 sb5n dvdd vdd 0 level_up
-xlon  inon  son sonb dvdd vdd 0 level_up
-xlp0  in0   pb0 pb0n dvdd vdd 0 level_up
-xlp1  in1   pb1 pb1n dvdd vdd 0 level_up
-xlp2  in2   pb2 pb2n dvdd vdd 0 level_up
-xlp3  in3   pb3 pb3n dvdd vdd 0 level_up
-xlp4  in4   pb4 pb4n dvdd vdd 0 level_up
-xlp5  in5   pb5 pb5n dvdd vdd 0 level_up
-xle0  inoff pe0 pe0n dvdd vdd 0 level_up
-xle1  inoff pe1 pe1n dvdd vdd 0 level_up
-xle2  inoff pe2 pe2n dvdd vdd 0 level_up
-xlpon inon  pon ponb dvdd vdd 0 level_up
+xls0  in0   sb0 sb0n pokn dvdd vdd 0 level_up
+xls1  in1   sb1 sb1n pokn dvdd vdd 0 level_up
+xls2  in2   sb2 sb2n pokn dvdd vdd 0 level_up
+xls3  in3   sb3 sb3n pokn dvdd vdd 0 level_up
+xls4  in4   sb4 sb4n pokn dvdd vdd 0 level_up
+xls5  in5   sb5 sb5n pokn dvdd vdd 0 level_up
+xlon  inon  son sonb pokn dvdd vdd 0 level_up
+xlp0  in0   pb0 pb0n pokn dvdd vdd 0 level_up
+xlp1  in1   pb1 pb1n pokn dvdd vdd 0 level_up
+xlp2  in2   pb2 pb2n pokn dvdd vdd 0 level_up
+xlp3  in3   pb3 pb3n pokn dvdd vdd 0 level_up
+xlp4  in4   pb4 pb4n pokn dvdd vdd 0 level_up
+xlp5  in5   pb5 pb5n pokn dvdd vdd 0 level_up
+xle0  inoff pe0 pe0n pokn dvdd vdd 0 level_up
+xle1  inoff pe1 pe1n pokn dvdd vdd 0 level_up
+xle2  inoff pe2 pe2n pokn dvdd vdd 0 level_up
+xlpon inon  pon ponb pokn dvdd vdd 0 level_up
 
 * ------------------------------------------------------------------------------
 * Both output paths, each into its own electrode
@@ -116,7 +118,19 @@ meas ac unity_p when gain_p=0
 meas ac crossing_n find phase_n at=unity_n
 meas ac crossing_p find phase_p at=unity_p
 let margin_n = 180 + crossing_n
+while margin_n > 180
+  let margin_n = margin_n - 360
+end
+while margin_n <= -180
+  let margin_n = margin_n + 360
+end
 let margin_p = 180 + crossing_p
+while margin_p > 180
+  let margin_p = margin_p - 360
+end
+while margin_p <= -180
+  let margin_p = margin_p + 360
+end
 let unity_cath_code1_mhz = unity_n/1e6
 let unity_anod_code1_mhz = unity_p/1e6
 let pm_cath_code1_deg = margin_n
@@ -155,7 +169,19 @@ meas ac unity_p when gain_p=0
 meas ac crossing_n find phase_n at=unity_n
 meas ac crossing_p find phase_p at=unity_p
 let margin_n = 180 + crossing_n
+while margin_n > 180
+  let margin_n = margin_n - 360
+end
+while margin_n <= -180
+  let margin_n = margin_n + 360
+end
 let margin_p = 180 + crossing_p
+while margin_p > 180
+  let margin_p = margin_p - 360
+end
+while margin_p <= -180
+  let margin_p = margin_p + 360
+end
 let unity_cath_code8_mhz = unity_n/1e6
 let unity_anod_code8_mhz = unity_p/1e6
 let pm_cath_code8_deg = margin_n
@@ -194,7 +220,19 @@ meas ac unity_p when gain_p=0
 meas ac crossing_n find phase_n at=unity_n
 meas ac crossing_p find phase_p at=unity_p
 let margin_n = 180 + crossing_n
+while margin_n > 180
+  let margin_n = margin_n - 360
+end
+while margin_n <= -180
+  let margin_n = margin_n + 360
+end
 let margin_p = 180 + crossing_p
+while margin_p > 180
+  let margin_p = margin_p - 360
+end
+while margin_p <= -180
+  let margin_p = margin_p + 360
+end
 let unity_cath_code63_mhz = unity_n/1e6
 let unity_anod_code63_mhz = unity_p/1e6
 let pm_cath_code63_deg = margin_n

@@ -25,23 +25,23 @@ xbias ibias dvdd vbn vbp vcp vrefn vrefp pok pokn ibopn ibopp ibchi ibclo irepn 
 * ------------------------------------------------------------------------------
 * Level shifters
 * ------------------------------------------------------------------------------
-xls0  sink0     sb0  sb0n  dvdd vdd vss level_up
-xls1  sink1     sb1  sb1n  dvdd vdd vss level_up
-xls2  sink2     sb2  sb2n  dvdd vdd vss level_up
-xls3  sink3     sb3  sb3n  dvdd vdd vss level_up
-xls4  sink4     sb4  sb4n  dvdd vdd vss level_up
-xls5  sink5     sb5  sb5n  dvdd vdd vss level_up
-xlson sink_on   son  sonb  dvdd vdd vss level_up
-xlp0  source0   pb0  pb0n  dvdd vdd vss level_up
-xlp1  source1   pb1  pb1n  dvdd vdd vss level_up
-xlp2  source2   pb2  pb2n  dvdd vdd vss level_up
-xlp3  source3   pb3  pb3n  dvdd vdd vss level_up
-xlp4  source4   pb4  pb4n  dvdd vdd vss level_up
-xlp5  source5   pb5  pb5n  dvdd vdd vss level_up
-xle0  extra0    pe0  pe0n  dvdd vdd vss level_up
-xle1  extra1    pe1  pe1n  dvdd vdd vss level_up
-xle2  extra2    pe2  pe2n  dvdd vdd vss level_up
-xlpon source_on pon  ponb  dvdd vdd vss level_up
+xls0  sink0     sb0  sb0n  pokn dvdd vdd vss level_up
+xls1  sink1     sb1  sb1n  pokn dvdd vdd vss level_up
+xls2  sink2     sb2  sb2n  pokn dvdd vdd vss level_up
+xls3  sink3     sb3  sb3n  pokn dvdd vdd vss level_up
+xls4  sink4     sb4  sb4n  pokn dvdd vdd vss level_up
+xls5  sink5     sb5  sb5n  pokn dvdd vdd vss level_up
+xlson sink_on   son  sonb  pokn dvdd vdd vss level_up
+xlp0  source0   pb0  pb0n  pokn dvdd vdd vss level_up
+xlp1  source1   pb1  pb1n  pokn dvdd vdd vss level_up
+xlp2  source2   pb2  pb2n  pokn dvdd vdd vss level_up
+xlp3  source3   pb3  pb3n  pokn dvdd vdd vss level_up
+xlp4  source4   pb4  pb4n  pokn dvdd vdd vss level_up
+xlp5  source5   pb5  pb5n  pokn dvdd vdd vss level_up
+xle0  extra0    pe0  pe0n  pokn dvdd vdd vss level_up
+xle1  extra1    pe1  pe1n  pokn dvdd vdd vss level_up
+xle2  extra2    pe2  pe2n  pokn dvdd vdd vss level_up
+xlpon source_on pon  ponb  pokn dvdd vdd vss level_up
 
 * ------------------------------------------------------------------------------
 * Sink path

@@ -13,7 +13,7 @@ The comparator is a PMOS differential pair with an NMOS mirror load, followed by
 
 level_down is two inverters on dvdd. The first takes the vdd-level signal directly on its gates, which the hv oxide allows, and its PMOS is off whenever the gate is above dvdd. Neither inverter draws static current. The vdd pin is kept for the fixed port order and is not connected inside the cell.
 
-level_up drives the DAC switches and the cascode idle control, and 17 copies are placed. An inverter on dvdd makes the complement of the input. Two NMOS pull-downs set a cross-coupled pair of weak PMOS loads on vdd, and an inverter on vdd buffers each side of the latch to out and outb. The loads are 0.3 um by 2 um, so the pull-downs win with the 1.08 V gate drive of slow_cold.
+level_up drives the DAC switches and the cascode idle control, and 17 copies are placed. An inverter on dvdd makes the complement of the input. Two NMOS pull-downs set a cross-coupled pair of weak PMOS loads on vdd, and an inverter on vdd buffers each side of the latch to out and outb. The loads are 0.3 um by 2 um, so the pull-downs win with the 1.08 V gate drive of slow_cold. A hold input (pokn from the bias block) pulls the latch to its off state (out low, outb high) until dvdd is valid.
 
 2. Ports
 ========
@@ -26,7 +26,7 @@ Cell         Ports, in order
 comparator   inp inn out ibias vdd vss
 ladder       vdd vss thi tlo
 level_down   in out dvdd vdd vss
-level_up     in out outb dvdd vdd vss
+level_up     in out outb hold dvdd vdd vss
 window       elec ibhi iblo hi lo dvdd vdd vss
 ============ ==========================================
 
@@ -141,7 +141,7 @@ powerup_wrong, outputs not at input level      0    0         0        0
 5. Special cases
 ================
 
-While dvdd is 0, both pull-downs of level_up are off and the latch keeps whatever state it had, drawing only leakage. Until dvdd is valid, the pok clamp of the bias block holds both output cascodes off whatever the latches hold. Once dvdd rises, the latch settles to its input. During the dvdd ramp the pull-downs fight the latch loads for a few microseconds, which costs about 0.8 uA a copy averaged over a 10 us ramp.
+While dvdd is 0, both pull-downs of level_up are off, and without the hold input the latch would float toward mid-supply and turn on both output inverters (the powerup bench measured up to 2.2 mA a channel before the hold was added). With hold asserted by pokn the latch is held in its off state, and the pok clamp of the bias block also holds both output cascodes off. In the level bench hold is tied low, so the copies there show the latch released. Once dvdd rises, the latch settles to its input. During the dvdd ramp the pull-downs fight the latch loads for a few microseconds, which costs about 0.8 uA a copy averaged over a 10 us ramp.
 
 Near the supply limits the figures change little. The schematic runs ``signoff sim signoff/stimdriver.toml window --corner slow_cold --at vdd=3.6`` and ``... --corner fast_hot --at vdd=3.0``, and the same two for the level bench, gave the results in the next table.
 

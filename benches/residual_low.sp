@@ -1,0 +1,33 @@
+* residual_low  Residual over 60 cycles, cathodic 62, trim start -3
+* ==============================================================================
+* residual_low.sp  60 cycles at cathodic 62, anodic three codes low
+* ==============================================================================
+
+.param cath_bit0=0 cath_bit1=1 cath_bit2=1 cath_bit3=1 cath_bit4=1 cath_bit5=1
+.param trim_bit0=1 trim_bit1=0 trim_bit2=1 stim_stop=1
+.include channel_run.inc
+
+.control
+set num_threads=1
+* XSPICE lowers trtol to 1; the default of 7 gave the same phase charge to
+* 0.002% in half the time.
+set xtrtol=7
+save v(elec) v(mid) v(anod_code)
+tran 1u 12006u 0 2.5u
+
+* Trim movement. hi and lo also toggle during every phase, when the electrode
+* sits 0.63 V away through its 5 kOhm, so only the code shows what the logic
+* took from them at the cycle ends.
+meas tran anod_code_start find v(anod_code) at=6u
+meas tran anod_code_end find v(anod_code) at=12004u
+let trim_rise = anod_code_end - anod_code_start
+print trim_rise
+
+let v_elec = v(elec)
+let v_mid = v(mid)
+set wr_singlescale
+set wr_vecnames
+wrdata residual.txt v_elec v_mid
+.endc
+
+.end

@@ -1,0 +1,189 @@
+==========================================
+System benches: quiescent, power-up, abort
+==========================================
+
+1. Design
+=========
+
+Three benches check the whole channel in states that the cycle benches never
+reach: idle with stimulation off, power-up with the logic supply late, and a
+stimulation enable that falls in the middle of a cycle. Each is a plain
+ngspice deck on the schematic of every analog block. The quiescent and abort
+benches run the balance logic through d_cosim and include the same channel,
+logic and electrode as the cycle benches (benches/channel_run.inc). The
+power-up bench has no logic, because the logic is held in reset while dvdd
+is missing.
+
+The benches, their figures and their limits are listed in the next table. The
+quiescent limit is the specification's. The other two limits are the
+project's own, and guard design review findings R3 and R4.
+
+=========== ================== ===================== =================== =============
+Bench       Deck               Figure                Limit               Corners
+=========== ================== ===================== =================== =============
+quiescent   quiescent.sp       ``idd_ua``            at most 120 uA      tt
+powerup     powerup.sp         ``charge_pc``         under 10 pC         slow_cold,
+                                                                         fast_hot
+powerup     powerup.sp         ``idd_wait_ua``       at most 120 uA      slow_cold,
+                                                                         fast_hot
+abort       abort.sp           ``imbalance_pc``      under 100 pC        tt
+=========== ================== ===================== =================== =============
+
+2. Quiescent current
+====================
+
+The channel runs with its logic from a DC supply. The logic leaves reset at
+2 us, and stim_en is pulsed from 3 us to 4 us, before the first clock edge at
+5 us, so no cycle ever starts. ``idd_ua`` is the vdd current averaged from
+100 us to 220 us of the transient, and it includes the 10 uA bench bias
+current because that source hangs from vdd. The current is taken from a
+transient and never from an operating point, since a failed operating point
+falls back to a transient one and can leave the level shifter latches
+metastable.
+
+The bench also prints the dvdd current (``dvdd_na``), the difference between
+the average over the whole window and over its last 40 us (``drift_na``),
+which shows that the current has settled, and ``sink_on_seen``, which must
+read 0.
+
+3. Power-up
+===========
+
+vdd ramps from 0 to its corner value in 10 us at t = 0. dvdd stays at 0 until
+1 ms and then ramps in 10 us. Every level shifter input is held at 0 through
+1 kOhm, as the logic outputs are while dvdd is 0 and while the logic is in
+reset. The bench current and the electrode return (vdd/2) ramp with vdd, and
+each electrode capacitor starts discharged.
+
+Two channels are placed, each with its own electrode. Every level_up latch of
+the first channel (on) is started in its on state, with y high, and every
+latch of the second (off) in its off state. The start state is set by .ic on
+the latch nodes x and y. vdd is 0 at that time, so one side of each latch is
+seeded with 0.4 V. While pok is low, each level_up holds its latch in the off
+state (its hold input is pokn), so the seeded state only shows whether the
+hold overrides it.
+
+``charge_pc`` is the larger of the two channels' integrals of the magnitude
+of the electrode current over the whole 1.2 ms run. The bench also prints the
+figures listed in the next table.
+
+================== ==============================================================
+Figure             Meaning
+================== ==============================================================
+``closed_on``      switches held closed by the shifters of the on channel at
+                   0.99 ms, out of 17
+``closed_off``     the same for the off channel
+``pok_wait_v``     highest pok voltage from 20 us to 0.99 ms
+``pok_delay_us``   time from the start of the dvdd ramp until pok rises
+                   through vdd/2
+``pok_dvdd_v``     dvdd at that rise
+``idd_wait_ua``    vdd current per channel averaged from 20 us to 0.99 ms
+``idd_peak_ua``    largest vdd current per channel in that window
+================== ==============================================================
+
+The transient is run with first-order integration (``maxord=1``). With the
+second-order default, ngspice stopped with "timestep too small" at slow_cold
+at the instant when pok rises and every hold and clamp lets go.
+
+4. Abort
+========
+
+The channel runs with its logic at cathodic code 63 and trim start 0. The
+second cycle starts at 205 us, and stim_en falls at 256 us, in clock 10 of
+that cycle (the first interphase clock). The logic must complete the cycle
+and then idle. The run lasts 610 us, which covers the slots where the third
+cycle's phases would run (405 us to 515 us).
+
+``imbalance_pc`` is the net charge into the electrode over the whole run,
+read from the change of the 100 nF capacitor voltage (1 mV is 100 pC). The
+phases are counted from the time that sink_on and source_on spend high, 50 us
+each (``cathodic_phases``, ``anodic_phases``). ``late_phase_us`` is the time
+either enable spends high after 320 us, and ``late_pc`` is the charge moved
+after 320 us. Both must be zero apart from leakage.
+
+5. Results
+==========
+
+Every figure in this section comes from the schematic, run with
+``signoff sim signoff/stimdriver.toml BENCH --corner CORNER`` for the bench
+and corner named.
+
+5.1 Quiescent current
+---------------------
+
+The quiescent run gave the figures in the next table. Only tt is judged, and
+the other corners are for information.
+
+============ ========== ============
+Corner       idd_ua     dvdd_na
+============ ========== ============
+tt           75.3       0.0013
+slow_cold    74.1       0.00004
+fast_hot     76.7       0.15
+============ ========== ============
+
+``drift_na`` was below 0.00001 nA at every corner.
+
+5.2 Power-up
+------------
+
+The powerup run gave the figures in the next table, with the level_up hold in
+place.
+
+================== ============ ============
+Figure             slow_cold    fast_hot
+================== ============ ============
+charge_pc          0.42         0.52
+charge_on_pc       0.41         0.52
+charge_off_pc      0.42         0.52
+closed_on          0            0
+closed_off         0            0
+pok_wait_v         0.000        0.000
+pok_delay_us       7.43         5.01
+pok_dvdd_v         0.803        0.661
+idd_wait_ua        68.7         71.4
+idd_peak_ua        68.7         71.4
+================== ============ ============
+
+Before the hold was added, the latches floated while dvdd was 0. The vdd ramp
+coupled the low side of each latch up to about 0.55 vdd, both output
+inverters conducted, and the waiting current was 645 uA (slow_cold) and
+2190 uA (fast_hot) a channel, with ten or all seventeen switches closed. The
+pok clamps still kept the charge under 0.6 pC, but by a margin of only about
+0.1 V of dvdd between the shifters' own flip and the rise of pok. With the
+hold, every switch is open during the wait, and the waiting current is that
+of the bias and op-amps.
+
+5.3 Abort
+---------
+
+The abort run at tt gave the figures in the next table.
+
+================== ===========
+Figure             tt
+================== ===========
+imbalance_pc       31.6
+cathodic_phases    2
+anodic_phases      2
+late_phase_us      0.0
+late_pc            0.012
+================== ===========
+
+The second cycle completed with its anodic phase, and no phase ran after it.
+A cycle stopped after its cathodic phase would have left about 6.3 nC on the
+electrode, against the 31.6 pC measured over the two complete cycles.
+
+5.4 Run time
+------------
+
+The ngspice analysis times of these runs, on one core, are given in the next
+table.
+
+=========== ============ ===========
+Bench       Corner       Seconds
+=========== ============ ===========
+quiescent   each         3
+abort       tt           15
+powerup     slow_cold    69
+powerup     fast_hot     47
+=========== ============ ===========

@@ -1,0 +1,163 @@
+==================================
+Stimulator channel: design review
+==================================
+
+1. Scope
+========
+
+The channel plan was reviewed twice before design work, each time by reviewers
+who read only the specification and the plan and worked cases by hand. The
+first review gave findings R1 to R9, which were fixed in the plan before any
+circuit was drawn. The second review gave cases S1 to S4, which were taken up
+while the first whole channel was built. The tables below list each case, its
+severity, what was done about it, and the bench or run that covers it, with the
+result of that run where one exists. Every figure is from the schematic
+netlists (no layout exists yet) and names its bench and corner; "not built"
+marks a part that is still on signoff/pending.
+
+2. First review
+===============
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R1
+     - The anodic code integrates the comparator with no damping, so a code
+       error of e LSB overshoots by about e(e+1)/2 mV (cathodic 56 with anodic
+       63 orbits at 56 mV).
+     - serious
+     - Anodic code held as cathodic code plus a trim of at most 3 LSB, loaded
+       from trim_start at reset and kept over amplitude changes.
+     - Logic bench cases for cathodic steps 30 to 40, 62 to 54, 62 to 20 and
+       20 to 62, trim starts of -3 and +3 and starting residuals of +-63 mV,
+       also over 300 cycles: worst 38.2 mV, no failure. The 300-cycle model
+       runs are not built.
+   * - R2
+     - With no code above 63 a weak source DAC cannot be balanced at full
+       scale.
+     - serious
+     - Three balance-only source units carry anodic codes 64 to 66. The
+       systematic source-to-sink ratio is held within 1 %.
+     - Bench residual_top (cathodic 63, trim start +1): 28.1 to 34.0 mV over
+       the three corners. The source-to-sink ratio at code 63 is 0.10 %
+       (slow_cold) to 0.37 % (fast_hot) from the bias hand runs. The
+       2000-cycle model target is not built.
+   * - R3
+     - stim_en falling in mid-cycle strands charge, and a running update winds
+       the code up while disabled.
+     - serious
+     - stim_en acts at the cycle boundary only, the started cycle completes,
+       the counter idles and the trim is frozen while disabled, and reset
+       idles the counter.
+     - Logic bench cases with stim_en falling at clocks 5, 10, 15 and 30 and
+       rst_n asserted mid-phase: no failure. Bench abort at tt: 31.6 pC net
+       over two complete cycles, no phase after the aborted cycle.
+   * - R4
+     - At power-up the level shifters hold an undefined state for the 1 ms that
+       dvdd is late, which could put 64 uA into the electrode.
+     - serious
+     - A dvdd-valid detector (pok) in the bias block clamps both output cascode
+       devices off until dvdd is valid.
+     - Bench powerup at slow_cold and fast_hot, shifters started both ways:
+       0.42 and 0.52 pC. The bench also showed the level shifters floating
+       while dvdd was absent, so each now holds its latch off until pok
+       (doc/failures.rst, note 8).
+   * - R5
+     - A gate clamped to the rail in idle must slew about 1.3 V at the next
+       phase and misses the 2 us settling row.
+     - serious
+     - In idle the op-amp regulates a replica of the output device instead of
+       the summing node, so the gate stays at its code-63 level.
+     - Bench settling, timed from the logic edge through level_up: 0.64 to
+       0.67 us (sink) and 0.74 to 0.81 us (source) over the three corners.
+   * - R6
+     - The 3 % charge rows leave no room for edge charge when the static error
+       is near 3 %.
+     - serious
+     - Static full-scale error held to 1.5 % and edge charge to 0.5 % a phase.
+     - Bench fullscale at tt: 0.04 % sink, 0.13 % source. Bench channel
+       (charge_error_pct, which includes the edges): 0.51 % (tt), 0.46 %
+       (slow_cold), 0.68 % (fast_hot).
+   * - R7
+     - A model that takes only DC currents misses the agreement row, since the
+       two sides lose different charge at their edges.
+     - serious
+     - Each side's charge per phase is to be characterised from one transistor
+       cycle at the bench's corner.
+     - Not built (model and agreement benches).
+   * - R8
+     - The 60-cycle transistor run may not fit the CI budget.
+     - serious
+     - The clock is an event-domain source, every logic output reaches the
+       channel through a bridge with a 0.5 ns edge and 1 kOhm.
+     - Channel bench (two cycles) at slow_cold: 18.6 s of CPU, so about 560 s
+       scaled by 30. Measured 60-cycle residual runs: 471 s (slow_cold), 426 s
+       (tt), 382 s (fast_hot), under the 10 minutes planned. Two more faults
+       of the co-simulation had to be handled for this (doc/failures.rst,
+       note 7). The whole sign-off run took 17.5 minutes on 8 cores.
+   * - R9
+     - The stretch budget counted one cycle of overshoot, and the window moves
+       with the supply (+-27.3 mV at 3.0 V, +-32.7 mV at 3.6 V).
+     - minor
+     - Comparator offset sigma of 1 mV, two cycles of overshoot counted.
+     - Bench window: offset sigma 1.17 mV over 20 samples at tt. The 50-seed
+       residual run at fast_hot is not built.
+
+3. Second review
+================
+
+The cases of the second review are listed in the following table. Each was
+checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - S1
+     - Both 60-cycle benches start at trim +1 and never reach the lower
+       threshold, so a dead lo path passes every transistor row.
+     - serious
+     - A third 60-cycle bench starts at trim -3, so the residual must cross
+       the lower threshold and lo must raise the trim.
+     - Bench residual_low at every corner, rows residual_low (max 50 mV) and
+       residual_low_trim (the anodic code must rise): 32.0 to 35.5 mV, and
+       the code rose from 59 to 62 at each corner.
+   * - S2
+     - After an amplitude change from 63 to 3 and back, with the anodic charge
+       3.9 % low and the window at +-32.7 mV, the undamped trim ends at -3 and
+       the residual overshoots to about -53 mV.
+     - serious
+     - When the residual re-enters the window, the logic takes back half of the
+       trim steps made outside it, rounded toward zero.
+     - Logic bench damping cases, comparator offsets 0 and +-3 mV: worst
+       40.0 mV (48.7 to 51.6 mV without the take-back). The model test is not
+       built.
+   * - S3
+     - Cathodic code 0 gave anodic-only pulses and wound the trim to -3.
+     - serious
+     - At code 0 both phases stay off and the trim is held. The trim is not
+       stepped further once the anodic code is clamped at 0 or 66.
+     - Logic bench cases for code 0 and for both clamps: no failure.
+   * - S4
+     - One comparator decision that differs between model and transistors
+       moves the 60-cycle residual by about 29 mV, far beyond the 5 mV
+       agreement row, so 12 pC a cycle of charge error is too loose.
+     - serious
+     - The model bench must characterise the comparator thresholds and start
+       both runs from one stated residual, chosen so that every decision
+       clears its threshold by more than the accumulated model error.
+     - Not built (model and agreement benches); the rule stands with the
+       model_agreement row on signoff/pending.

@@ -1,0 +1,94 @@
+=====================================
+Stimulator channel: design failures
+=====================================
+
+Each note gives a failure met while the channel was designed, its cause and
+its fix. Figures are from schematic simulations at the corner named.
+
+1. Summing-node reference a quarter of its value
+================================================
+
+The first bias netlist drew the 200 kOhm reference resistors as 96 um of
+0.5 um rppd, which is 192 squares and only 50 kOhm. The sink summing node sat
+at 0.10 V and the source node at vdd - 0.10 V, the unit stacks had no headroom,
+and code 63 gave 97.6 uA sink and 105 uA source at tt. The squares were
+recounted and the resistors lengthened (now 433 um, 225 kOhm, for 0.45 V).
+
+2. Feeder copying the reference 0.6 % high
+==========================================
+
+With 0.13 V across the self-bias resistor the unit sources ran at 0.19 V of
+drain voltage, at the edge of saturation. The feeder of the source reference
+has its cascode drain at vcp (about 2.4 V) instead of the reference's 0.75 V,
+and the few millivolts that its cascode source moved were amplified by the
+source device's low output resistance. The source DAC came out 0.17 % (tt) to
+0.37 % (fast_hot) above the sink DAC after the fix below, and 0.57 % before it
+at fast_hot. The resistor drop was raised to 0.18 V, which gives the sources
+about 0.23 V, and the summing nodes were raised to 0.45 V to keep the cascodes'
+headroom.
+
+3. Series device on the feeder starved it
+=========================================
+
+A source follower with its gate on the cascode line was tried in series with
+the feeder to hold the feeder's drain at the units' level. With a gate at
+0.93 V its source settled at 0.20 V, which pushed the feeder into triode and
+cut the source DAC by 1.0 % (slow_cold) to 2.9 % (fast_hot). A gate reference at the summing-node
+level plus a threshold would need a self-biased loop with a start-up circuit,
+so the device was removed and the ratio error of note 2 was accepted, well
+inside the 1 % planned for it.
+
+4. Longer unit cascodes slowed settling past 2 us
+=================================================
+
+Unit cascodes of 2 um length cut the anodic-to-cathodic ratio error to 0.04 %
+to 0.16 %, but settling at code 63 grew from 0.65 to 0.82 us to 1.1 us (sink)
+and 2.05 us (source), and each phase carried 45 pC of extra charge. In idle the
+series switch is open and the cascode and source collapse their internal nodes
+to the rail. At turn-on those nodes are recharged from the summing node, which
+drops to about 0.1 V and drags the output device's gate down through its gate
+capacitance, and the op-amp then overshoots to twice the current for 0.3 us.
+Four times the cascode area made this charge four times larger. The cascodes
+were returned to 1 um.
+
+5. Phase margin reported from an unwrapped phase
+================================================
+
+The stability bench first took the margin as 180 degrees plus the loop-gain
+phase at crossover. With the Miller network of the sink op-amp tied to the
+wrong node (the planted fault), cph unwrapped the phase upward to +159 degrees
+and the bench reported a margin of 339 degrees, a pass. The margin is now
+wrapped into -180 to 180 degrees, and the planted fault reads -21 degrees.
+
+6. Electrode state undefined in the operating point
+===================================================
+
+In idle both output devices are off and the electrode node has no DC path, so
+the first settling bench found an operating point with the 100 nF electrode
+charged to 1.7 V and the source phase collapsed. Every bench with the
+electrode now gives its state with an initial condition at half the supply.
+
+7. Co-simulation failing on rejected steps
+==========================================
+
+With a maximum time step of 1 us or more the whole-channel bench stopped at the
+first anodic edge with "time reversal in Icarus Shim VPI" and then a time step
+too small. ngspice had rejected a step that had already reached a clock event,
+and d_cosim cannot take Icarus back in time. A bench source now puts a
+breakpoint 0.1 us before each of the four clock edges at which the logic
+outputs switch, so those edges are reached with short steps, and trtol is set
+back to ngspice's default of 7 after XSPICE lowers it to 1. The phase charge
+agreed with a run at a 0.2 us maximum step to 0.002 %, at half its CPU time.
+
+8. Level shifters floating while dvdd is absent
+===============================================
+
+With vdd up and dvdd at 0, both pull-downs of each level_up are off. The
+powerup bench showed the low side of every latch coupled up to about 0.55 vdd
+by the vdd ramp, both output inverters conducting, 645 uA (slow_cold) to
+2.2 mA (fast_hot) of vdd current a channel, and ten to seventeen DAC switches
+closed. Only the pok clamps on the output devices kept the electrode charge
+under 0.6 pC, and pok rose only about 0.1 V of dvdd after the shifters began
+to follow their inputs. Each level_up now has a hold input, driven by pokn,
+which pulls its latch to the off state until dvdd is valid. Every switch is now
+open while dvdd is absent, and the channel draws 69 to 71 uA.
