@@ -47,9 +47,9 @@ The findings of the first review are listed in the following table.
      - Three balance-only source units carry anodic codes 64 to 66. The
        systematic source-to-sink ratio is held within 1 %.
      - Bench residual_top (cathodic 63, trim start +1): 28.1 to 34.0 mV over
-       the three corners. The source-to-sink ratio at code 63 is 0.10 %
-       (slow_cold) to 0.37 % (fast_hot) from the bias hand runs. The
-       2000-cycle model target is not built.
+       the three corners. Bench fullscale puts the sink within 0.07 % and the
+       source within 0.30 % of 126 uA at every corner, so the ratio is well
+       inside 1 %. The 2000-cycle model target is not built.
    * - R3
      - stim_en falling in mid-cycle strands charge, and a running update winds
        the code up while disabled.
