@@ -118,23 +118,23 @@ The worst offset among the 40 comparators was 2.55 mV. The 1 mV decision times s
 
 The level bench drives level_up through 1 kOhm from a source at dvdd with 0.5 ns edges and loads out and outb with 0.3 pF each. level_down is driven in the same way from a source at vdd and loads one logic input of 10 fF. Delays run from the 50 % point of the source to the 50 % point of the output, and edges are 10 % to 90 %. Static currents are averaged from both supplies of a cell with the input held high and held low, and the larger is shown. The bench prints them in nA (up_static_high_na, up_static_low_na, down_static_high_na, down_static_low_na), and the table gives every current under 1 nA in pA. A third part holds vdd up and raises dvdd from 0 V at 1 us to its full value at 11 us. Two copies of level_up start in the state opposite to their inputs, whose drivers follow dvdd.
 
-The next table gives the schematic results of ``signoff sim signoff/stimdriver.toml level --corner CORNER`` for each corner.
+The next table gives the schematic results of ``signoff sim signoff/stimdriver.toml level --corner CORNER`` for each corner, run with the hold device of level_up in place (hold tied low).
 
 ============================================== ==== ========= ======== ============
 Figure                                         tt   slow_cold fast_hot Limit
 ============================================== ==== ========= ======== ============
 up_out_rise_ns, out rising delay (ns)          1.66 2.21      1.38     50
-up_out_fall_ns, out falling delay (ns)         3.61 4.50      3.30     50
-up_outb_rise_ns, outb rising delay (ns)        1.95 2.80      1.56     50
-up_outb_fall_ns, outb falling delay (ns)       3.27 3.85      3.06     50
+up_out_fall_ns, out falling delay (ns)         3.62 4.53      3.31     50
+up_outb_rise_ns, outb rising delay (ns)        1.96 2.82      1.57     50
+up_outb_fall_ns, outb falling delay (ns)       3.37 3.97      3.15     50
 up_out_edge_ns, slower out edge (ns)           2.62 3.32      2.22     20
-up_outb_edge_ns, slower outb edge (ns)         2.62 3.32      2.23     20
-level_up static current (pA)                   1.1  0.03      82       50,000 at tt
+up_outb_edge_ns, slower outb edge (ns)         2.62 3.33      2.26     20
+level_up static current (pA)                   1.2  0.03      97       50,000 at tt
 down_rise_ns, level_down rising delay (ns)     0.58 1.18      0.36
 down_fall_ns, level_down falling delay (ns)    0.86 1.43      0.65
 level_down static current (pA)                 0.08 0.003     8.8
-powerup_held_na, dvdd at 0, two copies (pA)    1.8  0.04      142
-powerup_ramp_ua, ramp average, two copies (uA) 1.65 1.55      1.77
+powerup_held_na, dvdd at 0, two copies (pA)    2.0  0.05      157
+powerup_ramp_ua, ramp average, two copies (uA) 1.66 1.55      1.78
 powerup_wrong, outputs not at input level      0    0         0        0
 ============================================== ==== ========= ======== ============
 
@@ -150,7 +150,7 @@ Figure                                        slow_cold, 3.6 V  fast_hot, 3.0 V
 ============================================= ================= ===============
 thi_dc_mv / tlo_dc_mv (mV)                    32.72 / -32.73    27.26 / -27.27
 decide_hi_us / decide_lo_us                   4.00 / 4.27       3.18 / 3.26
-up_out_fall_ns, slowest level_up delay (ns)   4.11              3.83
+up_out_fall_ns, slowest level_up delay (ns)   4.14              3.84
 up_out_edge_ns (ns)                           2.96              2.63
 powerup_wrong                                 0                 0
 ============================================= ================= ===============
