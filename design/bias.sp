@@ -71,16 +71,16 @@ xbs4 bs4   vbp   vdd vdd sg13_hv_pmos w=16u  l=3u    m=1
 xrn  vrefn vss   vss     rppd         w=0.5u l=433u       $ 225 kOhm, 0.45 V at 2 uA
 xrp  vdd   vrefp vss     rppd         w=0.5u l=433u       $ vdd - 0.45 V at 2 uA
 xcrn vrefn vss           cap_cmim     w=26u  l=26u        $ 1 pF against kicks from the op-amp input
-xcrp vrefp vdd           cap_cmim     w=26u  l=26u
+xcrp vrefp vdd           cap_cmim     w=26u  l=26u        $ as xcrn
 
 * ------------------------------------------------------------------------------
 * dvdd-valid detector
 * ------------------------------------------------------------------------------
 * pd falls once dvdd can sink the 2 uA load, near 0.75 V at tt.
 xdet pd    dvdd  vss vss sg13_hv_nmos w=4u   l=2u         $ threshold well under the 1.08 V minimum
-xi1p pok   pd    vdd vdd sg13_hv_pmos w=1u   l=1u
-xi1n pok   pd    vss vss sg13_hv_nmos w=1u   l=1u
-xi2p pokn  pok   vdd vdd sg13_hv_pmos w=2u   l=0.4u
-xi2n pokn  pok   vss vss sg13_hv_nmos w=1u   l=0.45u
+xi1p pok   pd    vdd vdd sg13_hv_pmos w=1u   l=1u         $ 1 um long, a small load on the slow pd node
+xi1n pok   pd    vss vss sg13_hv_nmos w=1u   l=1u         $ as xi1p
+xi2p pokn  pok   vdd vdd sg13_hv_pmos w=2u   l=0.4u       $ drives the 17 level_up holds and the sink clamp
+xi2n pokn  pok   vss vss sg13_hv_nmos w=1u   l=0.45u      $ as xi2p
 
 .ends bias

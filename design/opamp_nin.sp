@@ -14,14 +14,14 @@ xn1 d1    inn   tail vss sg13_hv_nmos w=10u  l=1u   $ weak inversion, gm near 40
 xn2 d2    inp   tail vss sg13_hv_nmos w=10u  l=1u
 
 * mirror load
-xp1 d1    d1    vdd  vdd sg13_hv_pmos w=6u   l=2u
-xp2 d2    d1    vdd  vdd sg13_hv_pmos w=6u   l=2u
+xp1 d1    d1    vdd  vdd sg13_hv_pmos w=6u   l=2u   $ 2 uA at 0.75 V below vdd, leaves the input pair 0.45 V of drop
+xp2 d2    d1    vdd  vdd sg13_hv_pmos w=6u   l=2u   $ as xp1
 
 * second stage
 xp3 out   d2    vdd  vdd sg13_hv_pmos w=24u  l=2u   $ four mirror devices, no systematic offset
 
 * compensation
-xrz d2    cz    vss      rppd         w=0.5u l=30u
-xcc cz    out            cap_cmim     w=36u  l=36u
+xrz d2    cz    vss      rppd         w=0.5u l=30u  $ zero nulling, as in opamp_pin
+xcc cz    out            cap_cmim     w=36u  l=36u  $ 1.9 pF, unity gain near 2.4 MHz
 
 .ends opamp_nin

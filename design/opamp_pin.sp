@@ -14,8 +14,8 @@ xp1 d1    inn   tail vdd sg13_hv_pmos w=10u  l=1u   $ weak inversion, gm near 40
 xp2 d2    inp   tail vdd sg13_hv_pmos w=10u  l=1u
 
 * mirror load
-xn1 d1    d1    vss  vss sg13_hv_nmos w=2u   l=2u
-xn2 d2    d1    vss  vss sg13_hv_nmos w=2u   l=2u
+xn1 d1    d1    vss  vss sg13_hv_nmos w=2u   l=2u   $ 2 uA at 0.65 V, leaves the input pair 0.5 V of drop
+xn2 d2    d1    vss  vss sg13_hv_nmos w=2u   l=2u   $ as xn1
 
 * second stage
 xn3 out   d2    vss  vss sg13_hv_nmos w=8u   l=2u   $ four mirror devices, no systematic offset

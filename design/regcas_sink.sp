@@ -16,8 +16,8 @@ xrep vdd  gate irep  vss           sg13_hv_nmos w=1u  l=1u     $ 1/63 of xmo at 
 
 * In idle the op-amp regulates the replica source instead of x, so the gate
 * stays at its code-63 level and no charge moves on the references.
-xsx  inn  on   x     vss           sg13_hv_nmos w=2u  l=0.45u
-xsr  inn  onb  irep  vss           sg13_hv_nmos w=2u  l=0.45u
+xsx  inn  on   x     vss           sg13_hv_nmos w=2u  l=0.45u  $ carries no DC current, only the op-amp input gate charge
+xsr  inn  onb  irep  vss           sg13_hv_nmos w=2u  l=0.45u  $ as xsx
 
 * power-up clamp
 xcl  gate pokn vss   vss           sg13_hv_nmos w=4u  l=0.45u  $ overrides the 8 uA op-amp output

@@ -15,8 +15,8 @@ xmo  out  gate x     vdd           sg13_hv_pmos w=63u l=1u    $ triode at 0.3 V 
 xrep vss  gate irep  vdd           sg13_hv_pmos w=1u  l=1u    $ 1/63 of xmo at 2 uA, the code-63 density
 
 * idle parking, as on the sink side
-xsx  inn  onb  x     vdd           sg13_hv_pmos w=4u  l=0.4u
-xsr  inn  on   irep  vdd           sg13_hv_pmos w=4u  l=0.4u
+xsx  inn  onb  x     vdd           sg13_hv_pmos w=4u  l=0.4u  $ PMOS passes vdd - 0.45 V; twice the NMOS width for equal resistance
+xsr  inn  on   irep  vdd           sg13_hv_pmos w=4u  l=0.4u  $ as xsx
 
 * power-up clamp
 xcl  gate pok  vdd   vdd           sg13_hv_pmos w=8u  l=0.4u  $ overrides the 8 uA op-amp output
