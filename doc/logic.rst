@@ -29,10 +29,12 @@ Port                         Dir   Function
 ``cath_code[5:0]``           in    Cathodic amplitude, taken at the start of each cycle
 ``trim_start[2:0]``          in    Signed trim loaded at reset, -3 to +3 (-4 loads as -3)
 ``hi``, ``lo``               in    Window comparator outputs, asynchronous
-``sink_bits[5:0]``           out   Cathodic code during the cathodic phase, else 0
+``sink_bits[5:0]``           out   Cathodic code in the sink pre-phase and the cathodic phase, else 0
 ``sink_on``                  out   High during the cathodic phase
-``source_bits[5:0]``         out   Anodic code during the anodic phase (63 for codes 64 to 66), else 0
-``source_extra[2:0]``        out   Balance-only units: 001, 011 and 111 for codes 64, 65 and 66
+``source_bits[5:0]``         out   Anodic code in the source pre-phase and the anodic phase (63 for
+                                   codes 64 to 66), else 0
+``source_extra[2:0]``        out   Balance-only units with ``source_bits``: 001, 011 and 111 for
+                                   codes 64, 65 and 66
 ``source_on``                out   High during the anodic phase
 ``anod_code[6:0]``           out   Present anodic code, cathodic code plus trim, 0 to 66
 ============================ ===== ==========================================================
@@ -41,24 +43,36 @@ Port                         Dir   Function
 -----------
 
 A cycle lasts 40 clocks. Clock k is the period after the k-th rising edge of
-the cycle, and the edge that starts the cycle is edge 0. The phases are given
-in the following table.
+the cycle, and the edge that starts the cycle is edge 0. The outputs in each
+clock are given in the following table, in which the source code stands for
+``source_bits`` and ``source_extra``.
 
-============ ======== ======== ==================================
-Phase        Clocks   Time     Outputs
-============ ======== ======== ==================================
-Cathodic     0 to 9   50 us    ``sink_on`` high, ``sink_bits``
-Interphase   10, 11   10 us    all off
-Anodic       12 to 21 50 us    ``source_on`` high, ``source_bits``
-Idle         22 to 39 90 us    all off
-============ ======== ======== ==================================
+========= ======== ================ ============= =========== =========== =============
+Clocks    Time     Phase            ``sink_bits`` ``sink_on`` Source code ``source_on``
+========= ======== ================ ============= =========== =========== =============
+0         5 us     Sink pre-phase   Cathodic code 0           0           0
+1 to 10   50 us    Cathodic         Cathodic code 1           0           0
+11        5 us     Interphase       0             0           0           0
+12        5 us     Source pre-phase 0             0           Anodic code 0
+13 to 22  50 us    Anodic           0             0           Anodic code 1
+23 to 39  85 us    Idle             0             0           0           0
+========= ======== ================ ============= =========== =========== =============
+
+The DAC unit cells steer their current to the output while the ``on`` line of
+their side is high and to a dump node while it is low. The bits of each side
+are therefore set one clock before its ``on`` line, so that no unit drain
+collapses when the phase starts. No current reaches the electrode in clocks 11
+and 12, which makes the interphase 10 us. At the end of each phase the bits and
+the ``on`` line fall on the same edge.
 
 A cycle starts on a rising edge at which ``stim_en`` is high and the logic is
 idle or at the end of clock 39. ``cath_code`` is registered on that edge and
 holds for the whole cycle. A cycle that has started always completes with both
 phases, whatever ``stim_en`` does meanwhile. While ``stim_en`` is low between
-cycles the counter idles, no phase is driven and the trim is frozen. The
-update at the end of the last completed cycle still applies.
+cycles the counter idles and the trim is frozen. The update at the end of the
+last completed cycle still applies. In idle every bit and ``on`` line is 0
+whatever ``cath_code`` holds, because units left dumping would draw up to
+126 uA from the supply.
 
 Asserting ``rst_n`` turns every phase output off at once, puts the counter in
 idle and clears the synchronisers. The trim then reads ``trim_start``, which
@@ -87,7 +101,7 @@ Both, or a step that the rows above block    Trim and excursion count held
 
 The sum is the cathodic code plus the trim before clamping, so the trim is not
 stepped further once ``anod_code`` is clamped at 0 or at 66. At cathodic code 0
-neither phase is driven.
+no bit or ``on`` line is set in any clock, pre-phases included.
 
 The excursion count is the net number of steps made since the residual last
 left the window. Taking back half of it when the residual re-enters damps the
@@ -134,8 +148,11 @@ control input on ground, whose first rising edge falls at 5 us.
 
 ``tests/logic/balance_ctrl_tb.sv`` places a behavioural electrode model and a
 reference model of the rules above around the RTL. Every clock it compares all
-outputs with the reference, checks the phase lengths and order independently,
-and counts unknown outputs. The electrode moves the residual by the delivered
+outputs with the reference and counts unknown outputs. Apart from the
+reference, it checks that the bits of each side lead its ``on`` line by one
+clock and fall with it, that each phase lasts 10 clocks, that the source
+pre-phase comes two clocks after the last cathodic clock and that the two sides
+are never set in the same clock. The electrode moves the residual by the delivered
 anodic code times (1 + anodic gain) less the cathodic code times (1 + cathodic
 gain), in mV a cycle. The comparator sets ``hi`` above the window plus its high
 offset and ``lo`` below minus the window less its low offset, 1.234 us after
@@ -149,8 +166,8 @@ choices use a fixed seed.
 
 The results in the following table come from ``signoff sim
 signoff/stimdriver.toml logic`` on the RTL with the behavioural electrode model,
-not from transistors. The run made 6,938,421 checks with 0 failures and took
-about 18 s of CPU.
+not from transistors. The run made 8,297,298 checks with 0 failures and took
+about 16 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -163,16 +180,21 @@ about 18 s of CPU.
        ±3, start residual ±63 mV, anodic gain ±1.5%, 60 and 300 cycles
      - 64
      - Pass, worst residual after the first excursion 38.2 mV
-   * - ``stim_en`` falling at clocks 5, 10, 15 and 30
-     - 4
+   * - ``stim_en`` falling at clocks 0, 5, 10, 11, 15 and 30
+     - 6
      - Pass, the cycle completes with both phases and the trim then stays
        frozen for 240 clocks with ``hi`` asserted
    * - ``stim_en`` low from clock 15 to clock 25
      - 1
      - Pass, no cycle dropped
-   * - ``rst_n`` at clocks 3, 5 and 16, trim start -4, -1 and +3
-     - 3
-     - Pass, outputs off at once, counter idle, trim from ``trim_start``
+   * - ``rst_n`` at clocks 0, 3, 5, 12 and 16, trim start +1, -4, -1, -2
+       and +3
+     - 5
+     - Pass, outputs off at once and none set after, counter idle, trim
+       from ``trim_start``
+   * - Idle after reset, cathodic code 63, ``stim_en`` low, 160 clocks
+     - 1
+     - Pass, no output bit set, also checked between clock edges
    * - Locked, cathodic 62, trim start +1, 60 cycles
      - 1
      - Pass, worst residual 31.0 mV
@@ -208,14 +230,14 @@ settled, as expected for an anodic side 3.9% weak.
 ``benches/logic_smoke.sp`` drives the include from bench sources for two and a
 half cycles, with cathodic code 37 and trim start +1, then cathodic 63. ``hi``
 is asserted over the end of the first cycle and ``lo`` over the end of the
-second. The figures in the following table come from ``signoff sim
-signoff/stimdriver.toml logic_smoke`` and were equal at tt, slow_cold and
-fast_hot.
+second. The figures in the following table come from ngspice runs of the
+bench at the dvdd of tt, slow_cold and fast_hot (1.2, 1.08 and 1.32 V) and were
+equal at all three.
 
 ====================== ========= =========================================
 Figure                 Value     Meaning
 ====================== ========= =========================================
-first_sink_on_us       5.0017    First ``sink_on`` edge (clock edge at 5 us)
+first_sink_on_us       10.0017   First ``sink_on`` edge (clock edge at 10 us)
 cathodic_us            50        Width of ``sink_on``
 interphase_us          10        ``sink_on`` fall to ``source_on`` rise
 anodic_us              50        Width of ``source_on``

@@ -24,13 +24,18 @@ module balance_ctrl (
   // Constants
   // ----------------------------------------------------------------------------
 
-  localparam logic [5:0]        CATHODIC_LAST = 6'd9;
-  localparam logic [5:0]        ANODIC_FIRST  = 6'd12;
-  localparam logic [5:0]        ANODIC_LAST   = 6'd21;
-  localparam logic [5:0]        CYCLE_LAST    = 6'd39;
-  localparam logic signed [7:0] CODE_TOP      = 8'sd66;
-  localparam logic signed [2:0] TRIM_MAX      = 3'sd3;
-  localparam logic signed [2:0] TRIM_MIN      = -3'sd3;
+  // The bits of each side are set one clock ahead of its on line, so every
+  // unit already carries its current into the dump node when the phase starts.
+  // The sink pre-phase is clock 0.
+  localparam logic [5:0]        CATHODIC_FIRST = 6'd1;
+  localparam logic [5:0]        CATHODIC_LAST  = 6'd10;
+  localparam logic [5:0]        ANODIC_PRE     = 6'd12;
+  localparam logic [5:0]        ANODIC_FIRST   = 6'd13;
+  localparam logic [5:0]        ANODIC_LAST    = 6'd22;
+  localparam logic [5:0]        CYCLE_LAST     = 6'd39;
+  localparam logic signed [7:0] CODE_TOP       = 8'sd66;
+  localparam logic signed [2:0] TRIM_MAX       = 3'sd3;
+  localparam logic signed [2:0] TRIM_MIN       = -3'sd3;
 
   // ----------------------------------------------------------------------------
   // Comparator synchronisers
@@ -166,13 +171,17 @@ module balance_ctrl (
   // ----------------------------------------------------------------------------
 
   logic cathodic_next;
+  logic sink_bits_next;
   logic anodic_next;
+  logic source_bits_next;
 
   // Outputs are registered so the level shifters never see a decode glitch.
   // The anodic code cannot change inside a cycle, so its present value serves.
-  assign cathodic_next = next_running && (next_count <= CATHODIC_LAST) && (next_cathodic != 6'd0);
-  assign anodic_next   = next_running && (next_count >= ANODIC_FIRST) && (next_count <= ANODIC_LAST)
-                         && (next_cathodic != 6'd0);
+  assign sink_bits_next   = next_running && (next_count <= CATHODIC_LAST) && (next_cathodic != 6'd0);
+  assign cathodic_next    = sink_bits_next && (next_count >= CATHODIC_FIRST);
+  assign source_bits_next = next_running && (next_count >= ANODIC_PRE) && (next_count <= ANODIC_LAST)
+                            && (next_cathodic != 6'd0);
+  assign anodic_next      = source_bits_next && (next_count >= ANODIC_FIRST);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -183,10 +192,10 @@ module balance_ctrl (
       source_extra <= 3'b000;
     end else begin
       sink_on      <= cathodic_next;
-      sink_bits    <= cathodic_next ? next_cathodic : 6'd0;
+      sink_bits    <= sink_bits_next ? next_cathodic : 6'd0;
       source_on    <= anodic_next;
-      source_bits  <= !anodic_next ? 6'd0 : anod_code[6] ? 6'd63 : anod_code[5:0];
-      source_extra <= !anodic_next ? 3'b000
+      source_bits  <= !source_bits_next ? 6'd0 : anod_code[6] ? 6'd63 : anod_code[5:0];
+      source_extra <= !source_bits_next ? 3'b000
                       : {anod_code >= 7'd66, anod_code >= 7'd65, anod_code >= 7'd64};
     end
   end

@@ -18,6 +18,18 @@ module balance_ctrl_tb;
   localparam int      MESSAGE_LIMIT = 30;
 
   // ----------------------------------------------------------------------------
+  // Sequence
+  // ----------------------------------------------------------------------------
+  // Clock 0 is the sink pre-phase and ANODIC_PRE the source pre-phase.
+
+  localparam int CATHODIC_FIRST = 1;
+  localparam int CATHODIC_LAST  = 10;
+  localparam int ANODIC_PRE     = 12;
+  localparam int ANODIC_FIRST   = 13;
+  localparam int ANODIC_LAST    = 22;
+  localparam int PHASE_CLOCKS   = 10;
+
+  // ----------------------------------------------------------------------------
   // Device under test
   // ----------------------------------------------------------------------------
 
@@ -165,36 +177,44 @@ module balance_ctrl_tb;
   // Output checks, every clock
   // ----------------------------------------------------------------------------
 
-  bit previous_sink   = 1'b0;
-  bit previous_source = 1'b0;
-  int sink_length     = 0;
-  int source_length   = 0;
-  int since_cathodic  = 99;
-  int sink_clocks     = 0;
-  int source_clocks   = 0;
+  bit       previous_sink         = 1'b0;
+  bit       previous_source       = 1'b0;
+  bit [5:0] previous_sink_bits    = 6'd0;
+  bit [8:0] previous_source_level = 9'd0;
+  int       sink_length           = 0;
+  int       source_length         = 0;
+  int       since_cathodic        = 99;
+  int       sink_clocks           = 0;
+  int       source_clocks         = 0;
 
   always @(negedge rst_n) begin
-    previous_sink   = 1'b0;
-    previous_source = 1'b0;
-    sink_length     = 0;
-    source_length   = 0;
-    since_cathodic  = 99;
+    previous_sink         = 1'b0;
+    previous_source       = 1'b0;
+    previous_sink_bits    = 6'd0;
+    previous_source_level = 9'd0;
+    sink_length           = 0;
+    source_length         = 0;
+    since_cathodic        = 99;
   end
 
   always @(negedge clk) begin
-    bit expect_sink, expect_source;
+    bit expect_sink_bits, expect_sink, expect_source_bits, expect_source;
+    bit sink_set, source_set;
     int expect_anod;
+    logic [8:0] source_level;
 
-    expect_sink   = ref_running && ref_count <= 9 && ref_cath != 0;
-    expect_source = ref_running && ref_count >= 12 && ref_count <= 21 && ref_cath != 0;
-    expect_anod   = clamp_code(ref_cath + ref_trim);
+    expect_sink_bits   = ref_running && ref_count <= CATHODIC_LAST && ref_cath != 0;
+    expect_sink        = expect_sink_bits && ref_count >= CATHODIC_FIRST;
+    expect_source_bits = ref_running && ref_count >= ANODIC_PRE && ref_count <= ANODIC_LAST && ref_cath != 0;
+    expect_source      = expect_source_bits && ref_count >= ANODIC_FIRST;
+    expect_anod        = clamp_code(ref_cath + ref_trim);
 
     `CHECK((^{sink_bits, sink_on, source_bits, source_extra, source_on, anod_code}) !== 1'bx,
           "an output is unknown");
     `CHECK(sink_on === expect_sink, $sformatf("sink_on %b, expected %b", sink_on, expect_sink));
     `CHECK(source_on === expect_source, $sformatf("source_on %b, expected %b", source_on, expect_source));
-    `CHECK(sink_bits === (expect_sink ? 6'(ref_cath) : 6'd0),
-          $sformatf("sink_bits %0d with sink_on %b", sink_bits, sink_on));
+    `CHECK(sink_bits === (expect_sink_bits ? 6'(ref_cath) : 6'd0),
+          $sformatf("sink_bits %0d with sink_on %b at clock %0d", sink_bits, sink_on, ref_count));
     `CHECK(int'(anod_code) === expect_anod,
           $sformatf("anod_code %0d, expected %0d (cathodic %0d, trim %0d)", anod_code, expect_anod,
                     ref_cath, ref_trim));
@@ -203,7 +223,7 @@ module balance_ctrl_tb;
       `CHECK(int'(anod_code) - ref_cath >= -3 && int'(anod_code) - ref_cath <= 3,
             $sformatf("anod_code %0d more than 3 from cathodic %0d", anod_code, ref_cath));
 
-    if (expect_source) begin
+    if (expect_source_bits) begin
       `CHECK(source_bits === ((expect_anod > 63) ? 6'd63 : 6'(expect_anod)),
             $sformatf("source_bits %0d for anodic code %0d", source_bits, expect_anod));
       `CHECK(source_extra === ((expect_anod >= 66) ? 3'b111 : (expect_anod == 65) ? 3'b011
@@ -211,31 +231,78 @@ module balance_ctrl_tb;
             $sformatf("source_extra %b for anodic code %0d", source_extra, expect_anod));
     end else begin
       `CHECK(source_bits === 6'd0 && source_extra === 3'b000,
-            $sformatf("source_bits %0d, source_extra %b outside the anodic phase", source_bits, source_extra));
+            $sformatf("source_bits %0d, source_extra %b outside the anodic phase and its pre-phase",
+                      source_bits, source_extra));
     end
 
     // phase shape, independent of the reference model
+    source_level = {source_extra, source_bits};
+    sink_set     = (sink_bits !== 6'd0) || (sink_on === 1'b1);
+    source_set   = (source_level !== 9'd0) || (source_on === 1'b1);
+    `CHECK(!(sink_set && source_set), "sink and source driven in the same clock");
+
+    // sink side
     if (sink_on === 1'b1) begin
+      if (!previous_sink)
+        `CHECK(sink_bits !== 6'd0 && sink_bits === previous_sink_bits,
+              $sformatf("sink_on rose with sink_bits %0d after %0d in the clock before", sink_bits,
+                        previous_sink_bits));
+      else
+        `CHECK(sink_bits === previous_sink_bits, "sink_bits changed inside the cathodic phase");
       sink_length++;
       sink_clocks++;
       since_cathodic = 0;
     end else begin
-      if (previous_sink) `CHECK(sink_length == 10, $sformatf("cathodic phase of %0d clocks", sink_length));
+      if (previous_sink) begin
+        `CHECK(sink_length == PHASE_CLOCKS, $sformatf("cathodic phase of %0d clocks", sink_length));
+        `CHECK(sink_bits === 6'd0, $sformatf("sink_bits %0d left on after sink_on fell", sink_bits));
+      end else if (previous_sink_bits != 6'd0) begin
+        `CHECK(1'b0, "sink pre-phase not followed by sink_on");
+      end
       sink_length = 0;
       since_cathodic++;
     end
+
+    // source side, whose pre-phase shows no bits at anodic code 0
     if (source_on === 1'b1) begin
-      if (!previous_source)
+      if (!previous_source) begin
         `CHECK(since_cathodic == 3, "anodic phase without its cathodic phase");
+        `CHECK(source_level === previous_source_level,
+              $sformatf("source_on rose with source code %0d after %0d in the clock before",
+                        source_level, previous_source_level));
+      end else begin
+        `CHECK(source_level === previous_source_level, "source code changed inside the anodic phase");
+      end
       source_length++;
       source_clocks++;
     end else begin
-      if (previous_source) `CHECK(source_length == 10, $sformatf("anodic phase of %0d clocks", source_length));
+      if (previous_source) begin
+        `CHECK(source_length == PHASE_CLOCKS, $sformatf("anodic phase of %0d clocks", source_length));
+        `CHECK(source_level === 9'd0, "source bits left on after source_on fell");
+      end else if (previous_source_level != 9'd0) begin
+        `CHECK(1'b0, "source pre-phase not followed by source_on");
+      end
+      if (source_level !== 9'd0)
+        `CHECK(since_cathodic == 2,
+              $sformatf("source pre-phase %0d clocks after the cathodic phase", since_cathodic));
       source_length = 0;
     end
-    previous_sink   = (sink_on === 1'b1);
-    previous_source = (source_on === 1'b1);
+
+    previous_sink         = (sink_on === 1'b1);
+    previous_source       = (source_on === 1'b1);
+    previous_sink_bits    = sink_bits;
+    previous_source_level = source_level;
   end
+
+  // Any output set while the idle watch is armed fails at once, between clock
+  // edges as well, to catch a bit that would dump current from the supply.
+  bit idle_watch = 1'b0;
+
+  always @(sink_bits, sink_on, source_bits, source_extra, source_on, anod_code, idle_watch)
+    if (idle_watch)
+      `CHECK({sink_bits, sink_on, source_bits, source_extra, source_on, anod_code} === '0,
+            $sformatf("outputs %b in idle", {sink_bits, sink_on, source_bits, source_extra, source_on,
+                                             anod_code}));
 
   // ----------------------------------------------------------------------------
   // Window comparator
@@ -407,10 +474,12 @@ module balance_ctrl_tb;
     `CHECK(source_clocks - source_before == 10, $sformatf("%0d anodic clocks after the abort",
                                                         source_clocks - source_before));
 
-    // restart begins with a cathodic phase
+    // restart begins with the sink pre-phase
     stim_en = 1'b1;
     at_clock(0);
-    `CHECK(sink_on === 1'b1, "restart did not begin with the cathodic phase");
+    `CHECK(sink_bits === 6'd40 && sink_on === 1'b0, "restart did not begin with the sink pre-phase");
+    at_clock(CATHODIC_FIRST);
+    `CHECK(sink_on === 1'b1, "cathodic phase did not follow the pre-phase");
     run_cycles(2);
     stim_en = 1'b0;
     end_case($sformatf("anodic code held at %0d", anod_frozen));
@@ -430,7 +499,7 @@ module balance_ctrl_tb;
     stim_en = 1'b1;
     at_clock(CYCLE - 1);
     next_clock();
-    `CHECK(sink_on === 1'b1, "next cycle did not follow without a gap");
+    `CHECK(sink_bits === 6'd25 && sink_on === 1'b0, "next cycle did not follow without a gap");
     run_cycles(2);
     `CHECK(sink_clocks - sink_before == 20, "a cycle was dropped");
     stim_en = 1'b0;
@@ -443,6 +512,11 @@ module balance_ctrl_tb;
     start(40, 2, 0.0);
     run_cycles(30);
     at_clock(k);
+    `CHECK(sink_bits === ((k <= CATHODIC_LAST) ? 6'd40 : 6'd0)
+          && sink_on === (k >= CATHODIC_FIRST && k <= CATHODIC_LAST)
+          && source_bits === ((k >= ANODIC_PRE && k <= ANODIC_LAST) ? anod_code[5:0] : 6'd0)
+          && source_on === (k >= ANODIC_FIRST && k <= ANODIC_LAST),
+          $sformatf("clock %0d drove the wrong outputs before the reset", k));
     #317;
     rst_n      = 1'b0;
     trim_start = 3'(trim_after);
@@ -452,7 +526,7 @@ module balance_ctrl_tb;
     `CHECK(int'(anod_code) == clamp_code(start_trim(3'(trim_after))),
           $sformatf("anod_code %0d in reset", anod_code));
     #(3.0 * HALF_PERIOD);
-    `CHECK({sink_on, source_on} === 2'b00, "a phase was driven in reset");
+    `CHECK({sink_on, sink_bits, source_on, source_bits, source_extra} === '0, "a phase was driven in reset");
     stim_en = 1'b0;
     #(2.0 * HALF_PERIOD);
     rst_n = 1'b1;
@@ -460,7 +534,8 @@ module balance_ctrl_tb;
     // idle after reset, then the trim must come from trim_start
     repeat (2 * CYCLE) begin
       next_clock();
-      `CHECK({sink_on, source_on} === 2'b00, "a phase started while stim_en was low");
+      `CHECK({sink_on, sink_bits, source_on, source_bits, source_extra} === '0,
+            "a phase started while stim_en was low");
     end
     drift     = 0.0;
     residual  = 0.0;
@@ -472,6 +547,20 @@ module balance_ctrl_tb;
     run_cycles(2);
     stim_en = 1'b0;
     end_case($sformatf("anodic code %0d after reset", 40 + start_trim(3'(trim_after))));
+  endtask
+
+  task automatic idle_after_reset();
+    begin_case("idle_after_reset_code_63");
+    electrode(0.0, 0.0, 0.0, 30.0, 0.0, 0.0);
+    stim_en   = 1'b0;
+    cath_code = 6'd63;
+    residual  = 0.0;
+    apply_reset(0);
+    idle_watch = 1'b1;
+    repeat (4 * CYCLE) next_clock();
+    idle_watch = 1'b0;
+    `CHECK(!ref_running, "counter left idle with stim_en low");
+    end_case($sformatf("no output bit set in %0d clocks", 4 * CYCLE));
   endtask
 
   // ----------------------------------------------------------------------------
@@ -647,14 +736,19 @@ module balance_ctrl_tb;
       amplitude_step(steps[s][0], steps[s][1], trims[t], starts[r], gains[g], 100, 200);
     end
 
+    stim_en_fall(0);
     stim_en_fall(5);
     stim_en_fall(10);
+    stim_en_fall(11);
     stim_en_fall(15);
     stim_en_fall(30);
     stim_en_glitch();
+    reset_in_phase(0, 1);
     reset_in_phase(5, -1);
+    reset_in_phase(12, -2);
     reset_in_phase(16, 3);
     reset_in_phase(3, -4);
+    idle_after_reset();
 
     locked();
     low_start();
