@@ -168,19 +168,17 @@ def edge_time(t, v, level, rising=True, after=0.0):
     raise WaveError(f"no {direction} crossing of {level:.6g} after {after:.6g} s")
 
 
-def settling_time(t, i, t_edge, t_end, band=0.01):
-    """Time from t_edge until i stays within band of its final value."""
-    t, i = _pair(t, i, "current")
-    if not t_edge < t_end:
-        raise WaveError(f"settling: edge at {t_edge:.6g} s is not before "
-                        f"the end at {t_end:.6g} s")
-
+def _window(t, i, t_start, t_end):
     # Window with exact ends
-    inside = (t > t_edge) & (t < t_end)
-    times = np.concatenate(([t_edge], t[inside], [t_end]))
-    current = np.concatenate((sample(t, i, t_edge), i[inside], sample(t, i, t_end)))
+    inside = (t > t_start) & (t < t_end)
+    times = np.concatenate(([t_start], t[inside], [t_end]))
+    values = np.concatenate((sample(t, i, t_start), i[inside], sample(t, i, t_end)))
+    return times, values
 
+
+def _final(times, current):
     # Final value over the last 5%
+    t_edge, t_end = times[0], times[-1]
     tail_start = t_end - 0.05 * (t_end - t_edge)
     tail = times > tail_start
     tail_t = np.concatenate(([tail_start], times[tail]))
@@ -188,6 +186,18 @@ def settling_time(t, i, t_edge, t_end, band=0.01):
     final = _trapezoid(tail_t, tail_i) / (t_end - tail_start)
     if final == 0:
         raise WaveError("settling: final current is zero")
+    return final, tail_start
+
+
+def settling_time(t, i, t_edge, t_end, band=0.01):
+    """Time from t_edge until i stays within band of its final value."""
+    t, i = _pair(t, i, "current")
+    if not t_edge < t_end:
+        raise WaveError(f"settling: edge at {t_edge:.6g} s is not before "
+                        f"the end at {t_end:.6g} s")
+
+    times, current = _window(t, i, t_edge, t_end)
+    final, tail_start = _final(times, current)
 
     limit = band * abs(final)
     deviation = current - final
@@ -206,3 +216,23 @@ def settling_time(t, i, t_edge, t_end, band=0.01):
         raise WaveError(f"settling: current does not settle within "
                         f"{100 * band:g}% before {t_end:.6g} s")
     return float(crossing - t_edge)
+
+
+def peak_excess_pct(t, i, t_edge, t_end, span=1e-6):
+    """Largest current within span of t_edge above the final value, in %.
+
+    The final value is the mean over the last 5% of the window, as for
+    settling_time. A phase that never exceeds it gives 0.
+    """
+    t, i = _pair(t, i, "current")
+    if not t_edge + span < t_end:
+        raise WaveError(f"peak: edge at {t_edge:.6g} s plus {span:.6g} s is not "
+                        f"before the end at {t_end:.6g} s")
+
+    times, current = _window(t, i, t_edge, t_end)
+    final, _ = _final(times, current)
+
+    # Overshoot counts only in the direction of the phase current
+    early = times <= t_edge + span
+    peak = float(np.max(np.sign(final) * current[early]))
+    return max(0.0, 100.0 * (peak / abs(final) - 1))

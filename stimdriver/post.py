@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (charge_error_pct, charge_per_phase, dnl_inl, edge_time,
-                      last_cycle, mismatch_pct, residual_per_cycle, settling_time)
+                      last_cycle, mismatch_pct, peak_excess_pct, residual_per_cycle,
+                      settling_time)
 from .waves import WaveError, read_table, read_wave
 
 FILES = {
@@ -18,6 +19,7 @@ FILES = {
     "charge":    "charge.txt",
     "residual":  "residual.txt",
     "settling":  "settling.txt",
+    "peak":      "settling.txt",
 }
 
 
@@ -74,8 +76,12 @@ def residual_figures(wave, period, first, cycles):
     }
 
 
-def settling_figures(wave, sides):
-    """sides maps cath and anod to (after, end, level, rising)."""
+def settling_figures(wave, sides, settling=True):
+    """sides maps cath and anod to (after, end, level, rising).
+
+    Each side gives its peak above the final current in the first microsecond,
+    and with settling also its settling time to 1%.
+    """
     t = wave["time"]
     figures = {}
     for side, (after, end, level, rising) in sides.items():
@@ -83,7 +89,9 @@ def settling_figures(wave, sides):
         if edge > end:
             raise WaveError(f"settling: {side} edge at {edge:.6g} s lies after "
                             f"the window end {end:.6g} s")
-        figures[f"{side}_us"] = 1e6 * settling_time(t, wave[f"i_{side}"], edge, end)
+        if settling:
+            figures[f"{side}_us"] = 1e6 * settling_time(t, wave[f"i_{side}"], edge, end)
+        figures[f"{side}_peak_pct"] = peak_excess_pct(t, wave[f"i_{side}"], edge, end)
     return figures
 
 
@@ -112,12 +120,13 @@ def _parser():
                                       help="time before the first sample (s)")
     commands["residual"].add_argument("--cycles", type=int, required=True)
 
-    for side in ("cath", "anod"):
-        commands["settling"].add_argument(
+    for side, command in [(side, commands[kind]) for kind in ("settling", "peak")
+                          for side in ("cath", "anod")]:
+        command.add_argument(
             f"--{side}", type=float, nargs=3, required=True,
             metavar=("AFTER", "END", "LEVEL"),
             help="window for the logic edge (s) and its level (V)")
-        commands["settling"].add_argument(
+        command.add_argument(
             f"--{side}-edge", choices=("rising", "falling"), default="rising")
     return parser
 
@@ -151,7 +160,7 @@ def figures(arguments):
         "cath": (*arguments.cath, arguments.cath_edge == "rising"),
         "anod": (*arguments.anod, arguments.anod_edge == "rising"),
     }
-    return settling_figures(wave, sides)
+    return settling_figures(wave, sides, settling=arguments.kind == "settling")
 
 
 def main(argv=None):

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from stimdriver.measure import (charge_error_pct, charge_per_phase, dnl_inl, edge_time,
-                                last_cycle, mismatch_pct, residual_per_cycle,
-                                settling_time)
+                                last_cycle, mismatch_pct, peak_excess_pct,
+                                residual_per_cycle, settling_time)
 from stimdriver.waves import WaveError
 
 LSB = 2e-6
@@ -169,3 +169,52 @@ def test_settling_never_settles():
     t = np.linspace(0.0, 4e-6, 401)
     with pytest.raises(WaveError, match="settle"):
         settling_time(t, 1e-6 + 30.0 * t, 1e-6, 4e-6)
+
+
+# ------------------------------------------------------------------------------
+# Phase-start peak
+# ------------------------------------------------------------------------------
+
+def overshoot(final, excess, delay, t_edge=1e-6, tau=0.1e-6):
+    """A step to final after delay whose first 50 ns overshoot by excess."""
+    t = np.linspace(0.0, 10e-6, 100001)
+    after = t - t_edge - delay
+    i = np.where(after > 0, final * (1 + excess * np.exp(-np.clip(after, 0, None) / tau)), 0.0)
+    return t, i
+
+
+@pytest.mark.parametrize("final", [-126e-6, 2e-6])
+def test_peak_known_answer(final):
+    t, i = overshoot(final, 0.25, 0.1e-6)
+    assert peak_excess_pct(t, i, 1e-6, 10e-6) == pytest.approx(25.0, rel=1e-3)
+
+
+def test_peak_counts_first_microsecond_only():
+    t, i = overshoot(126e-6, 0.5, 1.5e-6)
+    assert peak_excess_pct(t, i, 1e-6, 10e-6) == 0.0
+    assert peak_excess_pct(t, i, 1e-6, 10e-6, span=2e-6) == pytest.approx(50.0, rel=1e-3)
+
+
+def test_peak_ignores_opposite_sign():
+    # A dip against the phase current is no overshoot
+    t, i = overshoot(126e-6, -0.5, 0.1e-6)
+    assert peak_excess_pct(t, i, 1e-6, 10e-6) == 0.0
+
+
+def test_peak_larger_of_two_in_either_order():
+    t, i = overshoot(126e-6, 0.1, 0.1e-6)
+    spike = 126e-6 * 0.3 * np.exp(-((t - 1.6e-6) / 20e-9) ** 2)
+    assert peak_excess_pct(t, i + spike, 1e-6, 10e-6) == pytest.approx(30.0, rel=1e-2)
+    spike = 126e-6 * 0.05 * np.exp(-((t - 1.6e-6) / 20e-9) ** 2)
+    assert peak_excess_pct(t, i + spike, 1e-6, 10e-6) == pytest.approx(10.0, rel=1e-2)
+
+
+def test_peak_rejects_bad_input():
+    t, i = overshoot(126e-6, 0.25, 0.1e-6)
+    with pytest.raises(WaveError, match="not before"):
+        peak_excess_pct(t, i, 9.5e-6, 10e-6)
+    i[500] = np.nan
+    with pytest.raises(WaveError, match="not finite"):
+        peak_excess_pct(t, i, 1e-6, 10e-6)
+    with pytest.raises(WaveError, match="zero"):
+        peak_excess_pct(t, np.zeros_like(t), 1e-6, 10e-6)

@@ -21,6 +21,7 @@ ARGUMENTS = {
     "settling":  ["--cath", "0", "5e-6", "0.6", "--anod", "5e-6", "12e-6", "0.6",
                   "--anod-edge", "falling"],
 }
+ARGUMENTS["peak"] = ARGUMENTS["settling"]
 
 
 def run(kind, case, monkeypatch, capsys, extra=()):
@@ -37,10 +38,13 @@ def run(kind, case, monkeypatch, capsys, extra=()):
                    "inl_anod_lsb": 0.45, "mismatch60_pct": 1.0}),
     ("charge",    {"charge_error_pct": 2.0, "q_cath_nc": 6.174, "q_anod_nc": 6.363}),
     ("residual",  {"max_abs_mv": 31.0, "final_mv": 5.0, "cycles": 3}),
-    ("settling",  {"cath_us": 0.824, "anod_us": 0.924}),
+    ("settling",  {"cath_us": 0.824, "cath_peak_pct": 3.1746,
+                   "anod_us": 0.924, "anod_peak_pct": 0.0}),
+    ("peak",      {"cath_peak_pct": 3.1746, "anod_peak_pct": 0.0}),
 ])
 def test_known_answer(kind, answer, monkeypatch, capsys):
-    status, figures, _ = run(kind, kind, monkeypatch, capsys)
+    case = "settling" if kind == "peak" else kind
+    status, figures, _ = run(kind, case, monkeypatch, capsys)
     assert status == 0
     assert figures == pytest.approx(answer, rel=1e-6)
 
@@ -50,6 +54,7 @@ def test_known_answer(kind, answer, monkeypatch, capsys):
     ("charge",    "charge_nan",         "not finite"),
     ("residual",  "residual_backwards", "backwards"),
     ("settling",  "settling_text",      "not a number"),
+    ("peak",      "settling_text",      "not a number"),
     ("residual",  "residual_no_mid",    "no column v_mid"),
     ("charge",    "absent",             "no such file"),
 ])
