@@ -3,8 +3,8 @@
 * abort.sp  stim_en dropped at clock 10 of the second cycle, code 63
 * ==============================================================================
 
-* The second cycle starts at 205 us, and its clock 10 (the interphase) begins
-* at 255 us.
+* The second cycle starts at 205 us, and its clock 10 (the last cathodic clock)
+* begins at 255 us.
 .param cath_bit0=1 cath_bit1=1 cath_bit2=1 cath_bit3=1 cath_bit4=1 cath_bit5=1
 .param trim_bit0=0 trim_bit1=0 trim_bit2=0 stim_stop=256u
 .include channel_run.inc
@@ -15,7 +15,7 @@
 * The charge is read from the 100 nF, so 1 mV across it is 100 pC. mid is
 * fixed, so the change of e1 is the change across the capacitor.
 .meas tran start_v  find v(e1) at=0
-.meas tran after_v  find v(e1) at=320u
+.meas tran after_v  find v(e1) at=330u
 .meas tran end_v    find v(e1) at=610u
 .meas tran imbalance_pc param='abs(end_v - start_v)*100n*1e12'
 .meas tran late_pc      param='abs(end_v - after_v)*100n*1e12'
@@ -24,11 +24,11 @@
 * Phases
 * ------------------------------------------------------------------------------
 * Each phase holds its enable high for 50 us, so the time high counts them.
-* The third cycle would run from 405 us to 515 us.
+* The third cycle would run from 405 us to 525 us.
 .meas tran sink_time    integ v(sink_on)   from=0    to=610u
 .meas tran source_time  integ v(source_on) from=0    to=610u
-.meas tran sink_late    integ v(sink_on)   from=320u to=610u
-.meas tran source_late  integ v(source_on) from=320u to=610u
+.meas tran sink_late    integ v(sink_on)   from=330u to=610u
+.meas tran source_late  integ v(source_on) from=330u to=610u
 .meas tran cathodic_phases param='sink_time/(dvdd*50u)'
 .meas tran anodic_phases   param='source_time/(dvdd*50u)'
 .meas tran late_phase_us   param='abs(sink_late + source_late)/dvdd*1e6'
@@ -40,6 +40,9 @@
 set num_threads=1
 * trtol of the cycle benches
 set xtrtol=7
+* Looser step control, which takes less than half the time steps of the
+* sign-off tolerances and moved a four-cycle residual by under 1 uV.
+option reltol=3e-4 chgtol=1e-13
 .endc
 
 .end

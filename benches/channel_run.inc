@@ -71,8 +71,11 @@ banod  anod_code 0 v = (v(anod0) + 2*v(anod1) + 4*v(anod2) + 8*v(anod3)
 * Step pacing
 * ------------------------------------------------------------------------------
 * d_cosim cannot roll Icarus back when ngspice rejects a step that has already
-* reached a clock event, and the run then fails. This source puts a time-step
-* breakpoint 0.1 us before each of the four clock edges of a cycle at which
-* the logic outputs switch, so those edges are reached with short steps.
-vpace  pace 0 pulse 0 1 4.9u 50u 50u 10u 200u
+* reached a clock event, and the run then fails. This source puts time-step
+* breakpoints 0.1 us before and exactly at each of the six clock edges of a
+* cycle at which the logic outputs switch (5, 10, 60, 65, 70 and 120 us in the
+* first cycle), so those edges are reached with short steps and never crossed
+* by one.
+vpace  pace 0 pwl 0 0 4.9u 0 5u 1 9.9u 0 10u 1 59.9u 0 60u 1 64.9u 0 65u 1
++                 69.9u 0 70u 1 119.9u 0 120u 1 204.9u 0 r=4.9u
 rpace  pace 0 1meg

@@ -13,26 +13,28 @@ vdvdd  dvdd 0 {dvdd}
 ibias  vdd  ibias 10u
 
 * ------------------------------------------------------------------------------
-* Code 63, sink from 10 us, source from 70 us
+* Code 63, sink from 10 us, source from 70 us, bits a clock ahead
 * ------------------------------------------------------------------------------
-vsink   sink_drive   0 pwl 0 0 10u 0 10.0005u {dvdd} 48u {dvdd} 48.0005u 0
-vsource source_drive 0 pwl 0 0 70u 0 70.0005u {dvdd} 108u {dvdd} 108.0005u 0
+vsink   sink_phase   0 pwl 0 0 10u 0 10.0005u {dvdd} 48u {dvdd} 48.0005u 0
+vsource source_phase 0 pwl 0 0 70u 0 70.0005u {dvdd} 108u {dvdd} 108.0005u 0
+vsinkb  sink_bits    0 pwl 0 0 5u 0 5.0005u {dvdd} 48u {dvdd} 48.0005u 0
+vsrcb   source_bits  0 pwl 0 0 65u 0 65.0005u {dvdd} 108u {dvdd} 108.0005u 0
 vidle   idle_drive   0 0
 
-rs0  sink_drive   sink0     1k
-rs1  sink_drive   sink1     1k
-rs2  sink_drive   sink2     1k
-rs3  sink_drive   sink3     1k
-rs4  sink_drive   sink4     1k
-rs5  sink_drive   sink5     1k
-rson sink_drive   sink_on   1k
-rp0  source_drive source0   1k
-rp1  source_drive source1   1k
-rp2  source_drive source2   1k
-rp3  source_drive source3   1k
-rp4  source_drive source4   1k
-rp5  source_drive source5   1k
-rpon source_drive source_on 1k
+rs0  sink_bits    sink0     1k
+rs1  sink_bits    sink1     1k
+rs2  sink_bits    sink2     1k
+rs3  sink_bits    sink3     1k
+rs4  sink_bits    sink4     1k
+rs5  sink_bits    sink5     1k
+rson sink_phase   sink_on   1k
+rp0  source_bits  source0   1k
+rp1  source_bits  source1   1k
+rp2  source_bits  source2   1k
+rp3  source_bits  source3   1k
+rp4  source_bits  source4   1k
+rp5  source_bits  source5   1k
+rpon source_phase source_on 1k
 re0  idle_drive   extra0    1k
 re1  idle_drive   extra1    1k
 re2  idle_drive   extra2    1k

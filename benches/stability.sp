@@ -1,6 +1,6 @@
-* stability  Loop gain of both regulated cascodes at codes 1, 8 and 63
+* stability  Loop gain of both regulated cascodes at codes 1, 8 and 63, and in the pre-phase
 * ==============================================================================
-* stability.sp  Regulated-cascode loop gain, codes 1, 8 and 63
+* stability.sp  Regulated-cascode loop gain, codes 1, 8 and 63, and pre-phase
 * ==============================================================================
 * Each loop is broken between the op-amp output (drive) and the output device
 * gate (gate), which the channel joins. The margin is wrapped into -180 to
@@ -57,10 +57,10 @@ xlpon inon  pon ponb pokn dvdd vdd 0 level_up
 * ------------------------------------------------------------------------------
 * Both output paths, each into its own electrode
 * ------------------------------------------------------------------------------
-xsink sb0 sb1 sb2 sb3 sb4 sb5 vbn ibias xn 0 sink_array
-xrcs  xn elecn vrefn son sonb pokn ibopn irepn dn gn vdd 0 regcas_sink
-xsrc  pb0n pb1n pb2n pb3n pb4n pb5n pe0n pe1n pe2n vbp vcp xp vdd source_array
-xrcp  xp elecp vrefp pon ponb pok ibopp irepp dp gp vdd 0 regcas_source
+xsink sb0 sb1 sb2 sb3 sb4 sb5 son sdump vbn ibias xn irepn 0 sink_array
+xrcs  xn elecn vrefn son sonb pokn ibopn irepn dn gn sdump vdd 0 regcas_sink
+xsrc  pb0n pb1n pb2n pb3n pb4n pb5n pe0n pe1n pe2n ponb pdump vbp vcp xp irepp vdd source_array
+xrcp  xp elecp vrefp pon ponb pok ibopp irepp dp gp pdump vdd 0 regcas_source
 xwin  elecn ibchi ibclo hi lo dvdd vdd 0 window
 chi   hi 0 5f
 clo   lo 0 5f
@@ -245,6 +245,114 @@ let low_p = (ac2.margin_p + ac4.margin_p - abs(ac2.margin_p - ac4.margin_p))/2
 let cath_pm_deg = (low_n + ac6.margin_n - abs(low_n - ac6.margin_n))/2
 let anod_pm_deg = (low_p + ac6.margin_p - abs(low_p - ac6.margin_p))/2
 print cath_pm_deg anod_pm_deg
+
+* pre-phase, code 1: on low, the units dump into irep
+alter von dc=0
+alter vbit0 dc=$level
+alter vbit1 dc=0
+alter vbit2 dc=0
+alter vbit3 dc=0
+alter vbit4 dc=0
+alter vbit5 dc=0
+alter vin acmag=1
+alter vip acmag=1
+alter iin acmag=0
+alter iip acmag=0
+ac dec 20 100 1g
+let voltage_n = -v(dn)/v(gn)
+let voltage_p = -v(dp)/v(gp)
+alter vin acmag=0
+alter vip acmag=0
+alter iin acmag=1
+alter iip acmag=1
+ac dec 20 100 1g
+let current_n = i(vin)/(1 - i(vin))
+let current_p = i(vip)/(1 - i(vip))
+let loop_n = (ac7.voltage_n*current_n - 1)/(ac7.voltage_n + current_n + 2)
+let loop_p = (ac7.voltage_p*current_p - 1)/(ac7.voltage_p + current_p + 2)
+let gain_n = db(loop_n)
+let gain_p = db(loop_p)
+let phase_n = 180*cph(loop_n)/pi
+let phase_p = 180*cph(loop_p)/pi
+meas ac unity_n when gain_n=0
+meas ac unity_p when gain_p=0
+meas ac crossing_n find phase_n at=unity_n
+meas ac crossing_p find phase_p at=unity_p
+let margin_n = 180 + crossing_n
+while margin_n > 180
+  let margin_n = margin_n - 360
+end
+while margin_n <= -180
+  let margin_n = margin_n + 360
+end
+let margin_p = 180 + crossing_p
+while margin_p > 180
+  let margin_p = margin_p - 360
+end
+while margin_p <= -180
+  let margin_p = margin_p + 360
+end
+let unity_cath_pre1_mhz = unity_n/1e6
+let unity_anod_pre1_mhz = unity_p/1e6
+let pm_cath_pre1_deg = margin_n
+let pm_anod_pre1_deg = margin_p
+print unity_cath_pre1_mhz unity_anod_pre1_mhz pm_cath_pre1_deg pm_anod_pre1_deg
+
+* pre-phase, code 63
+alter vbit0 dc=$level
+alter vbit1 dc=$level
+alter vbit2 dc=$level
+alter vbit3 dc=$level
+alter vbit4 dc=$level
+alter vbit5 dc=$level
+alter vin acmag=1
+alter vip acmag=1
+alter iin acmag=0
+alter iip acmag=0
+ac dec 20 100 1g
+let voltage_n = -v(dn)/v(gn)
+let voltage_p = -v(dp)/v(gp)
+alter vin acmag=0
+alter vip acmag=0
+alter iin acmag=1
+alter iip acmag=1
+ac dec 20 100 1g
+let current_n = i(vin)/(1 - i(vin))
+let current_p = i(vip)/(1 - i(vip))
+let loop_n = (ac9.voltage_n*current_n - 1)/(ac9.voltage_n + current_n + 2)
+let loop_p = (ac9.voltage_p*current_p - 1)/(ac9.voltage_p + current_p + 2)
+let gain_n = db(loop_n)
+let gain_p = db(loop_p)
+let phase_n = 180*cph(loop_n)/pi
+let phase_p = 180*cph(loop_p)/pi
+meas ac unity_n when gain_n=0
+meas ac unity_p when gain_p=0
+meas ac crossing_n find phase_n at=unity_n
+meas ac crossing_p find phase_p at=unity_p
+let margin_n = 180 + crossing_n
+while margin_n > 180
+  let margin_n = margin_n - 360
+end
+while margin_n <= -180
+  let margin_n = margin_n + 360
+end
+let margin_p = 180 + crossing_p
+while margin_p > 180
+  let margin_p = margin_p - 360
+end
+while margin_p <= -180
+  let margin_p = margin_p + 360
+end
+let unity_cath_pre63_mhz = unity_n/1e6
+let unity_anod_pre63_mhz = unity_p/1e6
+let pm_cath_pre63_deg = margin_n
+let pm_anod_pre63_deg = margin_p
+print unity_cath_pre63_mhz unity_anod_pre63_mhz pm_cath_pre63_deg pm_anod_pre63_deg
+
+* worst of the two pre-phase loops
+let cath_pre_pm_deg = (ac8.margin_n + ac10.margin_n - abs(ac8.margin_n - ac10.margin_n))/2
+let anod_pre_pm_deg = (ac8.margin_p + ac10.margin_p - abs(ac8.margin_p - ac10.margin_p))/2
+print cath_pre_pm_deg anod_pre_pm_deg
 .endc
 
 .end

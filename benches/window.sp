@@ -53,6 +53,8 @@ xwin   elec ibhi iblo hi lo dvdd vdd 0 window
 
 .control
 set num_threads=1
+* The noise analysis needs the Sparse 1.3 solver, not KLU.
+option sparse
 
 * ------------------------------------------------------------------------------
 * Static trip points and offsets

@@ -46,14 +46,14 @@ xlpon source_on pon  ponb  pokn dvdd vdd vss level_up
 * ------------------------------------------------------------------------------
 * Sink path
 * ------------------------------------------------------------------------------
-xsink sb0 sb1 sb2 sb3 sb4 sb5 vbn ibias xn vss sink_array
-xrcs  xn elec vrefn son sonb pokn ibopn irepn gn gn vdd vss regcas_sink
+xsink sb0 sb1 sb2 sb3 sb4 sb5 son sdump vbn ibias xn irepn vss sink_array
+xrcs  xn elec vrefn son sonb pokn ibopn irepn gn gn sdump vdd vss regcas_sink
 
 * ------------------------------------------------------------------------------
 * Source path
 * ------------------------------------------------------------------------------
-xsrc  pb0n pb1n pb2n pb3n pb4n pb5n pe0n pe1n pe2n vbp vcp xp vdd source_array
-xrcp  xp elec vrefp pon ponb pok ibopp irepp gp gp vdd vss regcas_source
+xsrc  pb0n pb1n pb2n pb3n pb4n pb5n pe0n pe1n pe2n ponb pdump vbp vcp xp irepp vdd source_array
+xrcp  xp elec vrefp pon ponb pok ibopp irepp gp gp pdump vdd vss regcas_source
 
 * ------------------------------------------------------------------------------
 * Window
@@ -63,25 +63,23 @@ xwin  elec ibchi ibclo hi lo dvdd vdd vss window
 * ------------------------------------------------------------------------------
 * Wire loads, estimated
 * ------------------------------------------------------------------------------
-xwe   elec vss cparasitic c=150f   $ output bus to the pad
-xwxn  xn   vss cparasitic c=60f    $ summing bus beside the array
-xwxp  xp   vss cparasitic c=60f
-xwgn  gn   vss cparasitic c=20f
-xwgp  gp   vss cparasitic c=20f
-xwb0  sb0  vss cparasitic c=30f    $ bit lines over the array columns
-xwb1  sb1  vss cparasitic c=30f
-xwb2  sb2  vss cparasitic c=30f
-xwb3  sb3  vss cparasitic c=30f
-xwb4  sb4  vss cparasitic c=30f
-xwb5  sb5  vss cparasitic c=30f
-xwp0  pb0n vss cparasitic c=30f
-xwp1  pb1n vss cparasitic c=30f
-xwp2  pb2n vss cparasitic c=30f
-xwp3  pb3n vss cparasitic c=30f
-xwp4  pb4n vss cparasitic c=30f
-xwp5  pb5n vss cparasitic c=30f
-xwe0  pe0n vss cparasitic c=30f
-xwe1  pe1n vss cparasitic c=30f
-xwe2  pe2n vss cparasitic c=30f
+* The sink array is simulated extracted, so its bit, steering and bus wires
+* carry their drawn capacitance and have no estimate here.
+xwe   elec  vss cparasitic c=150f   $ output bus to the pad
+xwxp  xp    vss cparasitic c=60f    $ summing bus beside the source array
+xwdp  irepp vss cparasitic c=60f    $ dump bus beside the source array
+xwgn  gn    vss cparasitic c=20f
+xwgp  gp    vss cparasitic c=20f
+xwp0  pb0n  vss cparasitic c=30f    $ bit lines over the source array columns
+xwp1  pb1n  vss cparasitic c=30f
+xwp2  pb2n  vss cparasitic c=30f
+xwp3  pb3n  vss cparasitic c=30f
+xwp4  pb4n  vss cparasitic c=30f
+xwp5  pb5n  vss cparasitic c=30f
+xwe0  pe0n  vss cparasitic c=30f
+xwe1  pe1n  vss cparasitic c=30f
+xwe2  pe2n  vss cparasitic c=30f
+xwpo  ponb  vss cparasitic c=30f    $ steering lines over the source array rows
+xwpd  pdump vss cparasitic c=30f
 
 .ends channel
