@@ -2,26 +2,42 @@
 # Makefile  Build and check the stimulator channel
 # ==============================================================================
 
-PYTHON ?= python3
+PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/stimdriver.toml
+
+# KLayout's Python module and the kit's PCells
+KLAYOUT_PYTHON ?= $(PYTHON)
+KLAYOUT_ENV    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
 
-.PHONY: all setup rtl test signoff channel clean
+.PHONY: all setup rtl layout picture test signoff channel crossings residual-mismatch peak-sweep clean
 
-all: rtl
+all: rtl layout
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -c "import klayout.db" 2>/dev/null \
+	    || $(PYTHON) -m pip install -q --disable-pip-version-check klayout
 
 rtl: build/rtl/balance_shell.vvp
 
 build/rtl/balance_shell.vvp: rtl/balance_ctrl.sv rtl/balance_shell.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+layout: build/gds/sink_array.gds
+
+build/gds/sink_array.gds: layout/sink_array.py
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/sink_array.py
+
+picture: doc/sink_array_layout.png
+
+doc/sink_array_layout.png: build/gds/sink_array.gds layout/sink_array_png.py
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/sink_array_png.py $< $@
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -36,6 +52,19 @@ signoff: all
 
 channel: setup all
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# ------------------------------------------------------------------------------
+# Recorded runs, outside CI
+# ------------------------------------------------------------------------------
+
+crossings: setup all
+	bash runs/crossings.sh doc/crossings.md
+
+residual-mismatch: setup all
+	bash runs/mismatch.sh doc/residual_mismatch.md
+
+peak-sweep: setup all
+	bash runs/peak_sweep.sh doc/peak_sweep.md
 
 clean:
 	rm -rf build
