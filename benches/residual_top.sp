@@ -12,9 +12,9 @@ set num_threads=1
 * XSPICE lowers trtol to 1; the default of 7 gave the same phase charge to
 * 0.002% in half the time.
 set xtrtol=7
-* Looser step control, which takes less than half the time steps of the
-* sign-off tolerances and moved a four-cycle residual by under 1 uV.
-option reltol=3e-4 chgtol=1e-13
+* A charge tolerance of 0.1 fC takes 40 % fewer time steps than the default
+* and moved a four-cycle residual by under 1 uV.
+option chgtol=1e-13
 save v(elec) v(mid) v(anod_code)
 tran 1u 12006u 0 2.5u
 

@@ -161,3 +161,109 @@ checked against the design as built.
        clears its threshold by more than the accumulated model error.
      - Not built (model and agreement benches); the rule stands with the
        model_agreement row on signoff/pending.
+
+4. Review of the first channel
+==============================
+
+The first channel, built at every corner on the schematic, was read as
+netlists and as waveforms of the channel bench at tt. One serious fault was
+found, listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - F1
+     - Every phase starts at about 235 uA against 126 uA settled, for 0.1 to
+       0.2 us. The unit drains collapse between phases, and the charge that
+       the source devices release when the bits close kicks vbn and the
+       cascode gate line (doc/failures.rst, note 9).
+     - serious
+     - Each bit closes a clock before its phase and carries its current into
+       the replica of the output device, and a steering pair moves it to the
+       summing node at the phase start. The sequence gains a pre-phase clock
+       for each side.
+     - Rows phase_peak_cathodic and phase_peak_anodic (code 63) and
+       phase_peak_cathodic_low and phase_peak_anodic_low (code 1, the worst
+       of the 63 codes at every corner, make peak-sweep), limit 20 % at every
+       corner, bench settling and settling_low on the extracted array.
+
+5. Review of the steered unit cell
+==================================
+
+The fix of F1 changed the architecture, so the changed plan was read by one
+fresh reviewer who had only the specification, the plan and the change. The
+reviewer worked quiescent current, power-up, stim_en falling, reset in mid
+phase, codes 0 and 1, headroom, the loops and the timing of the steering by
+hand. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - T1
+     - The output and dump switches take the two outputs of one level
+       shifter, whose falling output leads. On the sink side both switches
+       are then open for a few ns at the phase start and the units begin to
+       collapse.
+     - serious
+     - The dump gate is an inverter driven by the output switch's gate, so the
+       output switch always closes first (doc/failures.rst, note 10).
+     - In a trial at tt the gap moved the code-63 sink peak from 4.7 to 5.8 %
+       and, through T3, the code-1 source peak from 6.6 to 55 %. Rows
+       phase_peak_* on benches settling and settling_low.
+   * - T2
+     - The enlarged replica and the closed output switches load the op-amp
+       output and the summing node, and the margin at code 1 was estimated
+       to fall to 45 to 50 degrees. The loop through the replica was not
+       checked at all.
+     - serious
+     - The stability bench measures the loop while the units dump into the
+       replica, at codes 1 and 63, with project rows of 60 degrees at every
+       corner.
+     - Bench stability at tt on the extracted array: 82.9 degrees (sink) and
+       75.0 degrees (source) at code 1, so the estimate did not show.
+       Pre-phase loop: 85.5 and 78.3 degrees.
+   * - T3
+     - At code 1 the summing node idles 0.3 to 0.4 V from its regulated
+       level, and the single unit's 2 uA must recharge it, estimated at
+       11 to 47 % of overshoot.
+     - minor
+     - The fix of T1 lets the dump node pull the summing node to its level
+       during the overlap.
+     - Shown at 55 % (source, tt) before the fix of T1. Rows
+       phase_peak_cathodic_low and phase_peak_anodic_low on code 1.
+   * - T4
+     - If the counter idles at a count whose bits are on, the units dump in
+       idle and draw up to 126 uA.
+     - minor
+     - Every output of the logic is gated with the run state, so no bit is on
+       while the counter idles.
+     - Logic bench case idle_after_reset_code_63. Bench quiescent runs at
+       code 63 with stim_en low: 75.4 uA at tt.
+   * - T5
+     - The extra devices make each 60-cycle run longer than the 10 minutes
+       planned.
+     - minor
+     - The steering pair moved from the units to one pair a bit, the dummies
+       hold a source and a cascode, and the cycle benches use a looser step
+       control (doc/failures.rst, note 12).
+     - CPU times in the README, from the sign-off run.
+
+The reviewer found these cases sound: quiescent current (92 uA planned at tt),
+power-up with the pok clamp (under 0.1 pC), stim_en falling in the pre-phase
+or in the phase (the cycle completes), reset in the pre-phase clocks, code 0
+(no edges), the headroom of the lengthened stack at slow_cold (0.33 V needed,
+0.35 V available), the phase-end race between bits and the on line (at most
+1.3 pC) and the comparator timing (the decision comes 85 us after the anodic
+phase).

@@ -92,3 +92,71 @@ under 0.6 pC, and pok rose only about 0.1 V of dvdd after the shifters began
 to follow their inputs. Each level_up now has a hold input, driven by pokn,
 which pulls its latch to the off state until dvdd is valid. Every switch is now
 open while dvdd is absent, and the channel draws 69 to 71 uA.
+
+9. Every phase starting at nearly twice its current
+===================================================
+
+The channel bench at tt showed the electrode current at about 235 uA for 0.1 to
+0.2 us at each phase start, against 126 uA settled (87 % above it), about 20 pC
+a phase. With its switch open a unit's source device sat in deep triode with
+its drain at the rail. When the bits closed, the 63 drains rose to 0.23 V, and
+the channel charge that the sources released kicked vbn from 0.75 to 0.815 V
+and the cascode gate line from 0.93 to 1.18 V. The same edge moved vbp and
+vrefp, so the source side felt every sink edge. Each bit now closes one clock
+(5 us) before its phase and carries its current into the replica of the
+output device (the dump node) until the phase starts, when a steering pair
+moves it to the summing node. The kick then falls a clock before the phase,
+and the replica sets the output gate to its level for the code. The peak fell
+to 4.4 % (sink) and 0.4 % (source) at code 63 in the settling bench at tt.
+
+10. A gap in the steering at the phase start
+============================================
+
+The first steered cell drove its output and dump switches from the two outputs
+of one level shifter. Its reviewer showed that the falling output leads, so on
+the sink side both switches are open for a few ns and the units begin to
+collapse. At code 1 the source summing node also idled 0.46 V below vrefp,
+and its single unit took 0.3 us to charge it while the op-amp drove the gate
+off, which gave a peak 55 % above the settled current at tt. The dump gate is
+now an inverter driven by the output switch's gate, so the output switch
+always closes first. During the overlap the dump node, which the replica
+holds at vref, pulls the summing node to its level, and the code-1 peak fell
+to 6.6 %.
+
+11. Co-simulation stopping at the anodic phase end
+==================================================
+
+With six switching clock edges a cycle, the residual bench at fast_hot stopped
+at the first anodic phase end with a time step too small 1 ns after the clock
+edge, and at slow_cold it reported "time reversal in Icarus Shim VPI" at a
+cathodic phase start after 30 cycles. The same circuit driven by PWL sources
+ran through. The step-pacing source now puts a breakpoint exactly at each
+switching clock edge as well as 0.1 us before it, and the runs went through.
+
+12. Channel benches too slow on the extracted array
+===================================================
+
+The first drawn array held five devices a unit (source, cascode, bit switch
+and a steering pair) and dummy units of five devices, 520 PSP transistors in
+all. The 60-cycle benches then took 15 to 22 minutes of one core, about three
+times as long as before, and a profile put the time in device evaluation, 30 %
+of it in the 205 dummy transistors. The steering pair moved out of the units to
+one pair a bit, drawn with at most eight fingers, and the dummies became a
+source and a cascode each, so the extracted array now holds 305 transistors.
+Every bench except the window bench uses KLU, and the cycle benches use a
+charge tolerance of 0.1 fC, which took 40 % fewer steps and moved a four-cycle
+residual at fast_hot by under 1 uV. A relative tolerance of 3e-4 on top of it
+took fewer steps again, but three of sixteen 60-cycle runs then stopped with a
+time step too small about 1.3 us after an anodic phase end, so it is used only
+in the linearity bench.
+
+13. Linearity bench stopping at code edges
+==========================================
+
+With the steered units, 4 of the 50 mismatch samples of the linearity bench
+stopped with a time step too small at a code edge of the source DAC, each
+reached with a step near the 100 ns limit. A source now puts a breakpoint
+20 ns before every code edge, and six samples that included a failing one ran
+through. Setting each code while the on line was low, as in a stimulation
+cycle, was tried first: it stopped within the first seven codes in every sample and
+took five times as many steps.
