@@ -3,7 +3,7 @@
 * settling.sp  Code-63 phases into the electrode, timed from the logic edge
 * ==============================================================================
 
-.param code_bit0=1 code_bit1=1 code_bit2=1 code_bit3=1 code_bit4=1 code_bit5=1
+.param sink_code=63 source_code=63
 .include settling_run.inc
 
 .control

@@ -1,17 +1,16 @@
-* settling_low  Phase-start peak of both DACs at code 1
+* settling_low  Phase-start peak of both DACs at one code below 63
 * ==============================================================================
-* settling_low.sp  Peak current at a phase start, code 1
+* settling_low.sp  Peak current at a phase start, both sides at one code
 * ==============================================================================
-* Code 1 gives the largest peak of the 63 codes at each corner (make
-* peak-sweep, which sets code through signoff's --at).
+* Both sides take the code, 1 unless signoff sets it (a row's at, or --at).
+* Over the codes 1 to 63 at the three corners (make peak-sweep), the source
+* peak was largest at code 1 at every corner. The sink peak was flat within
+* 0.3 percentage points from code 24 to 63, and largest at code 50
+* (fast_hot), so the rows run this deck at codes 1 and 50.
 
 .param code=1
-.param code_bit0={floor(code/1)  - 2*floor(code/2)}
-.param code_bit1={floor(code/2)  - 2*floor(code/4)}
-.param code_bit2={floor(code/4)  - 2*floor(code/8)}
-.param code_bit3={floor(code/8)  - 2*floor(code/16)}
-.param code_bit4={floor(code/16) - 2*floor(code/32)}
-.param code_bit5={floor(code/32) - 2*floor(code/64)}
+.param sink_code={code}
+.param source_code={code}
 .include settling_run.inc
 
 .control

@@ -1,10 +1,23 @@
 * ==============================================================================
 * settling_run.inc  Channel and electrode for the phase-edge benches
 * ==============================================================================
-* The including deck sets the code bit by bit (code_bit0..5, each 0 or 1).
-* Both sides take the same code.
+* The including deck sets the code of each side, sink_code and source_code
+* (0 to 63), which are split into bits here.
 
 .include ../design/channel.sp
+
+.param sink_code_bit0={floor(sink_code/1)  - 2*floor(sink_code/2)}
+.param sink_code_bit1={floor(sink_code/2)  - 2*floor(sink_code/4)}
+.param sink_code_bit2={floor(sink_code/4)  - 2*floor(sink_code/8)}
+.param sink_code_bit3={floor(sink_code/8)  - 2*floor(sink_code/16)}
+.param sink_code_bit4={floor(sink_code/16) - 2*floor(sink_code/32)}
+.param sink_code_bit5={floor(sink_code/32) - 2*floor(sink_code/64)}
+.param source_code_bit0={floor(source_code/1)  - 2*floor(source_code/2)}
+.param source_code_bit1={floor(source_code/2)  - 2*floor(source_code/4)}
+.param source_code_bit2={floor(source_code/4)  - 2*floor(source_code/8)}
+.param source_code_bit3={floor(source_code/8)  - 2*floor(source_code/16)}
+.param source_code_bit4={floor(source_code/16) - 2*floor(source_code/32)}
+.param source_code_bit5={floor(source_code/32) - 2*floor(source_code/64)}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -20,18 +33,18 @@ vsink   sink_phase   0 pwl 0 0 10u 0 10.0005u {dvdd} 60u {dvdd} 60.0005u 0
 vsource source_phase 0 pwl 0 0 70u 0 70.0005u {dvdd} 120u {dvdd} 120.0005u 0
 vidle   idle_drive   0 0
 
-vsb0 sink_bit0   0 pwl 0 0 5u 0 5.0005u {code_bit0*dvdd} 60u {code_bit0*dvdd} 60.0005u 0
-vsb1 sink_bit1   0 pwl 0 0 5u 0 5.0005u {code_bit1*dvdd} 60u {code_bit1*dvdd} 60.0005u 0
-vsb2 sink_bit2   0 pwl 0 0 5u 0 5.0005u {code_bit2*dvdd} 60u {code_bit2*dvdd} 60.0005u 0
-vsb3 sink_bit3   0 pwl 0 0 5u 0 5.0005u {code_bit3*dvdd} 60u {code_bit3*dvdd} 60.0005u 0
-vsb4 sink_bit4   0 pwl 0 0 5u 0 5.0005u {code_bit4*dvdd} 60u {code_bit4*dvdd} 60.0005u 0
-vsb5 sink_bit5   0 pwl 0 0 5u 0 5.0005u {code_bit5*dvdd} 60u {code_bit5*dvdd} 60.0005u 0
-vpb0 source_bit0 0 pwl 0 0 65u 0 65.0005u {code_bit0*dvdd} 120u {code_bit0*dvdd} 120.0005u 0
-vpb1 source_bit1 0 pwl 0 0 65u 0 65.0005u {code_bit1*dvdd} 120u {code_bit1*dvdd} 120.0005u 0
-vpb2 source_bit2 0 pwl 0 0 65u 0 65.0005u {code_bit2*dvdd} 120u {code_bit2*dvdd} 120.0005u 0
-vpb3 source_bit3 0 pwl 0 0 65u 0 65.0005u {code_bit3*dvdd} 120u {code_bit3*dvdd} 120.0005u 0
-vpb4 source_bit4 0 pwl 0 0 65u 0 65.0005u {code_bit4*dvdd} 120u {code_bit4*dvdd} 120.0005u 0
-vpb5 source_bit5 0 pwl 0 0 65u 0 65.0005u {code_bit5*dvdd} 120u {code_bit5*dvdd} 120.0005u 0
+vsb0 sink_bit0   0 pwl 0 0 5u 0 5.0005u {sink_code_bit0*dvdd} 60u {sink_code_bit0*dvdd} 60.0005u 0
+vsb1 sink_bit1   0 pwl 0 0 5u 0 5.0005u {sink_code_bit1*dvdd} 60u {sink_code_bit1*dvdd} 60.0005u 0
+vsb2 sink_bit2   0 pwl 0 0 5u 0 5.0005u {sink_code_bit2*dvdd} 60u {sink_code_bit2*dvdd} 60.0005u 0
+vsb3 sink_bit3   0 pwl 0 0 5u 0 5.0005u {sink_code_bit3*dvdd} 60u {sink_code_bit3*dvdd} 60.0005u 0
+vsb4 sink_bit4   0 pwl 0 0 5u 0 5.0005u {sink_code_bit4*dvdd} 60u {sink_code_bit4*dvdd} 60.0005u 0
+vsb5 sink_bit5   0 pwl 0 0 5u 0 5.0005u {sink_code_bit5*dvdd} 60u {sink_code_bit5*dvdd} 60.0005u 0
+vpb0 source_bit0 0 pwl 0 0 65u 0 65.0005u {source_code_bit0*dvdd} 120u {source_code_bit0*dvdd} 120.0005u 0
+vpb1 source_bit1 0 pwl 0 0 65u 0 65.0005u {source_code_bit1*dvdd} 120u {source_code_bit1*dvdd} 120.0005u 0
+vpb2 source_bit2 0 pwl 0 0 65u 0 65.0005u {source_code_bit2*dvdd} 120u {source_code_bit2*dvdd} 120.0005u 0
+vpb3 source_bit3 0 pwl 0 0 65u 0 65.0005u {source_code_bit3*dvdd} 120u {source_code_bit3*dvdd} 120.0005u 0
+vpb4 source_bit4 0 pwl 0 0 65u 0 65.0005u {source_code_bit4*dvdd} 120u {source_code_bit4*dvdd} 120.0005u 0
+vpb5 source_bit5 0 pwl 0 0 65u 0 65.0005u {source_code_bit5*dvdd} 120u {source_code_bit5*dvdd} 120.0005u 0
 
 rs0  sink_bit0    sink0     1k
 rs1  sink_bit1    sink1     1k
