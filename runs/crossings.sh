@@ -39,15 +39,29 @@ wait
     echo "# Range crossings"
     echo
     echo "Each bench was run once at each crossing corner of runs/crossings.toml"
-    echo "on the netlists that signoff/stimdriver.toml names. The first line under"
-    echo "each heading is what the bench printed, and the table is signoff's own."
+    echo "on the netlists that signoff/stimdriver.toml names. The next table counts,"
+    echo "for each run, the exit status of signoff sim and the rows of signoff's"
+    echo "table that were met and not met. Under each heading that follows are the"
+    echo "lines that the bench printed (or the end of the log, if it printed none)"
+    echo "and the table."
+    echo
+    echo "| Bench | Corner | Exit | Rows met | Rows not met |"
+    echo "|---|---|---|---|---|"
+    for bench in $BENCHES; do
+        for corner in $CORNERS; do
+            status=$(grep "^exit" "$OUT/$bench.$corner.log" | tail -n 1 | cut -d' ' -f2)
+            met=$(grep -c '| met' "$OUT/$bench.$corner.md")
+            rows=$(grep '^| ' "$OUT/$bench.$corner.md" | grep -vc '^| Row |')
+            echo "| $bench | $corner | ${status:-none} | $met | $((rows - met)) |"
+        done
+    done
     for bench in $BENCHES; do
         for corner in $CORNERS; do
             echo
             echo "## $bench at $corner"
             echo
             echo '```'
-            grep -m1 "^$bench $corner:" "$OUT/$bench.$corner.log" || tail -n 3 "$OUT/$bench.$corner.log"
+            grep -E "^$bench $corner[ :]" "$OUT/$bench.$corner.log" || tail -n 3 "$OUT/$bench.$corner.log"
             grep "^exit" "$OUT/$bench.$corner.log"
             echo '```'
             echo
