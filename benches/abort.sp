@@ -34,7 +34,11 @@
 .meas tran late_phase_us   param='abs(sink_late + source_late)/dvdd*1e6'
 
 .save v(e1) v(sink_on) v(source_on)
-.tran 1u 610u 0 2.5u
+* With a 2.5 us step cap, 6 of 50 mismatch samples at fast_hot stopped with a
+* time step too small, at phase starts and in idle, one of them while a
+* comparator output left its rail with the electrode resting near its
+* threshold. A 1 us cap ran two of them through.
+.tran 1u 610u 0 1u
 
 .control
 set num_threads=1

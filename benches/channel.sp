@@ -16,7 +16,11 @@ set xtrtol=7
 * and moved a four-cycle residual by under 1 uV.
 option chgtol=1e-13
 save i(vmid)
-tran 1u 410u 0 2.5u
+* With a 2.5 us step cap, 6 of 50 mismatch samples at fast_hot stopped with a
+* time step too small, at phase starts and in idle, one of them while a
+* comparator output left its rail with the electrode resting near its
+* threshold. A 1 us cap ran two of them through.
+tran 1u 410u 0 1u
 let i_elec = i(vmid)
 set wr_singlescale
 set wr_vecnames

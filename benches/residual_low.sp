@@ -16,7 +16,11 @@ set xtrtol=7
 * and moved a four-cycle residual by under 1 uV.
 option chgtol=1e-13
 save v(elec) v(mid) v(anod_code)
-tran 1u 12006u 0 2.5u
+* With a 2.5 us step cap, 6 of 50 mismatch samples at fast_hot stopped with a
+* time step too small, at phase starts and in idle, one of them while a
+* comparator output left its rail with the electrode resting near its
+* threshold. A 1 us cap ran two of them through.
+tran 1u 12006u 0 1u
 
 * Trim movement. hi and lo also toggle during every phase, when the electrode
 * sits 0.63 V away through its 5 kOhm, so only the code shows what the logic
