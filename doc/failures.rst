@@ -160,3 +160,21 @@ reached with a step near the 100 ns limit. A source now puts a breakpoint
 through. Setting each code while the on line was low, as in a stimulation
 cycle, was tried first: it stopped within the first seven codes in every sample and
 took five times as many steps.
+
+14. Mismatch samples stopping in the 60-cycle bench
+===================================================
+
+The first run of ``make residual-mismatch`` (the residual bench at fast_hot
+over 50 seeds) lost 6 samples to a time step too small, at 6.1 to 11.2 ms.
+Three stopped 60 ns after a cathodic phase start, one 1.9 us after the sink
+bits closed, and two 1.3 and 3.7 us after an anodic phase end. Every nominal
+corner had run through. A rerun of one sample
+that saved more nodes showed the electrode resting 32.4 mV from mid supply,
+within a millivolt of the upper threshold at 3.6 V, and the upper
+comparator's output leaving its rail ever faster while the steps were 0.3 to
+0.7 us long. With the time step capped at 1 us in place of 2.5 us, two of the
+failing samples (8 and 41) ran through, and the step count rose by 16 %.
+Every bench that runs the comparators with the logic through phases (channel,
+abort and the three 60-cycle benches) now caps its step at 1 us. A run with
+the default charge tolerance in place of 0.1 fC was started on four failing
+samples and stopped unfinished.
