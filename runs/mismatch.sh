@@ -2,10 +2,13 @@
 # ==============================================================================
 # mismatch.sh  Residual over 50 mismatch seeds at fast_hot, into one record
 # ==============================================================================
+# Each seed's figure is read from what the bench printed in its own run folder,
+# so a seed that failed is listed with its error rather than dropped.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
 OUT=build/signoff/mismatch
+RUNS=$OUT/spec/residual
 RECORD=${1:-doc/residual_mismatch.md}
 LOG=build/mismatch.log
 mkdir -p build
@@ -19,14 +22,53 @@ status=$?
     echo "# Residual over mismatch"
     echo
     echo "The residual bench was run at fast_hot over 50 fixed mismatch seeds with"
-    echo "runs/mismatch.toml (signoff sim exited with $status). The table is signoff's"
-    echo "own, and the list below it gives each seed's largest end-of-cycle residual."
+    echo "runs/mismatch.toml (signoff sim exited with $status). The first table is"
+    echo "signoff's own. The second gives each seed's largest end-of-cycle residual"
+    echo "as the bench printed it (max_abs_mv), or the first error of a seed that"
+    echo "gave none, and the summary below it covers the seeds that gave a figure."
     echo
     cat "$OUT/spec/table.md" 2>/dev/null || echo "no table was written"
     echo
-    echo '```'
-    grep -E "^residual_mismatch," "$OUT/spec/values.csv" 2>/dev/null || echo "no values were written"
-    echo '```'
+    python3 - "$RUNS" <<'PYTHON'
+import math
+import re
+import sys
+from pathlib import Path
+
+runs = Path(sys.argv[1])
+figures, failures = {}, {}
+for seed in range(1, 51):
+    folder = runs / f"fast_hot_sample_{seed}"
+    post = folder / "post.log"
+    found = re.search(r"^max_abs_mv = (\S+)$", post.read_text(), re.M) if post.exists() else None
+    if found:
+        figures[seed] = float(found.group(1))
+        continue
+    log = folder / "run.log"
+    text = log.read_text(errors="replace") if log.exists() else ""
+    error = re.search(r"^.*(Timestep too small|Error|error).*$", text, re.M)
+    failures[seed] = error.group(0).strip() if error else "no run log and no figure"
+
+print("| Seed | max_abs_mv | Status |")
+print("|---|---|---|")
+for seed in range(1, 51):
+    if seed in figures:
+        print(f"| {seed} | {figures[seed]:.3f} | ran |")
+    else:
+        print(f"| {seed} | | failed: {failures[seed]} |")
+print()
+values = list(figures.values())
+if values:
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / len(values))
+    worst = max(figures, key=figures.get)
+    print(f"Seeds with a figure: {len(values)} of 50; failed: {len(failures)}.")
+    print(f"Worst: {figures[worst]:.3f} mV (seed {worst}); least: {min(values):.3f} mV; "
+          f"spread: {max(values) - min(values):.3f} mV; mean: {mean:.3f} mV; sigma: {sigma:.3f} mV.")
+    print(f"Over 50 mV: {sum(v > 50 for v in values)}; over 40 mV: {sum(v > 40 for v in values)}.")
+else:
+    print("No seed gave a figure.")
+PYTHON
     echo
     echo '```'
     grep -v "^row " "$LOG" | tail -n 5
