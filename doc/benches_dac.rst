@@ -8,9 +8,9 @@ DAC linearity and phase settling
 1.1 Bench
 ---------
 
-The linearity testbench (``benches/linearity.sp``) holds the channel output at vdd/2 with a voltage source and feeds the 10 uA bias current from vdd. Every code input is driven at dvdd level through 1 kOhm with 0.5 ns edges, and extra0 to extra2 stay low. A binary counter of pulse sources steps the sink DAC through codes 0 to 63 with sink_on high, and then the source DAC through codes 0 to 63 with source_on high. Each code is held for 2.5 us.
+The linearity testbench (``benches/linearity.sp``) holds the channel output at vdd/2 with a voltage source and feeds the 10 uA bias current from vdd. Every code input is driven at dvdd level through 1 kOhm with 0.5 ns edges, and extra0 to extra2 stay low. A binary counter of pulse sources steps the sink DAC through codes 0 to 63 with sink_on high, and then the source DAC through codes 0 to 63 with source_on high. Each code is held for 2 us. With the on line high, each bit's current reaches the summing node through its steering switch as soon as its bit closes.
 
-The output current is resampled on a 50 ns grid, and its mean over the last quarter of each step is taken as the code current. The mean over the third quarter is also taken, and the largest difference between the two, in LSB of the same DAC, is printed as ``drift_cath_lsb`` and ``drift_anod_lsb``. These show that every code has settled well below 0.1 LSB. The slowest code is the first source code after code 0, because the output gate then starts near vdd.
+The output current is resampled on a 50 ns grid, and its mean over the last quarter of each step is taken as the code current. The mean over the third quarter is also taken, and the largest difference between the two, in LSB of the same DAC, is printed as ``drift_cath_lsb`` and ``drift_anod_lsb``. In the 50 samples of the sign-off run the largest was 0.002 LSB on the sink and 0.086 LSB on the source.
 
 The deck writes ``codes.txt``, from which ``python3 -m stimdriver.post linearity`` computes the figures of the next table. DNL and INL use the endpoint line from code 0 to code 63.
 
@@ -24,53 +24,97 @@ Figure             Definition
 ``mismatch60_pct`` anodic minus cathodic current at code 60, relative to cathodic (%)
 ================== ================================================================
 
-Each step only has to reach its steady state, so the deck runs KLU with a truncation limit (trtol) of 60 and a 100 ns step cap. In a hand run at tt against the default solver and trtol, no code current moved by more than 0.2 nA, and the CPU time fell from 94 s to 51 s. With a 250 ns cap, or with trtol near 200, some mismatch samples stopped on a time step too small at a source code edge.
+Each step only has to reach its steady state, so the deck runs KLU with a truncation limit (trtol) of 60, a relative tolerance of 3e-4, a charge tolerance of 0.1 fC and a 100 ns step cap. A pulse source puts a breakpoint 20 ns before every code edge, so no edge is reached with a long step (doc/failures.rst, note 13). In six mismatch samples at tt, the relative and charge tolerances moved no DNL or INL figure by more than 0.0005 LSB, and the step of 2 us against 2.5 us moved none by more than 0.0005 LSB either.
 
 An operating point for each code was tried first and dropped. Newton iteration did not converge from the solution of the previous code, so every code needed gmin stepping at about 2 s of CPU time.
 
 1.2 Results
 -----------
 
-The next table gives the schematic results of two runs at tt. The typical run is ``signoff sim signoff/stimdriver.toml linearity --corner tt --samples 0``, without mismatch. The mismatch run is ``signoff sim signoff/stimdriver.toml linearity --samples 50 -j 2``, with the 50 fixed seeds of the specification's rows. The limits are the specification's. Each DNL and INL limit applies to the greatest of the 50 samples, and the code-60 limit to their sigma.
+The next table gives the results of two runs at tt, on the extracted sink array and the schematic of every other block. The typical run is ``signoff sim signoff/stimdriver.toml linearity --corner tt --samples 0``, without mismatch. The mismatch figures are from the sign-off run of ``.ci/run`` (``signoff run signoff/stimdriver.toml``), with the 50 fixed seeds of the specification's rows. The limits are the specification's. Each DNL and INL limit applies to the greatest of the 50 samples, and the code-60 limit to their sigma.
 
 ================== ======= ========= ========= ======== ===== =====
 Figure             Typical Least     Greatest  Mean     Sigma Limit
 ================== ======= ========= ========= ======== ===== =====
-``dnl_cath_lsb``   0.00012 0.023     0.231     0.082          0.5
-``inl_cath_lsb``   0.00013 0.014     0.141     0.056          1
-``dnl_anod_lsb``   0.00086 0.024     0.202     0.071          0.5
-``inl_anod_lsb``   0.00099 0.020     0.126     0.046          1
-``mismatch60_pct`` 0.173   -1.42     1.40      0.032    0.544 1
-``drift_cath_lsb`` 0.0018  0.0018    0.0019
-``drift_anod_lsb`` 0.0010  0.0007    0.0011
+``dnl_cath_lsb``   0.0007  0.018     0.170     0.071          0.5
+``inl_cath_lsb``   0.0008  0.016     0.106     0.053          1
+``dnl_anod_lsb``   0.0008  0.019     0.165     0.068          0.5
+``inl_anod_lsb``   0.0004  0.016     0.091     0.046          1
+``mismatch60_pct`` 0.175   -1.47     1.39      0.028    0.572 1
+``drift_cath_lsb`` 0.0020  0.0020    0.0021    0.0020
+``drift_anod_lsb`` 0.034   0.0011    0.086     0.034
 ================== ======= ========= ========= ======== ===== =====
 
-The worst sink DAC (sample 14) reached 0.231 LSB of DNL and 0.141 LSB of INL, and the worst source DAC (sample 33) 0.202 LSB and 0.126 LSB. One run of the deck takes about 52 s of CPU time, so the mismatch run takes about 43 minutes of one core.
+The worst sink DAC (sample 25) reached 0.170 LSB of DNL, and sample 42 0.106 LSB of INL; the worst source DAC (sample 6) reached 0.165 LSB and 0.091 LSB. The sigma of the code-60 mismatch is signoff's, over the 50 samples. One run of the deck took 65 s of CPU time at tt (README, section 2), so the 50 samples take about 54 minutes of one core.
 
-2. Settling
-===========
+2. Settling and the phase-start peak
+====================================
 
-2.1 Bench
----------
+2.1 Benches
+-----------
 
-The settling testbench (``benches/settling.sp``) drives the channel into the electrode model, 5 kOhm in series with 100 nF returned to vdd/2, with the capacitor starting at vdd/2. One source drives all sink bits and sink_on, and another drives all source bits and source_on, each at dvdd level with 0.5 ns edges and 1 kOhm to every input. The cathodic phase at code 63 runs from 10 us to 60 us, and the anodic phase at code 63 from 70 us to 120 us.
+The settling testbench (``benches/settling.sp``) drives the channel into the electrode model, 5 kOhm in series with 100 nF returned to vdd/2, with the capacitor starting at vdd/2. The drive follows the sequence of the logic. The sink bits close at 5 us, one clock before sink_on rises at 10 us, and all open with sink_on at 60 us. The source bits close at 65 us, source_on rises at 70 us, and both fall at 120 us. Every drive swings to dvdd with 0.5 ns edges through 1 kOhm. The deck runs both sides at code 63.
 
-Each time runs from the 50 % point of the logic drive until the electrode current stays within 1 % of its final value, so it includes the level shifters. The final value is the mean current over the last 5 % of the window from the edge to 59.9 us (cathodic) or 119.9 us (anodic). The deck writes ``settling.txt`` with the drive in units of dvdd (``v_logic``), the electrode current and both output cascode gates (``gate_cath``, ``gate_anod``). The post command ``python3 -m stimdriver.post settling --cath 5e-6 59.9e-6 0.5 --anod 65e-6 119.9e-6 0.5`` prints ``cath_us`` and ``anod_us``.
+``benches/settling_low.sp`` is the same circuit and drive (``benches/settling_run.inc``) with both sides at one code, 1 unless signoff sets the parameter ``code``. Its rows run it at codes 1 and 50 (section 2.4).
 
-The time step is capped at 50 ns. At tt a 10 ns cap gave times 10 ns (cathodic) and 13 ns (anodic) longer.
+Each settling time runs from the 50 % point of the on line's drive until the electrode current stays within 1 % of its final value, so it includes the level shifters. The final value is the mean current over the last 5 % of the window from the edge to 59.9 us (cathodic) or 119.9 us (anodic). Each peak is the largest current in the first microsecond after the same edge, in the direction of the phase current, above the final value, in % of it; a phase that never exceeds its final value gives 0. The decks write ``settling.txt`` with the drive in units of dvdd (``v_logic``) and the electrode current. The post commands ``python3 -m stimdriver.post settling`` (settling times and peaks) and ``python3 -m stimdriver.post peak`` (peaks only) print the figures of the next table.
+
+=================== ==================================== ======================
+Figure              Meaning                              Bench
+=================== ==================================== ======================
+``cath_us``         sink settling time to 1 % (us)       settling
+``anod_us``         source settling time to 1 % (us)     settling
+``cath_peak_pct``   sink peak in the first microsecond   settling, settling_low
+``anod_peak_pct``   source peak in the first microsecond settling, settling_low
+=================== ==================================== ======================
+
+The time step is capped at 50 ns.
 
 2.2 Results
 -----------
 
-The next table gives the schematic results of ``signoff sim signoff/stimdriver.toml settling --corner CORNER`` for each corner. The limit is the specification's.
+The next table gives the results of the sign-off run of ``.ci/run`` (``signoff run signoff/stimdriver.toml``), on the extracted sink array and the schematic of every other block. The settling limits are the specification's, and the 20 % limit of the peaks is the project's own (doc/design_review.rst, case F1).
 
-============================== ===== ========= ======== =====
-Figure                         tt    slow_cold fast_hot Limit
-============================== ===== ========= ======== =====
-``cath_us``, sink settling     0.651 0.640     0.671    2
-``anod_us``, source settling   0.768 0.745     0.808    2
-============================== ===== ========= ======== =====
+============================== ======= ========= ======== =====
+Figure                         tt      slow_cold fast_hot Limit
+============================== ======= ========= ======== =====
+``cath_us``, sink settling     0.020   0.020     0.021    2 us
+``anod_us``, source settling   0.012   0.014     0.012    2 us
+sink peak, code 63             4.42 %  4.14 %    4.34 %   20 %
+source peak, code 63           0.37 %  0.36 %    0.36 %   20 %
+sink peak, code 50             4.32 %  4.10 %    4.44 %   20 %
+source peak, code 1            6.61 %  5.52 %    6.07 %   20 %
+sink peak, code 1              1.43 %  1.06 %    1.51 %   20 %
+============================== ======= ========= ======== =====
 
-The electrode current overshoots at the start of each phase. It peaked at 1.8 to 1.9 times its final value within 20 ns of the logic edge at every corner, and then settled from above. One run of the deck takes about 18 s to 21 s of CPU time.
+Before the units were steered to a dump node, each phase started at about 1.9 times its final current, for 0.1 to 0.2 us, and each settling time was 0.64 to 0.81 us (doc/failures.rst, note 9). Each bit now carries its current into the replica of the output device for a clock before its phase, so the output gate waits at its level for the code. The current then settles within 21 ns of the on edge, most of which is the delay of the level shifter.
 
-No layout has been drawn, so every figure here is from the schematic.
+2.3 Peak over the codes
+-----------------------
+
+``make peak-sweep`` ran settling_low at every code from 1 to 63 at each corner, and its record is doc/peak_sweep.md. The next table gives, for each corner, the code with the largest peak on each side and that peak, together with the peaks at codes 1 and 63.
+
+========= ================ ============= ============= ================ ============= =============
+Corner    Sink worst code  Sink peak     Sink code 63  Source worst     Source peak   Source code 63
+========= ================ ============= ============= ================ ============= =============
+tt        63               4.42 %        4.42 %        1                6.61 %        0.37 %
+slow_cold 59               4.16 %        4.14 %        1                5.52 %        0.36 %
+fast_hot  50               4.44 %        4.34 %        1                6.07 %        0.36 %
+========= ================ ============= ============= ================ ============= =============
+
+The source peak is largest at code 1 at every corner. There the single unit must bring the summing node to its regulated level, and at every other code the source peak stayed below 2.4 %. The sink peak rises from 1.06 to 1.51 % at code 1 to a plateau that is flat within 0.3 percentage points from code 24 to 63, on which the largest value moves between corners. The rows therefore run settling_low at code 50, the largest sink value of the sweep, and at code 1, the largest source value at every corner and the single-unit case of the sink (review case T3).
+
+2.4 Rows
+--------
+
+The project's rows on the peaks are listed in the next table, each with a limit of 20 % at every corner.
+
+=========================== ============ ==== =================
+Row                         Bench        Code Figure
+=========================== ============ ==== =================
+phase_peak_cathodic         settling     63   ``cath_peak_pct``
+phase_peak_anodic           settling     63   ``anod_peak_pct``
+phase_peak_cathodic_worst   settling_low 50   ``cath_peak_pct``
+phase_peak_anodic_worst     settling_low 1    ``anod_peak_pct``
+phase_peak_cathodic_low     settling_low 1    ``cath_peak_pct``
+=========================== ============ ==== =================

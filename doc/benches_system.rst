@@ -8,11 +8,11 @@ System benches: quiescent, power-up, abort
 Three benches check the whole channel in states that the cycle benches never
 reach: idle with stimulation off, power-up with the logic supply late, and a
 stimulation enable that falls in the middle of a cycle. Each is a plain
-ngspice deck on the schematic of every analog block. The quiescent and abort
-benches run the balance logic through d_cosim and include the same channel,
-logic and electrode as the cycle benches (benches/channel_run.inc). The
-power-up bench has no logic, because the logic is held in reset while dvdd
-is missing.
+ngspice deck on the extracted sink array and the schematic of every other
+analog block. The quiescent and abort benches run the balance logic through
+d_cosim and include the same channel, logic and electrode as the cycle
+benches (benches/channel_run.inc). The power-up bench has no logic, because
+the logic is held in reset while dvdd is missing.
 
 The benches, their figures and their limits are listed in the next table. The
 quiescent limit is the specification's. The other two limits are the
@@ -88,41 +88,38 @@ at the instant when pok rises and every hold and clamp lets go.
 4. Abort
 ========
 
-The channel runs with its logic at cathodic code 63 and trim start 0. The
-second cycle starts at 205 us, and stim_en falls at 256 us, in clock 10 of
-that cycle (the first interphase clock). The logic must complete the cycle
-and then idle. The run lasts 610 us, which covers the slots where the third
-cycle's phases would run (405 us to 515 us).
+The channel runs with its logic at cathodic code 63 and trim start 0. Each
+cycle is 40 clocks of 5 us: clock 0 closes the sink bits, clocks 1 to 10 are
+the cathodic phase, clock 11 the interphase, clock 12 closes the source bits,
+clocks 13 to 22 are the anodic phase, and the rest is idle. The first clock
+edge is at 5 us. The second cycle starts at 205 us, and stim_en falls at
+256 us, in clock 10 of that cycle, the last cathodic clock. The logic must
+complete the cycle and then idle. The run lasts 610 us, which covers the
+slots where the third cycle's phases would run (410 us to 520 us).
 
 ``imbalance_pc`` is the net charge into the electrode over the whole run,
 read from the change of the 100 nF capacitor voltage (1 mV is 100 pC). The
 phases are counted from the time that sink_on and source_on spend high, 50 us
 each (``cathodic_phases``, ``anodic_phases``). ``late_phase_us`` is the time
-either enable spends high after 320 us, and ``late_pc`` is the charge moved
-after 320 us. Both must be zero apart from leakage.
+either enable spends high after 330 us, and ``late_pc`` is the charge moved
+after 330 us. Both must be zero apart from leakage.
 
 5. Results
 ==========
 
-Every figure in this section comes from the schematic, run with
-``signoff sim signoff/stimdriver.toml BENCH --corner CORNER`` for the bench
-and corner named.
+Every figure in this section comes from the sign-off run of ``.ci/run``
+(``signoff run signoff/stimdriver.toml``), on the extracted sink array and the
+schematic of every other block, at the corners that each row names. The
+figures that no row judges are read from the same runs' logs.
 
 5.1 Quiescent current
 ---------------------
 
-The quiescent run gave the figures in the next table. Only tt is judged, and
-the other corners are for information.
-
-============ ========== ============
-Corner       idd_ua     dvdd_na
-============ ========== ============
-tt           75.3       0.0013
-slow_cold    74.1       0.00004
-fast_hot     76.7       0.15
-============ ========== ============
-
-``drift_na`` was below 0.00001 nA at every corner.
+The quiescent run at tt, the only corner that its row judges, gave
+``idd_ua`` = 75.4 uA against the limit of 120 uA, ``dvdd_na`` = 0.0013 nA,
+``drift_na`` below 0.00001 nA and ``sink_on_seen`` = 0. The bench holds
+cathodic code 63, so the run also shows that no bit is on while the counter
+idles (review case T4).
 
 5.2 Power-up
 ------------
@@ -133,9 +130,9 @@ place.
 ================== ============ ============
 Figure             slow_cold    fast_hot
 ================== ============ ============
-charge_pc          0.42         0.52
-charge_on_pc       0.41         0.52
-charge_off_pc      0.42         0.52
+charge_pc          0.36         0.44
+charge_on_pc       0.36         0.44
+charge_off_pc      0.36         0.44
 closed_on          0            0
 closed_off         0            0
 pok_wait_v         0.000        0.000
@@ -162,28 +159,22 @@ The abort run at tt gave the figures in the next table.
 ================== ===========
 Figure             tt
 ================== ===========
-imbalance_pc       31.6
+imbalance_pc       21.2
 cathodic_phases    2
 anodic_phases      2
 late_phase_us      0.0
-late_pc            0.012
+late_pc            0.0025
 ================== ===========
 
 The second cycle completed with its anodic phase, and no phase ran after it.
 A cycle stopped after its cathodic phase would have left about 6.3 nC on the
-electrode, against the 31.6 pC measured over the two complete cycles.
+electrode, against the 21.2 pC measured over the two complete cycles.
 
-5.4 Run time
-------------
+5.4 Crossings
+-------------
 
-The ngspice analysis times of these runs, on one core, are given in the next
-table.
-
-=========== ============ ===========
-Bench       Corner       Seconds
-=========== ============ ===========
-quiescent   each         3
-abort       tt           15
-powerup     slow_cold    69
-powerup     fast_hot     47
-=========== ============ ===========
+``make crossings`` ran the quiescent and powerup benches, among others, at
+the crossings of the specification's ranges (doc/crossings.md). The
+quiescent current was 75.2 to 75.6 uA, the power-up charge 0.32 to 0.50 pC
+and the waiting current 69.6 to 70.2 uA at the four crossings, each within
+its limit.

@@ -11,9 +11,11 @@ first review gave findings R1 to R9, which were fixed in the plan before any
 circuit was drawn. The second review gave cases S1 to S4, which were taken up
 while the first whole channel was built. The tables below list each case, its
 severity, what was done about it, and the bench or run that covers it, with the
-result of that run where one exists. Every figure is from the schematic
-netlists (no layout exists yet) and names its bench and corner; "not built"
-marks a part that is still on signoff/pending.
+result of that run where one exists. Unless a row says otherwise, every
+figure is from the sign-off run of .ci/run (``signoff run
+signoff/stimdriver.toml``), on the extracted sink array and the schematic of
+every other block, and names its bench and corner; "not built" marks a part
+that is still on signoff/pending.
 
 2. First review
 ===============
@@ -46,7 +48,7 @@ The findings of the first review are listed in the following table.
      - serious
      - Three balance-only source units carry anodic codes 64 to 66. The
        systematic source-to-sink ratio is held within 1 %.
-     - Bench residual_top (cathodic 63, trim start +1): 28.1 to 34.0 mV over
+     - Bench residual_top (cathodic 63, trim start +1): 27.6 to 33.5 mV over
        the three corners. Bench fullscale puts the sink within 0.07 % and the
        source within 0.30 % of 126 uA at every corner, so the ratio is well
        inside 1 %. The 2000-cycle model target is not built.
@@ -58,7 +60,7 @@ The findings of the first review are listed in the following table.
        the counter idles and the trim is frozen while disabled, and reset
        idles the counter.
      - Logic bench cases with stim_en falling at clocks 5, 10, 15 and 30 and
-       rst_n asserted mid-phase: no failure. Bench abort at tt: 31.6 pC net
+       rst_n asserted mid-phase: no failure. Bench abort at tt: 21.2 pC net
        over two complete cycles, no phase after the aborted cycle.
    * - R4
      - At power-up the level shifters hold an undefined state for the 1 ms that
@@ -67,7 +69,7 @@ The findings of the first review are listed in the following table.
      - A dvdd-valid detector (pok) in the bias block clamps both output cascode
        devices off until dvdd is valid.
      - Bench powerup at slow_cold and fast_hot, shifters started both ways:
-       0.42 and 0.52 pC. The bench also showed the level shifters floating
+       0.36 and 0.44 pC. The bench also showed the level shifters floating
        while dvdd was absent, so each now holds its latch off until pok
        (doc/failures.rst, note 8).
    * - R5
@@ -76,16 +78,18 @@ The findings of the first review are listed in the following table.
      - serious
      - In idle the op-amp regulates a replica of the output device instead of
        the summing node, so the gate stays at its code-63 level.
-     - Bench settling, timed from the logic edge through level_up: 0.64 to
-       0.67 us (sink) and 0.74 to 0.81 us (source) over the three corners.
+     - Bench settling, timed from the on line's edge through level_up: 0.020
+       to 0.021 us (sink) and 0.012 to 0.014 us (source) over the three
+       corners. Each bit now closes a clock before its phase (case F1), so
+       the replica sets the output gate for the code before the phase.
    * - R6
      - The 3 % charge rows leave no room for edge charge when the static error
        is near 3 %.
      - serious
      - Static full-scale error held to 1.5 % and edge charge to 0.5 % a phase.
      - Bench fullscale at tt: 0.04 % sink, 0.13 % source. Bench channel
-       (charge_error_pct, which includes the edges): 0.51 % (tt), 0.46 %
-       (slow_cold), 0.68 % (fast_hot).
+       (charge_error_pct, which includes the edges): 0.13 % (tt), 0.07 %
+       (slow_cold), 0.30 % (fast_hot).
    * - R7
      - A model that takes only DC currents misses the agreement row, since the
        two sides lose different charge at their edges.
@@ -98,18 +102,21 @@ The findings of the first review are listed in the following table.
      - serious
      - The clock is an event-domain source, every logic output reaches the
        channel through a bridge with a 0.5 ns edge and 1 kOhm.
-     - Channel bench (two cycles) at slow_cold: 18.6 s of CPU, so about 560 s
-       scaled by 30. Measured 60-cycle residual runs: 471 s (slow_cold), 426 s
-       (tt), 382 s (fast_hot), under the 10 minutes planned. Two more faults
-       of the co-simulation had to be handled for this (doc/failures.rst,
-       note 7). The whole sign-off run took 17.5 minutes on 8 cores.
+     - One 60-cycle run at tt on the extracted sink array, on one core, with
+       /usr/bin/time: 613 s (residual), 614 s (residual_top), 595 s
+       (residual_low), and 621 s for residual at slow_cold, near the 10
+       minutes planned. Two more faults of the co-simulation had to be
+       handled (doc/failures.rst, notes 7 and 11). The whole of .ci/run took
+       25.2 minutes on 8 cores.
    * - R9
      - The stretch budget counted one cycle of overshoot, and the window moves
        with the supply (+-27.3 mV at 3.0 V, +-32.7 mV at 3.6 V).
      - minor
      - Comparator offset sigma of 1 mV, two cycles of overshoot counted.
-     - Bench window: offset sigma 1.17 mV over 20 samples at tt. The 50-seed
-       residual run at fast_hot is not built.
+     - Bench window: offset sigma 1.17 mV over 20 samples at tt. make residual-mismatch (50 seeds at fast_hot, doc/residual_mismatch.md):
+       46 seeds ran, worst 35.3 mV, spread 14.5 to 35.3 mV, sigma 3.5 mV,
+       none above 40 mV. Seeds 11, 34, 49 and 50 stopped with a time step
+       too small and stand as failures on signoff/pending.
 
 3. Second review
 ================
@@ -188,10 +195,13 @@ found, listed in the following table.
        the replica of the output device, and a steering pair moves it to the
        summing node at the phase start. The sequence gains a pre-phase clock
        for each side.
-     - Rows phase_peak_cathodic and phase_peak_anodic (code 63) and
-       phase_peak_cathodic_low and phase_peak_anodic_low (code 1, the worst
-       of the 63 codes at every corner, make peak-sweep), limit 20 % at every
-       corner, bench settling and settling_low on the extracted array.
+     - Rows phase_peak_cathodic and phase_peak_anodic (code 63, bench
+       settling), phase_peak_cathodic_worst (code 50) and
+       phase_peak_anodic_worst (code 1), the codes with the largest peaks of
+       make peak-sweep, and phase_peak_cathodic_low (code 1, bench
+       settling_low), each at most 20 % at every corner. Worst: 4.42 % (sink,
+       code 63, tt), 4.44 % (sink, code 50, fast_hot), 6.61 % (source, code
+       1, tt); 0.37 % at code 63 on the source.
 
 5. Review of the steered unit cell
 ==================================
@@ -220,8 +230,8 @@ hand. The findings are listed in the following table.
      - The dump gate is an inverter driven by the output switch's gate, so the
        output switch always closes first (doc/failures.rst, note 10).
      - In a trial at tt the gap moved the code-63 sink peak from 4.7 to 5.8 %
-       and, through T3, the code-1 source peak from 6.6 to 55 %. Rows
-       phase_peak_* on benches settling and settling_low.
+       and, through T3, the code-1 source peak from 6.6 to 55 %. The
+       phase_peak rows of case F1.
    * - T2
      - The enlarged replica and the closed output switches load the op-amp
        output and the summing node, and the margin at code 1 was estimated
@@ -231,9 +241,10 @@ hand. The findings are listed in the following table.
      - The stability bench measures the loop while the units dump into the
        replica, at codes 1 and 63, with project rows of 60 degrees at every
        corner.
-     - Bench stability at tt on the extracted array: 82.9 degrees (sink) and
-       75.0 degrees (source) at code 1, so the estimate did not show.
-       Pre-phase loop: 85.5 and 78.3 degrees.
+     - Bench stability, worst over codes 1, 8 and 63: 79.2 degrees (sink)
+       and 69.2 degrees (source), both at fast_hot, so the estimate did not
+       show. Loop through the replica at codes 1 and 63: 81.6 and 72.9
+       degrees, at fast_hot.
    * - T3
      - At code 1 the summing node idles 0.3 to 0.4 V from its regulated
        level, and the single unit's 2 uA must recharge it, estimated at
@@ -242,7 +253,8 @@ hand. The findings are listed in the following table.
      - The fix of T1 lets the dump node pull the summing node to its level
        during the overlap.
      - Shown at 55 % (source, tt) before the fix of T1. Rows
-       phase_peak_cathodic_low and phase_peak_anodic_low on code 1.
+       phase_peak_anodic_worst and phase_peak_cathodic_low on code 1: 5.5 to
+       6.6 % (source) and 1.1 to 1.5 % (sink).
    * - T4
      - If the counter idles at a count whose bits are on, the units dump in
        idle and draw up to 126 uA.
@@ -258,7 +270,9 @@ hand. The findings are listed in the following table.
      - The steering pair moved from the units to one pair a bit, the dummies
        hold a source and a cascode, and the cycle benches use a looser step
        control (doc/failures.rst, note 12).
-     - CPU times in the README, from the sign-off run.
+     - 60-cycle runs of 595 to 621 s of CPU at tt and slow_cold, against 15
+       to 22 minutes for the first drawn array, with the time step now
+       capped at 1 us (doc/failures.rst, note 14). Times in the README.
 
 The reviewer found these cases sound: quiescent current (92 uA planned at tt),
 power-up with the pok clamp (under 0.1 pC), stim_en falling in the pre-phase

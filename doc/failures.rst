@@ -177,4 +177,8 @@ failing samples (8 and 41) ran through, and the step count rose by 16 %.
 Every bench that runs the comparators with the logic through phases (channel,
 abort and the three 60-cycle benches) now caps its step at 1 us. A run with
 the default charge tolerance in place of 0.1 fC was started on four failing
-samples and stopped unfinished.
+samples and stopped unfinished. The rerun of ``make residual-mismatch`` with
+the 1 us cap still lost 4 of the 50 samples (seeds 11, 34, 49 and 50), one at
+the first cathodic phase start with ngspice naming node ibias, and three
+between 8.1 and 11.2 ms with no cause recorded. These stand as failures on
+signoff/pending; the cause is not mended yet.

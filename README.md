@@ -13,79 +13,174 @@ through level shifters.
 
 ## 1. Block diagram
 
+The blocks and their main nets are drawn in the next diagram.
+
 ```
  ibias ──► bias ──┬─ vbn, ibias, vrefn ──► sink_array (63 units) ──xn──► regcas_sink (opamp_pin) ───┐
-          (pok)   └─ vbp, vcp, vrefp ────► source_array (66 units) ─xp──► regcas_source (opamp_nin) ┼──► elec ─ 5 k ─ 100 n ─ vdd/2
-                                                                                                    │        (bench electrode)
+          (pok)   │                          └─ dump ─► replica         │                            │
+                  └─ vbp, vcp, vrefp ────► source_array (66 units) ─xp──► regcas_source (opamp_nin) ┼──► elec ─ 5 k ─ 100 n ─ vdd/2
+                                             └─ dump ─► replica                                     │        (bench electrode)
                         window: ladder, two comparators, level_down ◄───────────────────────────────┘
                                     │ hi, lo (dvdd)
  clk, rst_n, stim_en,               ▼
  cath_code[5:0], trim_start[2:0] ─► balance_ctrl ─► sink bits, source bits, balance-only bits, sink_on, source_on
-                                    │                 └─► level_up (17) ─► unit switches, output stage enables
+                                    │                 └─► level_up (17) ─► unit switches, steering switches, output stage enables
                                     └─► anod_code[6:0] (pins)
 ```
 
+Each DAC bit closes one clock (5 us) before its phase and carries its current
+into a replica of the output device (the dump node). At the phase start a
+steering pair of that bit moves the current to the summing node, so the unit
+drains never collapse and the phase starts without a kick on the bias lines
+(doc/design_review.rst, case F1).
+
 ## 2. Results
 
-Every figure below is from `signoff run signoff/stimdriver.toml`, on the
-schematic netlists of every block (no layout is drawn yet), at the corners
-tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 70 C),
-or over 50 fixed-seed mismatch samples at tt where the row asks for them. The
-Verilog-A model, the layout and the logic's flow are not built, so their rows
-stand on `signoff/pending` and the run ends SIGNOFF OPEN. Only a last line of
-SIGNOFF PASS is signed off.
+Every figure in the next two tables is from the sign-off run of `.ci/run`
+on 2026-12-23 (`signoff run signoff/stimdriver.toml`), at the corners tt
+(3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 70 C), or
+over 50 fixed-seed mismatch samples at tt where the row asks for them. Every
+bench holds the sink array as extracted from its layout (capacitance only)
+and the schematic of every other block. The netlist column says which drawn
+or schematic part sets each figure: "sink extracted" for a figure of the
+sink DAC or of the whole channel, "schematic" for a figure of the source DAC
+alone, and "RTL" for the logic. The Verilog-A model, the logic's reset test
+and flow, and the datasheet are not built, so their rows stand on
+`signoff/pending` and the run ends SIGNOFF OPEN. Only a last line of SIGNOFF
+PASS is signed off.
 
-| figure | limit | worst | corners or samples | bench |
-|---|---|---|---|---|
-| pulse charge error at code 63, whole channel with logic | 3 % | 0.68 % | 0.45 to 0.68 %, all corners | channel |
-| residual over 60 cycles, anodic one code high | 50 mV (stretch 40 mV) | 33.8 mV | 28.0 to 33.8 mV, all corners | residual |
-| sink full-scale error at code 63 | 3 % | 0.07 % | all corners | fullscale |
-| source full-scale error at code 63 | 3 % | 0.30 % | all corners | fullscale |
-| sink current change, 0.5 V to vdd - 0.7 V | 1 % | 0.085 % | all corners | compliance |
-| source current change, 0.5 V to vdd - 0.7 V | 1 % | 0.002 % | all corners | compliance |
-| anodic minus cathodic at code 60, sigma | 1 % | 0.54 % | 50 samples at tt | linearity |
-| sink DNL / INL | 0.5 / 1 LSB | 0.23 / 0.14 LSB | worst of 50 samples | linearity |
-| source DNL / INL | 0.5 / 1 LSB | 0.20 / 0.13 LSB | worst of 50 samples | linearity |
-| sink / source loop phase margin, codes 1, 8, 63 | 60 deg | 83.7 / 76.0 deg | all corners | stability |
-| sink / source settling to 1 % from the logic edge | 2 us | 0.67 / 0.81 us | all corners | settling |
-| quiescent current, vdd plus bias | 120 uA | 75.3 uA | tt | quiescent |
-| self-checking logic bench failures | 0 | 0 | one run | logic |
+The specification's rows are listed in the next table.
 
-The project's own rows guard cases of the design reviews (doc/design_review.rst).
+| figure | limit | worst | range | corners or samples | bench | netlist |
+|---|---|---|---|---|---|---|
+| pulse charge error at code 63, whole channel with logic | 3 % | 0.30 % | 0.07 % to 0.30 % | all, worst at fast_hot | channel | sink extracted |
+| residual over 60 cycles, anodic one code high | 50 mV (stretch 40 mV) | 33.4 mV | 27.6 mV to 33.4 mV | all, worst at fast_hot | residual | sink extracted |
+| sink full-scale error at code 63 | 3 % | 0.070 % | 0.033 % to 0.070 % | all, worst at fast_hot | fullscale | sink extracted |
+| source full-scale error at code 63 | 3 % | 0.30 % | 0.07 % to 0.30 % | all, worst at fast_hot | fullscale | schematic |
+| sink current change, 0.5 V to vdd - 0.7 V | 1 % | 0.085 % | 0.002 % to 0.085 % | all, worst at fast_hot | compliance | sink extracted |
+| source current change, 0.5 V to vdd - 0.7 V | 1 % | 0.0017 % | 0.0002 % to 0.0017 % | all, worst at fast_hot | compliance | schematic |
+| anodic minus cathodic at code 60, sigma | 1 % | 0.57 % |  | sigma of 50 samples at tt | linearity | sink extracted |
+| sink DNL | 0.5 LSB | 0.170 LSB | 0.018 LSB to 0.170 LSB | worst of 50 samples at tt | linearity | sink extracted |
+| sink INL | 1 LSB | 0.106 LSB | 0.016 LSB to 0.106 LSB | worst of 50 samples at tt | linearity | sink extracted |
+| source DNL | 0.5 LSB | 0.165 LSB | 0.019 LSB to 0.165 LSB | worst of 50 samples at tt | linearity | schematic |
+| source INL | 1 LSB | 0.091 LSB | 0.016 LSB to 0.091 LSB | worst of 50 samples at tt | linearity | schematic |
+| sink loop phase margin, codes 1, 8, 63 | at least 60 deg | 79.2 deg | 79.2 deg to 86.0 deg | all, worst at fast_hot | stability | sink extracted |
+| source loop phase margin, codes 1, 8, 63 | at least 60 deg | 69.2 deg | 69.2 deg to 79.9 deg | all, worst at fast_hot | stability | schematic |
+| sink settling to 1 % from the on edge | 2 us | 0.021 us | 0.020 us to 0.021 us | all, worst at fast_hot | settling | sink extracted |
+| source settling to 1 % from the on edge | 2 us | 0.014 us | 0.012 us to 0.014 us | all, worst at slow_cold | settling | schematic |
+| quiescent current, vdd plus bias | 120 uA | 75.4 uA |  | tt | quiescent | sink extracted |
+| self-checking logic bench failures | 0 | 0 |  | one run | logic | RTL |
 
-| figure | limit | worst | corners | bench |
-|---|---|---|---|---|
-| residual, cathodic 63 on a balance-only unit | 50 mV | 34.0 mV | all | residual_top |
-| residual, anodic three codes low | 50 mV | 35.5 mV | all | residual_low |
-| anodic code rise from the lower comparator | at least 1 LSB | 3 LSB | all | residual_low |
-| electrode charge at power-up, dvdd 1 ms late | 10 pC | 0.52 pC | slow_cold, fast_hot | powerup |
-| vdd current while dvdd is absent | 120 uA | 71.4 uA | slow_cold, fast_hot | powerup |
-| net charge when stim_en falls in mid-cycle | 100 pC | 31.6 pC | tt | abort |
+The project's own rows guard cases of the design reviews
+(doc/design_review.rst), as the next table shows.
 
-## 3. Getting started
+| figure | limit | worst | range | corners or samples | bench | netlist |
+|---|---|---|---|---|---|---|
+| residual, cathodic 63 on a balance-only unit | 50 mV | 33.5 mV | 27.6 mV to 33.5 mV | all, worst at fast_hot | residual_top | sink extracted |
+| residual, anodic three codes low | 50 mV | 35.9 mV | 32.3 mV to 35.9 mV | all, worst at fast_hot | residual_low | sink extracted |
+| anodic code rise from the lower comparator | at least 1 LSB | 3 LSB | 3 LSB at every corner | all | residual_low | sink extracted |
+| electrode charge at power-up, dvdd 1 ms late | 10 pC | 0.44 pC | 0.36 pC to 0.44 pC | slow_cold, fast_hot | powerup | sink extracted |
+| vdd current while dvdd is absent | 120 uA | 71.4 uA | 68.7 uA to 71.4 uA | slow_cold, fast_hot | powerup | sink extracted |
+| net charge when stim_en falls in mid-cycle | 100 pC | 21.2 pC |  | tt | abort | sink extracted |
+| sink peak in the first us of a phase, code 63 | 20 % | 4.42 % | 4.14 % to 4.42 % | all, worst at tt | settling | sink extracted |
+| source peak in the first us of a phase, code 63 | 20 % | 0.37 % | 0.36 % to 0.37 % | all, worst at tt | settling | schematic |
+| sink peak, code 50 (its worst code) | 20 % | 4.44 % | 4.10 % to 4.44 % | all, worst at fast_hot | settling_low | sink extracted |
+| source peak, code 1 (its worst code) | 20 % | 6.61 % | 5.52 % to 6.61 % | all, worst at tt | settling_low | schematic |
+| sink peak, code 1 | 20 % | 1.51 % | 1.06 % to 1.51 % | all, worst at fast_hot | settling_low | sink extracted |
+| sink loop through the replica, codes 1, 63 | at least 60 deg | 81.6 deg | 81.6 deg to 87.7 deg | all, worst at fast_hot | stability | sink extracted |
+| source loop through the replica, codes 1, 63 | at least 60 deg | 72.9 deg | 72.9 deg to 82.7 deg | all, worst at fast_hot | stability | schematic |
+
+The CPU time of one run of each bench at tt, with the extracted sink array,
+is given in the next table. Each bench was run alone with
+`signoff sim signoff/stimdriver.toml BENCH --corner tt -j 1`, with at most
+eight such runs at once on eight cores, and timed with `/usr/bin/time` (user
+time). The residual bench took 621 s at slow_cold. The whole of `.ci/run`,
+which runs the 50 mismatch samples of the linearity bench and every bench at
+every corner of its rows, took 25.2 minutes on eight cores.
+
+| bench | CPU (s) | bench | CPU (s) |
+|---|---|---|---|
+| residual | 613 | stability | 66 |
+| residual_top | 614 | linearity (one sample) | 65 |
+| residual_low | 595 | settling | 37 |
+| powerup (its rows run at slow_cold and fast_hot) | 104 | compliance | 32 |
+| settling_low (codes 50 and 1) | 68 | abort | 28 |
+| channel | 28 | fullscale | 22 |
+| quiescent | 8 | logic (Icarus) | 17 |
+
+## 3. Layout
+
+The sink DAC array is drawn (doc/layout.rst) and every channel bench of
+`signoff/stimdriver.toml` simulates it as extracted. The source array and the
+other blocks are schematic. The next picture shows the array, drawn by
+`layout/sink_array_png.py` from the GDS that `make layout` builds.
+
+![Sink DAC array layout](doc/sink_array_layout.png)
+
+The figures of the drawn array, all from `signoff run signoff/sink_array.toml`
+in the same run of `.ci/run`, which ended SIGNOFF PASS, are given in the next
+table.
+
+| figure | result | limit |
+|---|---|---|
+| area | 25,349 um2 (109.5 um x 231.5 um) | |
+| DRC, the kit's KLayout decks | no violation | 0 |
+| LVS, Magic extraction against the schematic with netgen | 203 devices and 13 ports match | match |
+| wiring capacitance, extracted | 1,914 fF | |
+| sink current error at code 63 (fullscale_cathodic_drawn), extracted | 0.044 % (tt), 0.033 % (slow_cold), 0.070 % (fast_hot) | 3 % at every corner |
+
+The extracted array holds 305 transistors, of which 82 belong to the 41
+dummy units (`signoff extract signoff/sink_array.toml sink_array`). The
+planted layout fault unit_on_wrong_bit, which puts one bit-5 unit on the
+bit-4 lines, is caught by LVS in the same run.
+
+## 4. Runs outside CI
+
+Three recorded runs cover the corners and mismatch that CI does not run. Each
+is a make target that writes its committed record in doc/, failures too. The
+next table gives their results.
+
+| run | make target | record | result |
+|---|---|---|---|
+| the shortest bench of each block (fullscale, compliance, stability, settling, settling_low, window, level, quiescent, powerup, channel) at ss, 0 C, 3.6 V; ff, 70 C, 3.0 V; and rppd and cap_cmim at bcs with ss MOS and at wcs with ff MOS | `make crossings` | doc/crossings.md | all 40 runs ended well and every row was met (sink array extracted, other blocks schematic); worst against its limit: source phase margin 69.3 deg (ff, 70 C, 3.0 V), source peak at code 1 7.83 % (ss MOS, bcs passives), charge error 0.20 % (ff MOS, wcs passives) |
+| the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | 46 of 50 seeds ran: worst 35.3 mV (seed 38), least 14.5 mV, mean 32.9 mV, sigma 3.5 mV, none above the 40 mV stretch goal; 4 seeds (11, 34, 49, 50) stopped with a time step too small and are listed as failures (doc/failures.rst, note 14) |
+| bench settling_low at every code from 1 to 63 at the three corners | `make peak-sweep` | doc/peak_sweep.md | largest sink peak 4.44 % (code 50, fast_hot), largest source peak 6.61 % (code 1, tt), against 20 % |
+
+## 5. Getting started
 
 The project needs these tools, all of which are on the design machines: the
 `signoff` command (the project's sign-off, of which only a last line of
 SIGNOFF PASS is signed off), ngspice 45 with d_cosim and its Icarus library,
-Icarus Verilog 13, Python 3.11 with numpy and pytest, GNU make, and the IHP
-SG13G2 PDK under `$PDK_ROOT`. Two commands set up and run everything:
+Icarus Verilog 13, Python 3.11 with numpy and pytest, KLayout's Python module
+(`klayout`), Magic and netgen (for the extraction and LVS that `signoff` runs),
+GNU make, and the IHP SG13G2 PDK under `$PDK_ROOT`. The main commands are
+listed in the next table.
 
 | command | what it does |
 |---|---|
-| `make channel` | installs numpy and pytest, builds the logic, and runs the whole channel with its logic for two cycles at code 63 at the typical corner |
-| `make test` | installs numpy and pytest, builds the logic, and passes the tests: the measurement package's tests and the logic's self-checking testbench |
+| `make all` | builds the logic and the GDS of the sink array into build/ |
+| `make channel` | runs the whole channel with its logic for two cycles at code 63 at the typical corner |
+| `make test` | passes the tests: the measurement package's tests and the logic's self-checking testbench |
+| `make picture` | redraws doc/sink_array_layout.png from the GDS |
+| `make crossings`, `make residual-mismatch`, `make peak-sweep` | the recorded runs of section 4 |
 
-`.ci/run` runs `make all`, then `signoff run` on each configuration in
-`signoff/`, prints `signoff/pending`, and runs `make test`.
+All but `make all` and `make picture` first install numpy, pytest and, if it
+is missing, KLayout's Python module. `.ci/run` installs the tools that it uses, runs `make all`,
+then `signoff run` on each configuration in `signoff/` side by side, prints
+`signoff/pending`, and runs `make test`.
 
-## 4. Contents
+## 6. Contents
+
+The folders of the project are listed in the next table.
 
 | folder | contents |
 |---|---|
 | `design/` | one SPICE subcircuit a block; leaf cells of kit devices, and the parents regcas_sink, regcas_source, window and channel |
 | `rtl/` | balance logic (SystemVerilog) and its d_cosim shell |
+| `layout/` | the KLayout script of the sink array and the script of its picture |
 | `benches/` | ngspice testbenches, one a figure group |
 | `stimdriver/` | Python measurement code run after the benches |
-| `signoff/` | sign-off configuration, the locked limits, and the pending list |
+| `signoff/` | sign-off configurations, the locked limits, and the pending list |
+| `runs/` | configurations and scripts of the recorded runs outside CI |
 | `tests/` | pytest tests, the logic testbench, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | block notes, the design review table and the design failures |
+| `doc/` | block notes, the layout, the design review table, the design failures and the records of the runs outside CI |
