@@ -19,7 +19,8 @@ save i(vmid)
 * With a 2.5 us step cap, 6 of 50 mismatch samples at fast_hot stopped with a
 * time step too small, at phase starts and in idle, one of them while a
 * comparator output left its rail with the electrode resting near its
-* threshold. A 1 us cap ran two of them through.
+* threshold. A 1 us cap ran two of them through; 4 of 50 still stop
+* (doc/failures.rst, note 14).
 tran 1u 410u 0 1u
 let i_elec = i(vmid)
 set wr_singlescale

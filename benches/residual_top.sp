@@ -19,7 +19,8 @@ save v(elec) v(mid) v(anod_code)
 * With a 2.5 us step cap, 6 of 50 mismatch samples at fast_hot stopped with a
 * time step too small, at phase starts and in idle, one of them while a
 * comparator output left its rail with the electrode resting near its
-* threshold. A 1 us cap ran two of them through.
+* threshold. A 1 us cap ran two of them through; 4 of 50 still stop
+* (doc/failures.rst, note 14).
 tran 1u 12006u 0 1u
 
 * Trim movement. hi and lo also toggle during every phase, when the electrode
