@@ -34,18 +34,16 @@
 .meas tran late_phase_us   param='abs(sink_late + source_late)/dvdd*1e6'
 
 .save v(e1) v(sink_on) v(source_on)
-* With a 2.5 us step cap, 6 of 50 mismatch samples at fast_hot stopped with a
-* time step too small, at phase starts and in idle, one of them while a
-* comparator output left its rail with the electrode resting near its
-* threshold. A 1 us cap ran two of them through; 4 of 50 still stop
-* (doc/failures.rst, note 14).
+* A step cap of 2.5 us let 6 of 50 mismatch samples at fast_hot stop with a
+* time step too small. The 1 us cap took two of them through, and four still
+* stop (doc/failures.rst, note 14).
 .tran 1u 610u 0 1u
 
 .control
 set num_threads=1
 * trtol of the cycle benches
 set xtrtol=7
-* A charge tolerance of 0.1 fC takes 40 % fewer time steps than the default
+* A charge tolerance of 0.1 pC takes 40 % fewer time steps than the default
 * and moved a four-cycle residual by under 1 uV.
 option chgtol=1e-13
 .endc

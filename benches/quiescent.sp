@@ -30,7 +30,7 @@
 set num_threads=1
 * trtol of the cycle benches
 set xtrtol=7
-* A charge tolerance of 0.1 fC takes 40 % fewer time steps than the default
+* A charge tolerance of 0.1 pC takes 40 % fewer time steps than the default
 * and moved a four-cycle residual by under 1 uV.
 option chgtol=1e-13
 .endc

@@ -12,15 +12,13 @@ set num_threads=1
 * XSPICE lowers trtol to 1; the default of 7 gave the same phase charge to
 * 0.002% in half the time.
 set xtrtol=7
-* A charge tolerance of 0.1 fC takes 40 % fewer time steps than the default
+* A charge tolerance of 0.1 pC takes 40 % fewer time steps than the default
 * and moved a four-cycle residual by under 1 uV.
 option chgtol=1e-13
 save v(elec) v(mid) v(anod_code)
-* With a 2.5 us step cap, 6 of 50 mismatch samples at fast_hot stopped with a
-* time step too small, at phase starts and in idle, one of them while a
-* comparator output left its rail with the electrode resting near its
-* threshold. A 1 us cap ran two of them through; 4 of 50 still stop
-* (doc/failures.rst, note 14).
+* A step cap of 2.5 us let 6 of 50 mismatch samples at fast_hot stop with a
+* time step too small. The 1 us cap took two of them through, and four still
+* stop (doc/failures.rst, note 14).
 tran 1u 12006u 0 1u
 
 * Trim movement. hi and lo also toggle during every phase, when the electrode

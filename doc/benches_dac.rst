@@ -24,7 +24,7 @@ Figure             Definition
 ``mismatch60_pct`` anodic minus cathodic current at code 60, relative to cathodic (%)
 ================== ================================================================
 
-Each step only has to reach its steady state, so the deck runs KLU with a truncation limit (trtol) of 60, a relative tolerance of 3e-4, a charge tolerance of 0.1 fC and a 100 ns step cap. A pulse source puts a breakpoint 20 ns before every code edge, so no edge is reached with a long step (doc/failures.rst, note 13). In six mismatch samples at tt, the relative and charge tolerances moved no DNL or INL figure by more than 0.0005 LSB, and the step of 2 us against 2.5 us moved none by more than 0.0005 LSB either.
+Each step only has to reach its steady state, so the deck runs KLU with a truncation limit (trtol) of 60, a relative tolerance of 3e-4, a charge tolerance of 0.1 pC and a 100 ns step cap. A pulse source puts a breakpoint 20 ns before every code edge, so no edge is reached with a long step (doc/failures.rst, note 13). In six mismatch samples at tt, the relative and charge tolerances moved no DNL or INL figure by more than 0.0005 LSB, and the step of 2 us against 2.5 us moved none by more than 0.0005 LSB either.
 
 An operating point for each code was tried first and dropped. Newton iteration did not converge from the solution of the previous code, so every code needed gmin stepping at about 2 s of CPU time.
 

@@ -116,7 +116,9 @@ The findings of the first review are listed in the following table.
      - Bench window: offset sigma 1.17 mV over 20 samples at tt. make residual-mismatch (50 seeds at fast_hot, doc/residual_mismatch.md):
        46 seeds ran, worst 35.3 mV, spread 14.5 to 35.3 mV, sigma 3.5 mV,
        none above 40 mV. Seeds 11, 34, 49 and 50 stopped with a time step
-       too small and stand as failures on signoff/pending.
+       too small and stand as failures on signoff/pending. Rerun outside the
+       make target at ngspice's default charge tolerance, they gave 33.1 to
+       34.8 mV (doc/failures.rst, note 14).
 
 3. Second review
 ================

@@ -144,7 +144,7 @@ of it in the 205 dummy transistors. The steering pair moved out of the units to
 one pair a bit, drawn with at most eight fingers, and the dummies became a
 source and a cascode each, so the extracted array now holds 305 transistors.
 Every bench except the window bench uses KLU, and the cycle benches use a
-charge tolerance of 0.1 fC, which took 40 % fewer steps and moved a four-cycle
+charge tolerance of 0.1 pC, which took 40 % fewer steps and moved a four-cycle
 residual at fast_hot by under 1 uV. A relative tolerance of 3e-4 on top of it
 took fewer steps again, but three of sixteen 60-cycle runs then stopped with a
 time step too small about 1.3 us after an anodic phase end, so it is used only
@@ -168,17 +168,56 @@ The first run of ``make residual-mismatch`` (the residual bench at fast_hot
 over 50 seeds) lost 6 samples to a time step too small, at 6.1 to 11.2 ms.
 Three stopped 60 ns after a cathodic phase start, one 1.9 us after the sink
 bits closed, and two 1.3 and 3.7 us after an anodic phase end. Every nominal
-corner had run through. A rerun of one sample
-that saved more nodes showed the electrode resting 32.4 mV from mid supply,
-within a millivolt of the upper threshold at 3.6 V, and the upper
-comparator's output leaving its rail ever faster while the steps were 0.3 to
-0.7 us long. With the time step capped at 1 us in place of 2.5 us, two of the
-failing samples (8 and 41) ran through, and the step count rose by 16 %.
-Every bench that runs the comparators with the logic through phases (channel,
-abort and the three 60-cycle benches) now caps its step at 1 us. A run with
-the default charge tolerance in place of 0.1 fC was started on four failing
-samples and stopped unfinished. The rerun of ``make residual-mismatch`` with
-the 1 us cap still lost 4 of the 50 samples (seeds 11, 34, 49 and 50), one at
-the first cathodic phase start with ngspice naming node ibias, and three
-between 8.1 and 11.2 ms with no cause recorded. These stand as failures on
-signoff/pending; the cause is not mended yet.
+corner had run through. A rerun of one sample that saved more nodes showed
+the electrode resting 32.4 mV from mid supply, within a millivolt of the upper
+threshold at 3.6 V, and the upper comparator's output leaving its rail ever
+faster while the steps were 0.3 to 0.7 us long. With the time step capped at
+1 us in place of 2.5 us, two of the failing samples (8 and 41) ran through,
+and the step count rose by 16 %. Every bench that runs the comparators with
+the logic through phases (channel, abort and the three 60-cycle benches) now
+caps its step at 1 us. The second run still lost seeds 11, 34, 49 and 50.
+
+Seeds 11 and 49 stopped 65 and 100 ns after a cathodic phase start. The first
+14 us of seed 11 reran in 14 s with every node saved. At that edge the
+electrode fell 0.63 V through its 5 kOhm, and the input pairs of the
+comparators pulled both ladder taps down by 165 mV with it. The lower
+comparator's output then crossed the threshold of its level shifter, one step
+failed to converge, and every retry failed down to a step of 1.25e-18 s. Up to
+100 iterations a step did not help, and the stop was the same with lo
+disconnected from the logic, so it lies in the analog solution. This fits
+the way ngspice loads OSDI devices (the kit's PSP and rppd models), which take
+their voltages from the last iterate, a vector that a retried step does not
+reset, so one diverging iteration can end a run. Seeds 34 and 50 stopped 2.8
+and 3.3 us after an anodic phase end, seed 50 with the electrode resting near
+the upper threshold and the step grown to 0.55 us, as in the rerun above.
+
+The taps were back within 1 mV of their level 0.42 us after the edge, and
+the logic samples the window 75 us after the anodic phase end, so the kick
+does not reach a decision. It was
+still tried as the third attempt, with 1 pF of cap_cmim on each tap, which
+holds the kick to about 40 mV. With an ideal 1 pF on each tap the four seeds
+ran through. A run of ``make residual-mismatch`` with the caps then lost 3
+other seeds (15, 28 and 42), and none at a phase start. Seeds 15 and 28
+stopped 3.5 and 2.0 us after a cathodic phase end, with the electrode resting
+near the lower threshold and the step grown to 0.3 to 0.5 us, and seed 42 at
+an anodic phase end, with ngspice naming node source_on. Seed 28 ran through
+when a source put breakpoints 50 ns apart over the first 3.5 us after that
+phase end, and its residual then agreed within 1 uV with a run at ngspice's
+default charge tolerance (10 fC in place of 0.1 pC). A 0.5 us step cap ran
+seed 15 through but not seed 28. The caps also made the operating point of
+the fullscale and compliance benches fail at the ss, 0 C, 3.6 V crossing,
+with every node NaN after gmin stepping, source stepping and the transient
+operating point had failed, where the circuit without them reaches it
+through the transient operating point. They were taken out again, so the
+record of ``make residual-mismatch`` is that of the second run. Trapezoidal
+integration in place of Gear stopped two of the four seeds of the second run,
+and first-order Gear stopped all four within 0.3 ms.
+
+At the default charge tolerance, without the caps, seeds 11, 34, 49 and 50
+ran through, at 70 % more CPU time, with residuals of 33.07, 33.42, 34.51 and
+34.76 mV. With them every one of the 50 seeds has a figure, the worst is
+35.3 mV (seed 38), and none is above the 40 mV stretch goal. These reruns lie
+outside the make target, whose record keeps the four seeds as failures, and
+residual_mismatch stays on signoff/pending after its third attempt. The stops
+come from long steps across a slow comparator decision, which the tap caps
+did not remove.

@@ -143,7 +143,7 @@ next table gives their results.
 | run | make target | record | result |
 |---|---|---|---|
 | the shortest bench of each block (fullscale, compliance, stability, settling, settling_low, window, level, quiescent, powerup, channel) at ss, 0 C, 3.6 V; ff, 70 C, 3.0 V; and rppd and cap_cmim at bcs with ss MOS and at wcs with ff MOS | `make crossings` | doc/crossings.md | all 40 runs ended well and every row was met (sink array extracted, other blocks schematic); worst against its limit: source phase margin 69.3 deg (ff, 70 C, 3.0 V), source peak at code 1 7.83 % (ss MOS, bcs passives), charge error 0.20 % (ff MOS, wcs passives) |
-| the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | 46 of 50 seeds ran: worst 35.3 mV (seed 38), least 14.5 mV, mean 32.9 mV, sigma 3.5 mV, none above the 40 mV stretch goal; 4 seeds (11, 34, 49, 50) stopped with a time step too small and are listed as failures (doc/failures.rst, note 14) |
+| the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | 46 of 50 seeds ran: worst 35.3 mV (seed 38), least 14.5 mV, mean 32.9 mV, sigma 3.5 mV, none above the 40 mV stretch goal; 4 seeds (11, 34, 49, 50) stopped with a time step too small and are listed as failures; rerun outside the make target at ngspice's default charge tolerance, they gave 33.1 to 34.8 mV (doc/failures.rst, note 14) |
 | bench settling_low at every code from 1 to 63 at the three corners | `make peak-sweep` | doc/peak_sweep.md | largest sink peak 4.44 % (code 50, fast_hot), largest source peak 6.61 % (code 1, tt), against 20 % |
 
 ## 5. Getting started
