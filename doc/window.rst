@@ -143,7 +143,7 @@ powerup_wrong, outputs not at input level      0    0         0        0
 
 While dvdd is 0, both pull-downs of level_up are off, and without the hold input the latch would float toward mid-supply and turn on both output inverters (the powerup bench measured up to 2.2 mA a channel before the hold was added). With hold asserted by pokn the latch is held in its off state, and the pok clamp of the bias block also holds both output cascodes off. In the level bench hold is tied low, so the copies there show the latch released. Once dvdd rises, the latch settles to its input. During the dvdd ramp the pull-downs fight the latch loads for a few microseconds, which costs about 0.8 uA a copy averaged over a 10 us ramp.
 
-At each phase edge of a stimulation cycle the electrode steps by 0.63 V through its 5 kOhm, and the input pairs kick both ladder taps with it, by 165 mV in the residual bench at fast_hot. The taps are back within 1 mV 0.42 us after the edge. The logic samples the window 75 us after the anodic phase end, so no decision sees the kick. Tap capacitors of 1 pF were tried against it and taken out again (doc/failures.rst, note 14).
+At the cathodic phase start the electrode steps down by 0.63 V through its 5 kOhm, and the input pairs pull both ladder taps with it, by 165 mV in one mismatch sample of the residual bench at fast_hot. The taps were back within 1 mV 0.42 us after the edge. The other phase edges were not examined. The logic samples the window 75 us after the anodic phase end, so a kick that settles this fast reaches no decision. Tap capacitors of 1 pF were tried against it and taken out again (doc/failures.rst, note 14).
 
 Near the supply limits the figures change little. The schematic runs ``signoff sim signoff/stimdriver.toml window --corner slow_cold --at vdd=3.6`` and ``... --corner fast_hot --at vdd=3.0``, and the same two for the level bench, gave the results in the next table.
 
