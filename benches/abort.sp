@@ -5,8 +5,7 @@
 
 * The second cycle starts at 205 us, and its clock 10 (the last cathodic clock)
 * begins at 255 us.
-.param cath_bit0=1 cath_bit1=1 cath_bit2=1 cath_bit3=1 cath_bit4=1 cath_bit5=1
-.param trim_bit0=0 trim_bit1=0 trim_bit2=0 stim_stop=256u
+.param code=63 trim=0 stim_stop=256u
 .include channel_run.inc
 
 * ------------------------------------------------------------------------------

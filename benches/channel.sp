@@ -3,8 +3,7 @@
 * channel.sp  Whole channel and logic, charge of two cycles at code 63
 * ==============================================================================
 
-.param cath_bit0=1 cath_bit1=1 cath_bit2=1 cath_bit3=1 cath_bit4=1 cath_bit5=1
-.param trim_bit0=0 trim_bit1=0 trim_bit2=0 stim_stop=1
+.param code=63 trim=0 stim_stop=1
 .include channel_run.inc
 
 .control

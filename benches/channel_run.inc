@@ -1,12 +1,27 @@
 * ==============================================================================
 * channel_run.inc  Channel, logic and electrode for the cycle benches
 * ==============================================================================
-* The including deck sets the cathodic code and trim start bit by bit
-* (cath_bit0..5, trim_bit0..2, each 0 or 1) and stim_stop, the time at which
-* stim_en falls (after the run for an endless train).
+* The including deck sets code (cathodic, 0 to 63), trim (trim start, -3 to
+* +3) and stim_stop, the time at which stim_en falls (after the run for an
+* endless train). r_elec and c_elec set the electrode.
 
 .include ../design/channel.sp
 .include balance_logic.inc
+
+* ------------------------------------------------------------------------------
+* Codes and electrode
+* ------------------------------------------------------------------------------
+.param r_elec=5k c_elec=100n
+.param trim_code={trim + 8*(trim < 0)}
+.param cath_bit0={floor(code/1)  - 2*floor(code/2)}
+.param cath_bit1={floor(code/2)  - 2*floor(code/4)}
+.param cath_bit2={floor(code/4)  - 2*floor(code/8)}
+.param cath_bit3={floor(code/8)  - 2*floor(code/16)}
+.param cath_bit4={floor(code/16) - 2*floor(code/32)}
+.param cath_bit5={floor(code/32) - 2*floor(code/64)}
+.param trim_bit0={floor(trim_code/1) - 2*floor(trim_code/2)}
+.param trim_bit1={floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_bit2={floor(trim_code/4) - 2*floor(trim_code/8)}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -56,8 +71,8 @@ xdut vdd 0 dvdd ibias elec
 + source0 source1 source2 source3 source4 source5 extra0 extra1 extra2 source_on
 + hi lo channel
 
-relec  elec e1  5k
-celec  e1   mid 100n
+relec  elec e1  {r_elec}
+celec  e1   mid {c_elec}
 vmid   mid  0   {vdd/2}
 .ic v(e1)={vdd/2}
 

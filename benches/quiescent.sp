@@ -5,8 +5,7 @@
 
 * stim_en falls at 4 us, before the first clock edge at 5 us, so the logic
 * never starts a cycle and every output stays low.
-.param cath_bit0=1 cath_bit1=1 cath_bit2=1 cath_bit3=1 cath_bit4=1 cath_bit5=1
-.param trim_bit0=0 trim_bit1=0 trim_bit2=0 stim_stop=4u
+.param code=63 trim=0 stim_stop=4u
 .include channel_run.inc
 
 * ------------------------------------------------------------------------------

@@ -3,8 +3,7 @@
 * residual_low.sp  60 cycles at cathodic 62, anodic three codes low
 * ==============================================================================
 
-.param cath_bit0=0 cath_bit1=1 cath_bit2=1 cath_bit3=1 cath_bit4=1 cath_bit5=1
-.param trim_bit0=1 trim_bit1=0 trim_bit2=1 stim_stop=1
+.param code=62 trim=-3 stim_stop=1
 .include channel_run.inc
 
 .control
