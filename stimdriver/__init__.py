@@ -3,5 +3,6 @@
 # ==============================================================================
 
 from .measure import (charge_error_pct, charge_per_phase, dnl_inl, edge_time,
-                      last_cycle, mismatch_pct, residual_per_cycle, settling_time)
+                      end_event, last_cycle, mismatch_pct, residual_per_cycle,
+                      settling_time)
 from .waves import WaveError, read_table, read_wave, sample

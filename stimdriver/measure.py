@@ -134,6 +134,64 @@ def last_cycle(phases):
 
 
 # ------------------------------------------------------------------------------
+# Phase end
+# ------------------------------------------------------------------------------
+
+def end_event(t, i, phase, span=0.5e-6):
+    """Peak current (A) and excess charge (C) of the event at a phase end.
+
+    phase is one (start, end, charge, sign) tuple of charge_per_phase. The
+    settled level is the mean current over the middle half of the phase, and
+    the phase ends where the current last falls through half of it. The window
+    runs from span before that end to span after it.
+
+    The peak is the largest current magnitude in the window. The excess is the
+    charge in the window minus the settled level times span, which is what a
+    clean stop at the phase end would carry. It is signed in the direction of
+    the phase current, so extra charge in that direction is positive, and a
+    fall symmetric about the phase end gives zero.
+    """
+    t, i = _pair(t, i, "current")
+    start, end, _, sign = phase
+    if span <= 0:
+        raise WaveError("end event: span must be positive")
+    if not t[0] <= start < end <= t[-1]:
+        raise WaveError(f"end event: phase {start:.6g} s to {end:.6g} s does not "
+                        f"lie inside the waveform")
+    level = sign * i
+
+    # Settled level
+    quarter = 0.25 * (end - start)
+    middle_t, middle_i = _window(t, level, start + quarter, end - quarter)
+    settled = _trapezoid(middle_t, middle_i) / (middle_t[-1] - middle_t[0])
+    if settled <= 0:
+        raise WaveError(f"end event: phase at {start:.6g} s has no settled current")
+
+    # Last fall through half the settled level
+    half = 0.5 * settled
+    falls = np.flatnonzero((level[:-1] >= half) & (level[1:] < half))
+    times = [t[k] + (half - level[k]) / (level[k + 1] - level[k]) * (t[k + 1] - t[k])
+             for k in falls]
+    times = [time for time in times if start < time <= end]
+    if not times:
+        raise WaveError(f"end event: phase at {start:.6g} s never falls through "
+                        f"half its settled current")
+    t_end = times[-1]
+
+    if t_end - span < end - quarter:
+        raise WaveError(f"end event: phase at {start:.6g} s is too short for a "
+                        f"window of {span:.6g} s")
+    window_t, window_i = _window(t, level, t_end - span, t_end + span)
+    if abs(window_i[-1]) >= 0.1 * settled:
+        raise WaveError(f"end event: current does not return below a tenth of "
+                        f"its settled level within {span:.6g} s of {t_end:.6g} s")
+
+    peak = float(np.max(np.abs(window_i)))
+    excess = _trapezoid(window_t, window_i) - settled * span
+    return peak, excess
+
+
+# ------------------------------------------------------------------------------
 # Residual
 # ------------------------------------------------------------------------------
 

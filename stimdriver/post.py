@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (charge_error_pct, charge_per_phase, dnl_inl, edge_time,
-                      last_cycle, mismatch_pct, peak_excess_pct, residual_per_cycle,
-                      settling_time)
+                      end_event, last_cycle, mismatch_pct, peak_excess_pct,
+                      residual_per_cycle, settling_time)
 from .waves import WaveError, read_table, read_wave
 
 FILES = {
@@ -57,10 +57,16 @@ def charge_figures(wave, nominal, threshold=None):
 
     phases = charge_per_phase(t, i, threshold)
     cathodic, anodic = last_cycle(phases)
+    peak_cath, excess_cath = end_event(t, i, phases[cathodic])
+    peak_anod, excess_anod = end_event(t, i, phases[anodic])
     return {
-        "charge_error_pct": charge_error_pct(phases, nominal, (cathodic, anodic)),
-        "q_cath_nc":        abs(phases[cathodic][2]) * 1e9,
-        "q_anod_nc":        abs(phases[anodic][2]) * 1e9,
+        "charge_error_pct":   charge_error_pct(phases, nominal, (cathodic, anodic)),
+        "q_cath_nc":          abs(phases[cathodic][2]) * 1e9,
+        "q_anod_nc":          abs(phases[anodic][2]) * 1e9,
+        "end_peak_cath_ua":   peak_cath * 1e6,
+        "end_peak_anod_ua":   peak_anod * 1e6,
+        "end_excess_cath_pc": excess_cath * 1e12,
+        "end_excess_anod_pc": excess_anod * 1e12,
     }
 
 

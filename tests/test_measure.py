@@ -8,11 +8,13 @@ import numpy as np
 import pytest
 
 from stimdriver.measure import (charge_error_pct, charge_per_phase, dnl_inl, edge_time,
-                                last_cycle, mismatch_pct, peak_excess_pct,
+                                end_event, last_cycle, mismatch_pct, peak_excess_pct,
                                 residual_per_cycle, settling_time)
 from stimdriver.waves import WaveError
 
 LSB = 2e-6
+US = 1e-6
+NS = 1e-9
 
 
 def dac(errors, lsb=LSB):
@@ -120,6 +122,114 @@ def test_last_cycle_and_sign():
     assert charge_error_pct(phases, 5e-9, last_cycle(phases)) == pytest.approx(10.0)
     with pytest.raises(WaveError, match="anodic"):
         last_cycle(charge_per_phase(t, -i, 50e-6))
+
+
+# ------------------------------------------------------------------------------
+# Phase end
+# ------------------------------------------------------------------------------
+
+# Spikes as (offset, extra current in the phase direction) from the phase end
+TRIANGLE  = [(0.0, 0.0), (2 * NS, 100e-6), (4 * NS, 0.0)]
+RECTANGLE = [(0.0, 0.0), (0.1 * NS, 150e-6), (2.1 * NS, 150e-6), (2.2 * NS, 0.0)]
+DIP       = [(0.0, 0.0), (1 * NS, -50e-6), (3 * NS, -50e-6), (4 * NS, 0.0)]
+NONE      = [(0.0, 0.0)]
+
+
+def spiked(cath_spike, anod_spike, cath=126e-6, anod=128e-6, fall=10 * NS, stop=200 * US):
+    """One cycle whose phases end in the given spikes, then a linear fall.
+
+    Each phase also starts with an overshoot of 80 uA for 40 ns, so a window
+    put on the wrong edge gives another answer.
+    """
+    points = [(0.0, 0.0)]
+    for start, level, spike in ((10 * US, -cath, cath_spike), (70 * US, anod, anod_spike)):
+        sign = np.sign(level)
+        points += [(start, 0.0), (start + US, level), (start + US + 20 * NS, level + sign * 80e-6),
+                   (start + US + 40 * NS, level)]
+        end = start + 50 * US
+        points += [(end + offset, level + sign * extra) for offset, extra in spike]
+        points.append((end + spike[-1][0] + fall, 0.0))
+    points.append((stop, 0.0))
+    return tuple(np.array(column) for column in zip(*points))
+
+
+def end_events(t, i):
+    phases = charge_per_phase(t, i, 50e-6)
+    return [end_event(t, i, phases[index]) for index in last_cycle(phases)]
+
+
+@pytest.mark.parametrize("spikes, answer", [
+    ((TRIANGLE, RECTANGLE), [(226e-6, 0.2e-12), (278e-6, 0.315e-12)]),
+    ((RECTANGLE, TRIANGLE), [(276e-6, 0.315e-12), (228e-6, 0.2e-12)]),
+    ((DIP, TRIANGLE),       [(126e-6, -0.15e-12), (228e-6, 0.2e-12)]),
+    ((NONE, DIP),           [(126e-6, 0.0), (128e-6, -0.15e-12)]),
+])
+def test_end_event_known_answer(spikes, answer):
+    for (peak, excess), (peak_answer, excess_answer) in zip(end_events(*spiked(*spikes)), answer):
+        assert peak == pytest.approx(peak_answer, rel=1e-6)
+        assert excess == pytest.approx(excess_answer, rel=1e-6, abs=1e-18)
+
+
+def test_end_event_takes_last_fall():
+    # Notch below half the level, 2 us before the cathodic end
+    t, i = spiked(TRIANGLE, RECTANGLE)
+    at = np.searchsorted(t, 58 * US)
+    t = np.insert(t, at, np.array([58.0, 58.001, 58.002]) * US)
+    i = np.insert(i, at, [-126e-6, -40e-6, -126e-6])
+    assert end_events(t, i) == [pytest.approx((226e-6, 0.2e-12), rel=1e-6),
+                                pytest.approx((278e-6, 0.315e-12), rel=1e-6)]
+
+
+@pytest.mark.parametrize("fall", [1 * NS, 100 * NS, 0.9 * US])
+def test_end_event_symmetric_fall_is_clean(fall):
+    events = end_events(*spiked(NONE, NONE, fall=fall))
+    assert events == [pytest.approx((126e-6, 0.0), abs=1e-18),
+                      pytest.approx((128e-6, 0.0), abs=1e-18)]
+
+
+@pytest.mark.parametrize("step", [5e-12, 20e-12, "uneven"])
+def test_end_event_exponential_fall_any_step(step):
+    level, tau, t_stop = 126e-6, 2 * NS, 60 * US
+    after = np.linspace(0.0, 1.0, 2001) ** 2 * 2 * US if step == "uneven" \
+        else np.arange(0.0, 2 * US, step)
+    t = np.concatenate((np.arange(0.0, t_stop, 0.25 * US), t_stop + after, [63 * US]))
+    i = -level * np.exp(-np.clip(t - t_stop, 0, None) / tau)
+    i[t < 10 * US] = 0.0
+    i[-1] = 0.0
+
+    # The current falls through half its level at tau ln 2 after the stop
+    phase = charge_per_phase(t, i, 50e-6)[0]
+    peak, excess = end_event(t, i, phase)
+    assert peak == pytest.approx(level, rel=1e-9)
+    assert excess == pytest.approx(level * tau * (1 - math.log(2)), rel=1e-3)
+
+
+def test_end_event_rejects_bad_input():
+    t, i = spiked(TRIANGLE, RECTANGLE)
+    phases = charge_per_phase(t, i, 50e-6)
+
+    bad = i.copy()
+    bad[5] = math.nan
+    with pytest.raises(WaveError, match="not finite"):
+        end_event(t, bad, phases[0])
+    with pytest.raises(WaveError, match="inside"):
+        end_event(t[:10], i[:10], phases[1])
+
+    short = np.array([0.0, 10.0, 10.1, 10.9, 11.0, 20.0]) * US
+    current = np.array([0.0, 0.0, -126e-6, -126e-6, 0.0, 0.0])
+    with pytest.raises(WaveError, match="too short"):
+        end_event(short, current, charge_per_phase(short, current, 50e-6)[0])
+
+    # A tail at a fifth of the level keeps the phase open past the window
+    tail = np.array([0.0, 10.0, 11.0, 60.0, 60.01, 62.0, 62.01, 70.0]) * US
+    current = np.array([0.0, 0.0, -126e-6, -126e-6, -25e-6, -25e-6, 0.0, 0.0])
+    with pytest.raises(WaveError, match="return"):
+        end_event(tail, current, charge_per_phase(tail, current, 50e-6)[0])
+
+    t, i = spiked(TRIANGLE, RECTANGLE, stop=120.2 * US)
+    phases = charge_per_phase(t, i, 50e-6)
+    with pytest.raises(WaveError, match="outside"):
+        end_event(t, i, phases[1])
 
 
 # ------------------------------------------------------------------------------

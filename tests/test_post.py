@@ -36,7 +36,9 @@ def run(kind, case, monkeypatch, capsys, extra=()):
 @pytest.mark.parametrize("kind, answer", [
     ("linearity", {"dnl_cath_lsb": 0.3, "inl_cath_lsb": 0.6, "dnl_anod_lsb": 0.35,
                    "inl_anod_lsb": 0.45, "mismatch60_pct": 1.0}),
-    ("charge",    {"charge_error_pct": 2.0, "q_cath_nc": 6.174, "q_anod_nc": 6.363}),
+    ("charge",    {"charge_error_pct": 2.0, "q_cath_nc": 6.174, "q_anod_nc": 6.363,
+                   "end_peak_cath_ua": 123.48, "end_peak_anod_ua": 127.26,
+                   "end_excess_cath_pc": 0.0, "end_excess_anod_pc": 0.0}),
     ("residual",  {"max_abs_mv": 31.0, "final_mv": 5.0, "cycles": 3}),
     ("settling",  {"cath_us": 0.824, "cath_peak_pct": 3.1746,
                    "anod_us": 0.924, "anod_peak_pct": 0.0}),
@@ -45,6 +47,24 @@ def run(kind, case, monkeypatch, capsys, extra=()):
 def test_known_answer(kind, answer, monkeypatch, capsys):
     case = "settling" if kind == "peak" else kind
     status, figures, _ = run(kind, case, monkeypatch, capsys)
+    assert status == 0
+    assert figures == pytest.approx(answer, rel=1e-6, abs=1e-9)
+
+
+# The end spikes of the last cycle are a triangle of 100 uA for 4 ns (0.2 pC)
+# and a rectangle of 150 uA for 2.1 ns (0.315 pC), in either order.
+@pytest.mark.parametrize("case, answer", [
+    ("charge_end",         {"charge_error_pct": 0.967302, "q_cath_nc": 6.23906,
+                            "q_anod_nc": 6.337995, "end_peak_cath_ua": 226.0,
+                            "end_peak_anod_ua": 278.0, "end_excess_cath_pc": 0.2,
+                            "end_excess_anod_pc": 0.315}),
+    ("charge_end_swapped", {"charge_error_pct": 0.965476, "q_cath_nc": 6.239175,
+                            "q_anod_nc": 6.33788, "end_peak_cath_ua": 276.0,
+                            "end_peak_anod_ua": 228.0, "end_excess_cath_pc": 0.315,
+                            "end_excess_anod_pc": 0.2}),
+])
+def test_charge_end_spikes(case, answer, monkeypatch, capsys):
+    status, figures, _ = run("charge", case, monkeypatch, capsys)
     assert status == 0
     assert figures == pytest.approx(answer, rel=1e-6)
 
@@ -57,6 +77,7 @@ def test_known_answer(kind, answer, monkeypatch, capsys):
     ("peak",      "settling_text",      "not a number"),
     ("residual",  "residual_no_mid",    "no column v_mid"),
     ("charge",    "absent",             "no such file"),
+    ("charge",    "charge_end_cut",     "outside"),
 ])
 def test_garbled_file_fails(kind, case, message, monkeypatch, capsys):
     status, figures, error = run(kind, case, monkeypatch, capsys)
