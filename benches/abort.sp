@@ -33,18 +33,17 @@
 .meas tran late_phase_us   param='abs(sink_late + source_late)/dvdd*1e6'
 
 .save v(e1) v(sink_on) v(source_on)
-* A step cap of 2.5 us let 6 of 50 mismatch samples at fast_hot stop with a
-* time step too small. The 1 us cap took two of them through, and four still
-* stop (doc/failures.rst, note 14).
 .tran 1u 610u 0 1u
 
 .control
 set num_threads=1
 * trtol of the cycle benches
 set xtrtol=7
-* A charge tolerance of 0.1 pC takes 40 % fewer time steps than the default
-* and moved a four-cycle residual by under 1 uV.
-option chgtol=1e-13
+* A charge tolerance of 50 fC stays below the 70 fC swing of a comparator
+* output, so the step control follows each window decision into the level
+* shifter. At 0.1 pC it did not, and runs stopped there (doc/failures.rst,
+* note 15). It takes a quarter fewer steps than the default of 10 fC.
+option chgtol=5e-14
 .endc
 
 .end

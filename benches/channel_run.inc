@@ -3,7 +3,8 @@
 * ==============================================================================
 * The including deck sets code (cathodic, 0 to 63), trim (trim start, -3 to
 * +3) and stim_stop, the time at which stim_en falls (after the run for an
-* endless train). r_elec and c_elec set the electrode.
+* endless train). r_elec and c_elec set the electrode, and start_mv its
+* residual at the start (mV).
 
 .include ../design/channel.sp
 .include balance_logic.inc
@@ -11,7 +12,8 @@
 * ------------------------------------------------------------------------------
 * Codes and electrode
 * ------------------------------------------------------------------------------
-.param r_elec=5k c_elec=100n
+.param r_elec=5k c_elec=100n start_mv=0
+.param e1_start={vdd/2+start_mv*1m}
 .param trim_code={trim + 8*(trim < 0)}
 .param cath_bit0={floor(code/1)  - 2*floor(code/2)}
 .param cath_bit1={floor(code/2)  - 2*floor(code/4)}
@@ -74,7 +76,7 @@ xdut vdd 0 dvdd ibias elec
 relec  elec e1  {r_elec}
 celec  e1   mid {c_elec}
 vmid   mid  0   {vdd/2}
-.ic v(e1)={vdd/2}
+.ic v(e1)={e1_start}
 
 * ------------------------------------------------------------------------------
 * Anodic code read back
