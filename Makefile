@@ -14,7 +14,7 @@ KLAYOUT_ENV    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # Build
 # ------------------------------------------------------------------------------
 
-.PHONY: all setup rtl layout picture test signoff channel crossings residual-mismatch peak-sweep clean
+.PHONY: all setup rtl layout picture test signoff channel crossings residual-mismatch peak-sweep cycle-sweep clean
 
 all: rtl layout
 
@@ -65,6 +65,9 @@ residual-mismatch: setup all
 
 peak-sweep: setup all
 	bash runs/peak_sweep.sh doc/peak_sweep.md
+
+cycle-sweep: setup all
+	bash runs/cycle_sweep.sh doc/cycle_sweep.md
 
 clean:
 	rm -rf build
