@@ -8,9 +8,11 @@ DAC linearity and phase settling
 1.1 Bench
 ---------
 
-The linearity testbench (``benches/linearity.sp``) holds the channel output at vdd/2 with a voltage source and feeds the 10 uA bias current from vdd. Every code input is driven at dvdd level through 1 kOhm with 0.5 ns edges, and extra0 to extra2 stay low. A binary counter of pulse sources steps the sink DAC through codes 0 to 63 with sink_on high, and then the source DAC through codes 0 to 63 with source_on high. Each code is held for 2 us. With the on line high, each bit's current reaches the summing node through its steering switch as soon as its bit closes.
+The linearity testbench (``benches/linearity.sp``) holds the channel output at vdd/2 with a voltage source and feeds the bias current from vdd. Every code input is driven at dvdd level through 1 kOhm, and extra0 to extra2 stay low. The deck takes the DC operating point of every code from two DC sweeps of one bench source (``count``), which behavioural sources decode into the code inputs. The first sweep steps the sink DAC from code 63 down to code 0 with sink_on high, and the second steps the source DAC the same way with source_on high. Each code therefore reaches the DACs through the level shifters, as in the channel.
 
-The output current is resampled on a 50 ns grid, and its mean over the last quarter of each step is taken as the code current. The mean over the third quarter is also taken, and the largest difference between the two, in LSB of the same DAC, is printed as ``drift_cath_lsb`` and ``drift_anod_lsb``. In the 50 samples of the sign-off run the largest was 0.002 LSB on the sink and 0.086 LSB on the source.
+Each sweep moves in half steps of ``count``. A whole count holds one code at the full bias current of 10 uA, and only these points are recorded. The half step before it holds the same code at 2 uA, so every code change is made at 2 uA and every operating point starts from the one before. With the code change made at 10 uA, Newton iteration failed at nearly every code and fell back to gmin stepping from zero, at 5 s to 10 s of CPU time each. In runs at tt, 5 uA and 0.5 uA failed at many codes, while 1 uA failed at none and 3 uA at none of the 31 sink codes tried, so 2 uA lies in the middle of the range that converged. A step up from code 0 failed at 10 uA and at 2 uA, which is why the codes run downwards.
+
+A point that neither Newton iteration, gmin stepping nor source stepping solves would be taken by ngspice from a transient (optran), so the deck deselects optran. Such a point then stops its sweep, and the deck fails the run unless each sweep holds all of its 127 points. At every point the deck also compares the outputs of the 17 level shifters with the states of their inputs and fails the run if any lies more than 5 % of vdd away.
 
 The deck writes ``codes.txt``, from which ``python3 -m stimdriver.post linearity`` computes the figures of the next table. DNL and INL use the endpoint line from code 0 to code 63.
 
@@ -24,28 +26,28 @@ Figure             Definition
 ``mismatch60_pct`` anodic minus cathodic current at code 60, relative to cathodic (%)
 ================== ================================================================
 
-Each step only has to reach its steady state, so the deck runs KLU with a truncation limit (trtol) of 60, a relative tolerance of 3e-4, a charge tolerance of 0.1 pC and a 100 ns step cap. A pulse source puts a breakpoint 20 ns before every code edge, so no edge is reached with a long step (doc/failures.rst, note 13). In six mismatch samples at tt, the relative and charge tolerances moved no DNL or INL figure by more than 0.0005 LSB, and the step of 2 us against 2.5 us moved none by more than 0.0005 LSB either.
-
-An operating point for each code was tried first and dropped. Newton iteration did not converge from the solution of the previous code, so every code needed gmin stepping at about 2 s of CPU time.
+In the typical run at tt and in samples 1 to 10, each sweep needed gmin stepping at its first point only, and so did the typical run at fast_hot. At slow_cold 40 of the 252 half steps fell back to gmin stepping from zero. All of them converged, and the run took 265 s of CPU time. With 1 uA at the code changes, 7 half steps fell back there, and with 3 uA, 115.
 
 1.2 Results
 -----------
 
-The next table gives the results of two runs at tt, on the extracted sink array and the schematic of every other block. The typical run is ``signoff sim signoff/stimdriver.toml linearity --corner tt --samples 0``, without mismatch. The mismatch figures are from the sign-off run of ``.ci/run`` (``signoff run signoff/stimdriver.toml``), with the 50 fixed seeds of the specification's rows. The limits are the specification's. Each DNL and INL limit applies to the greatest of the 50 samples, and the code-60 limit to their sigma.
+The next table gives the results of two runs at tt, on the extracted sink array and the schematic of every other block. The typical run is ``signoff sim signoff/stimdriver.toml linearity --corner tt --samples 0``, without mismatch. The mismatch figures are from the sign-off run of ``.ci/run`` (``signoff run signoff/stimdriver.toml``), with the 50 fixed seeds of the specification's rows, made with the transient version of this deck, which held each code for 2 us. The limits are the specification's. Each DNL and INL limit applies to the greatest of the 50 samples, and the code-60 limit to their sigma.
 
 ================== ======= ========= ========= ======== ===== =====
 Figure             Typical Least     Greatest  Mean     Sigma Limit
 ================== ======= ========= ========= ======== ===== =====
-``dnl_cath_lsb``   0.0007  0.018     0.170     0.071          0.5
-``inl_cath_lsb``   0.0008  0.016     0.106     0.053          1
-``dnl_anod_lsb``   0.0008  0.019     0.165     0.068          0.5
-``inl_anod_lsb``   0.0004  0.016     0.091     0.046          1
-``mismatch60_pct`` 0.175   -1.47     1.39      0.028    0.572 1
-``drift_cath_lsb`` 0.0020  0.0020    0.0021    0.0020
-``drift_anod_lsb`` 0.034   0.0011    0.086     0.034
+``dnl_cath_lsb``   7.0e-7  0.018     0.170     0.071          0.5
+``inl_cath_lsb``   6.7e-7  0.016     0.106     0.053          1
+``dnl_anod_lsb``   4.1e-8  0.019     0.165     0.068          0.5
+``inl_anod_lsb``   4.1e-8  0.016     0.091     0.046          1
+``mismatch60_pct`` 0.174   -1.47     1.39      0.028    0.572 1
 ================== ======= ========= ========= ======== ===== =====
 
-The worst sink DAC (sample 25) reached 0.170 LSB of DNL, and sample 42 0.106 LSB of INL; the worst source DAC (sample 6) reached 0.165 LSB and 0.091 LSB. The sigma of the code-60 mismatch is signoff's, over the 50 samples. One run of the deck took 65 s of CPU time at tt (README, section 2), so the 50 samples take about 54 minutes of one core.
+The worst sink DAC (sample 25) reached 0.170 LSB of DNL, and sample 42 0.106 LSB of INL. The worst source DAC (sample 6) reached 0.165 LSB and 0.091 LSB. The sigma of the code-60 mismatch is signoff's, over the 50 samples.
+
+The transient version gave 0.00044 LSB to 0.00085 LSB of DNL and INL without mismatch, which was left over from its settling. Against it, in the typical run and in samples 1 to 3, no code current moved by more than 0.0012 LSB, no DNL or INL figure by more than 0.00085 LSB, and the code-60 mismatch by no more than 0.0016 % (0.001 LSB). The largest moves were at sink code 63 and at source codes 0 and 1, the codes just before and after the transient version switched sides.
+
+One run of the deck took 29 s of CPU time at tt, against 77 s for the transient version, both timed with ``/usr/bin/time`` on ngspice alone for sample 1, one after the other. The 50 samples therefore take about 24 minutes of one core.
 
 2. Settling and the phase-start peak
 ====================================
