@@ -11,11 +11,9 @@ set num_threads=1
 * XSPICE lowers trtol to 1; the default of 7 gave the same phase charge to
 * 0.002% in half the time.
 set xtrtol=7
-* A charge tolerance of 50 fC stays below the 70 fC swing of a comparator
-* output, so the step control follows each window decision into the level
-* shifter. At 0.1 pC it did not, and runs stopped there (doc/failures.rst,
-* note 15). It takes a quarter fewer steps than the default of 10 fC.
-option chgtol=5e-14
+* The charge tolerance stays at ngspice's default of 10 fC. Looser ones let
+* runs stop at window decisions and at clock edges (doc/failures.rst, notes
+* 15 and 16).
 save i(vmid)
 tran 1u 410u 0 1u
 let i_elec = i(vmid)

@@ -11,8 +11,6 @@
 .control
 set num_threads=1
 set xtrtol=7
-* charge tolerance of the cycle benches (doc/failures.rst, note 15)
-option chgtol=5e-14
 save v(elec) v(mid) v(anod_code) v(xdut.xwin.outhi) v(xdut.xwin.outlo) v(hi) v(lo)
 tran 1u 210u 0 1u
 
