@@ -103,22 +103,23 @@ The findings of the first review are listed in the following table.
      - The clock is an event-domain source, every logic output reaches the
        channel through a bridge with a 0.5 ns edge and 1 kOhm.
      - One 60-cycle run at tt on the extracted sink array, on one core, with
-       /usr/bin/time: 613 s (residual), 614 s (residual_top), 595 s
-       (residual_low), and 621 s for residual at slow_cold, near the 10
-       minutes planned. Two more faults of the co-simulation had to be
-       handled (doc/failures.rst, notes 7 and 11). The whole of .ci/run took
-       25.2 minutes on 8 cores.
+       /usr/bin/time, at ngspice's default charge tolerance: 1401 s
+       (residual), 1424 s (residual_top) and 1350 s (residual_low), with six
+       runs at once on eight cores (2026-12-24). An earlier timing run at
+       0.1 pC gave 595 to 621 s, near the 10 minutes planned, but runs
+       stopped (doc/failures.rst, notes 14 to 16). The benches that did not
+       change took 10 to 46 % longer in the later run, so the two differ in
+       more than the tolerance. Two more faults of the co-simulation had to be handled
+       (notes 7 and 11). The time of .ci/run is in the README.
    * - R9
      - The stretch budget counted one cycle of overshoot, and the window moves
        with the supply (+-27.3 mV at 3.0 V, +-32.7 mV at 3.6 V).
      - minor
      - Comparator offset sigma of 1 mV, two cycles of overshoot counted.
-     - Bench window: offset sigma 1.17 mV over 20 samples at tt. make residual-mismatch (50 seeds at fast_hot, doc/residual_mismatch.md):
-       46 seeds ran, worst 35.3 mV, spread 14.5 to 35.3 mV, sigma 3.5 mV,
-       none above 40 mV. Seeds 11, 34, 49 and 50 stopped with a time step
-       too small and stand as failures on signoff/pending. Rerun outside the
-       make target at ngspice's default charge tolerance, they gave 33.1 to
-       34.8 mV (doc/failures.rst, note 14).
+     - Bench window: offset sigma 1.17 mV over 20 samples at tt. make
+       residual-mismatch (50 seeds at fast_hot, doc/residual_mismatch.md):
+       every seed ran through, worst 35.3 mV, spread 14.5 to 35.3 mV,
+       sigma 3.4 mV, none above 40 mV.
 
 3. Second review
 ================
@@ -272,9 +273,11 @@ hand. The findings are listed in the following table.
      - The steering pair moved from the units to one pair a bit, the dummies
        hold a source and a cascode, and the cycle benches use a looser step
        control (doc/failures.rst, note 12).
-     - 60-cycle runs of 595 to 621 s of CPU at tt and slow_cold, against 15
-       to 22 minutes for the first drawn array, with the time step now
-       capped at 1 us (doc/failures.rst, note 14). Times in the README.
+     - 60-cycle runs of 595 to 621 s of CPU at tt and slow_cold at 0.1 pC,
+       against 15 to 22 minutes for the first drawn array, with the time
+       step capped at 1 us (doc/failures.rst, note 14). At the default
+       charge tolerance that review case F3 needed, 1350 to 1424 s at tt.
+       Times in the README.
 
 The reviewer found these cases sound: quiescent current (92 uA planned at tt),
 power-up with the pok clamp (under 0.1 pC), stim_en falling in the pre-phase
@@ -283,3 +286,57 @@ or in the phase (the cycle completes), reset in the pre-phase clocks, code 0
 0.35 V available), the phase-end race between bits and the on line (at most
 1.3 pC) and the comparator timing (the decision comes 85 us after the anodic
 phase).
+
+6. Review of the drawn array
+============================
+
+The channel with the extracted sink array was read as netlists, as the layout
+script and its picture, and as waveforms of the channel bench at tt (code 63,
+two cycles). F1 was found mended there, with the cathodic start peaking at
+131.8 uA and the anodic start at 127.0 uA. Seven residual runs outside the
+three cases that CI makes were also made, at other codes, trim starts and
+electrodes and at one range crossing. The findings are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - F2
+     - Each phase end carries a spike of nearly twice the current for about
+       3 ns. The output switch gates fall, their charge pulls the summing
+       node down (xn from 0.44 to 0.12 V), and the output device draws it
+       from the electrode, which dips to 0.43 V.
+     - minor
+     - None. The spike is the same on both sides, so the net charge is
+       small against the 100 pC of one LSB, and the datasheet states it.
+     - Channel bench at tt, figures of ``post charge`` that no row
+       limits: the current peaks at 231.9 uA at the cathodic end and
+       245.1 uA at the anodic end, and each end moves 0.27 pC (cathodic)
+       and 0.30 pC (anodic) beyond a clean stop, counted over 0.5 us about
+       the edge (``signoff sim signoff/stimdriver.toml channel --corner
+       tt``, 2026-12-24).
+   * - F3
+     - Two of the seven residual runs, and four of the 50 seeds of make
+       residual-mismatch, stopped with a time step too small, within a few
+       microseconds of a phase edge, so the residual bench gave no figure
+       for cases that a user will try.
+     - serious
+     - The cycle benches ran at a charge tolerance of 0.1 pC, above the
+       whole charge swing of a comparator output, so the step control did
+       not follow a window decision into its level shifter
+       (doc/failures.rst, note 15). At 50 fC runs still stopped at clock
+       edges (note 16). Every cycle bench now runs at ngspice's default of
+       10 fC, at about 1.5 times the CPU time of 0.1 pC. The thresholds and
+       the circuit are unchanged. A rarer stop at a clock edge, in the
+       co-simulation, remains (note 16).
+     - make cycle-sweep (doc/cycle_sweep.md): 17 of 18 cases ran
+       through, all within 40 mV, worst 39.3 mV; ss_passives_bcs stopped at
+       a clock edge in the co-simulation (note 16) and stands on
+       signoff/pending. make residual-mismatch: all 50 seeds ran through,
+       worst 35.3 mV. The nine 60-cycle runs of .ci/run are in the README.

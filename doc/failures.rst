@@ -221,3 +221,96 @@ outside the make target, whose record keeps the four seeds as failures, and
 residual_mismatch stays on signoff/pending after its third attempt. The stops
 come from long steps across a slow comparator decision, which the tap caps
 did not remove.
+
+15. Cycle runs stopping where a window decision crosses its level shifter
+=========================================================================
+
+Seed 34 of ``make residual-mismatch`` was rerun alone with the window nodes
+saved. It stopped at 8.1228 ms, 2.8 us after an anodic phase end, with the
+electrode resting 0.53 mV below the upper threshold. comp_hi was releasing
+its output from the rail (3.51 V, then 3.34 V) while the steps grew through
+0.28, 0.32 and 0.43 us, and the next step, in which the output had to fall
+through the trip point of its level_down, never converged. The first 14 us of
+seed 11 stop in the same way in 15 s of CPU, 65 ns after the first cathodic
+phase start. There the output of comp_lo rose through its level shifter's
+trip point within steps of 10.8 and 7.0 ns, and the shifter's inner node fell
+from 1.32 to 0.78 V in one of them.
+
+The solver lost these edges because the cycle benches ran with a charge
+tolerance of 0.1 pC. A comparator output has 10 to 40 fF of node capacitance
+(from an AC analysis of comparator and level_down at tt), so its whole swing
+moves about 70 fC, and a level_down node moves a few fC. Every such node then
+lies inside the tolerance, the truncation-error control never shortens a step
+for it, and the decision lands inside one long step. At ngspice's default of
+10 fC the seed-11 edge was taken in steps of 0.2 to 0.5 ns, and the same
+14 us ran through at 10, 20, 30 and 50 fC. One failed step was enough to end
+a run, because every retry also failed down to 1.25e-18 s. This was not
+traced into the simulator.
+
+The circuit makes such edges common but is not their cause. When the
+residual rests near a threshold, which the balance loop makes the normal case
+at a cycle end, the comparator decides slowly. In one-cycle runs of
+benches/cycle_end.sp at fast_hot, a rest 0.08 mV below the threshold left
+comp_hi's output at 3.30 V 10 us after the phase end, and within about 20 uV
+of the threshold the output was still between 0.4 V and 3.4 V at the end of
+the 45 us that were simulated. The logic takes the window 75 us after the
+phase end through two flops, and either level is a correct decision that
+close to a threshold. The same one-cycle bench run from seed 34's state (code 62, trim 0, start
+32.183 mV) followed the failing run's electrode to 3 uV and its steps to
+2 ns up to the failing step, and then ran through with that step cut to
+38 ns, so a stop also depends on the run's history.
+
+The cycle benches (channel, abort, residual, residual_top, residual_low and
+cycle_end) now run at ngspice's default charge tolerance of 10 fC, with the
+1 us step cap of note 14. A tolerance of 50 fC, below the swing of a
+comparator output, was tried first. Ten cycles of the residual bench at tt
+took 187 s of CPU at 10 fC and 136 s at 50 fC with four runs at once, and
+191 s at 10 fC and 128 s at 0.1 pC with six at once, and the residual of
+every cycle agreed within 0.1 uV. At 50 fC every case of ``make cycle-sweep``
+ran through, but three runs stopped at a clock edge (note 16), so it was not
+kept.
+
+
+16. Cycle runs stopping at a clock edge
+=======================================
+
+At a charge tolerance of 50 fC, seeds 11 and 9 of ``make residual-mismatch``
+stopped at 8.720 ms and 10.920 ms, each exactly at the clock edge that ends
+an anodic phase, with ngspice naming the logic input node source_on or
+source5. A run of .ci/run on a clean clone at the same tolerance lost
+residual_top at slow_cold at 11.805 ms, at the edge that closes the sink bits.
+A rerun of seed 11 with the logic nodes saved showed the last accepted point
+1 ns after the edge, where d_cosim hands the new logic outputs to their
+bridges, and nothing in the circuit had yet moved. The comparators played no
+part. Seed 42 of the run with tap capacitors in note 14 stopped at an anodic
+phase end with ngspice naming source_on, at 0.1 pC, which fits the same
+fault. Seeds 9 and 11 ran through at 10 fC (32.82 and 33.07 mV).
+
+At 10 fC the case ss_passives_bcs of ``make cycle-sweep`` stopped at
+9.605 ms, at the clock edge that closes the sink bits before the cathodic
+phase of cycle 49. Its deck, run again alone in a folder of its own, stopped
+at the same point after the same 57,884 time points, so a stop is fixed by
+the deck and does not come and go between runs. The last accepted points were
+9.6049 ms and 9.605 ms (the pacing breakpoints 0.1 us before and at the
+edge), 0.333 ns after the edge (d_cosim cut the step to a third of its 1 ns
+output delay on finding the new logic outputs within it), and 1 ns after the
+edge, where the outputs reached their bridges. The electrode stood 11.2 mV
+above mid-supply and nothing in the circuit had moved. The step that ngspice
+reported, 1.25e-18 s, is one eighth of its least step of 1e-17 s (1e-11 of
+the 1 us cap), and ngspice cuts a step by eight when Newton iteration fails,
+so every attempt from that point failed to converge down to the least step,
+and no node was named. At 1e-17 s a bridge output moves by nanovolts, so the
+circuit's equations are not what fails. ngspice's stop and resume were tried
+on the same deck, to rerun the edge with a higher iteration limit and looser
+absolute tolerances, but the stop condition added a time point of its own
+and every resumed run failed at once, so that test could not be made.
+
+The stop therefore lies in the simulator's handling of the logic outputs at
+the instant they reach their bridges, and was not traced further into
+d_cosim or XSPICE. It is rare: each run meets 360 such edges, and at 10 fC
+it struck one of the 18 sweep cases and none of the 51 runs of ``make
+residual-mismatch`` (doc/cycle_sweep.md and doc/residual_mismatch.md list
+every run). Three attempts are recorded: the
+pacing breakpoints at and before each edge (note 11), a tolerance of 50 fC,
+and the default of 10 fC. The case stays in the sweep as a listed miss and
+on signoff/pending.

@@ -1,0 +1,104 @@
+======================================
+Stimulator channel: cycle benches
+======================================
+
+1. Design
+=========
+
+The cycle benches run the whole channel with its balance logic through
+stimulation cycles of 200 us. Each deck includes benches/channel_run.inc,
+which places the channel on the extracted sink array and the schematic of
+every other block, the logic in d_cosim, the bench sources behind 1 kOhm, and
+the electrode (a resistor in series with a capacitor, returned to vdd/2). The
+logic's first clock edge is at 5 us, so cycle k starts at 5 us + 200 us (k - 1)
+and the window is taken at its end.
+
+The benches that use it are listed in the next table.
+
+============ ======================================================= ==========
+Bench        Run                                                     Length
+============ ======================================================= ==========
+channel      code 63, trim start 0, charge of the second cycle       2 cycles
+abort        code 63, stim_en falling at clock 10 of the second cycle 610 us
+residual     code 62, trim start +1                                  60 cycles
+residual_top code 63, trim start +1                                  60 cycles
+residual_low code 62, trim start -3                                  60 cycles
+cycle_end    code 62, trim start +1, from start_mv, one decision     210 us
+quiescent    stim_en low before the first clock                      220 us
+============ ======================================================= ==========
+
+cycle_end runs one cycle from a stated residual and prints the residual after
+the anodic phase (``rest_mv``) and the trim step that the logic took at the
+cycle end (``trim_step``). No row uses it. It serves for design runs near a
+threshold.
+
+2. Parameters
+=============
+
+Each deck sets its case with the parameters in the next table, and any of them
+can be changed with ``--at``, for example ``signoff sim signoff/stimdriver.toml
+residual --corner tt --at code=40 --at trim=-2 --at r_elec=10k --at
+c_elec=47n``.
+
+========== =========== =====================================================
+Parameter  Default      Meaning
+========== =========== =====================================================
+code       per bench   cathodic code, 0 to 63
+trim       per bench   trim start, -3 to +3, loaded at reset
+stim_stop  per bench   time at which stim_en falls
+start_mv   0           electrode residual at the start of the run (mV)
+r_elec     5k          electrode series resistance
+c_elec     100n        electrode capacitance
+========== =========== =====================================================
+
+3. Solver settings
+==================
+
+The benches that run phases share the settings in the next table.
+
+====================== ========= ==============================================
+Setting                Value     Reason
+====================== ========= ==============================================
+method, reltol, klu    gear,     from signoff/stimdriver.toml, for every bench
+                       1e-4
+trtol (``xtrtol``)     7         XSPICE lowers it to 1, which doubled the run
+                                 time and moved the phase charge by 0.002 %
+chgtol                 10 fC     ngspice's default; looser tolerances let runs
+                                 stop (doc/failures.rst, notes 15 and 16)
+step cap               1 us      kept from the mismatch runs of note 14
+step pacing            vpace     a breakpoint at and 0.1 us before each clock
+                                 edge at which the logic outputs switch
+                                 (doc/failures.rst, notes 7 and 11)
+====================== ========= ==============================================
+
+At 0.1 pC the step control did not follow a window decision into its level
+shifter, and 2 of 7 residual runs outside CI and 4 of 50 mismatch seeds
+stopped with a time step too small. At 50 fC, below the swing of a comparator
+output, three runs stopped at a clock edge instead. At the default a 60-cycle
+run takes about 1.5 times as long as at 0.1 pC, and one case of the sweep
+below still stopped at a clock edge, in the co-simulation and not in the
+circuit (doc/failures.rst, note 16).
+
+4. Results
+==========
+
+``make cycle-sweep`` ran the residual bench at the settings above over 18
+cases of code, trim start, electrode and corner: codes 1, 2, 8, 31, 32, 40,
+47, 62 and 63, trim starts of -3 to +3, a 10 kOhm and 47 nF electrode, the four
+range crossings of runs/crossings.toml, and slow_cold and fast_hot. Its
+record is doc/cycle_sweep.md. Seventeen cases ran through, every one within
+40 mV, from 27.8 mV (ff_hot_low) to 39.3 mV (code 63, trim start +3,
+fast_hot), in 807 to 1228 s of CPU each. The case ss_passives_bcs (ss MOS,
+rppd and cap_cmim at bcs, code 62, trim start +1) stopped at 9.605 ms at a
+clock edge (doc/failures.rst, note 16), gave no figure, and stands in the
+record as a listed miss and on signoff/pending. The 18 cases ran on
+2026-12-24 in two calls of the script: 17 with JOBS=3, and
+fast_hot_code32_minus3, whose first run was stopped before it ended, alone;
+the record was then rebuilt from the run folders with DRY=1.
+
+``make residual-mismatch`` ran the residual bench at fast_hot over its 50
+fixed mismatch seeds at the same settings on 2026-12-24, eight runs at once,
+and every seed ran through (doc/residual_mismatch.md): worst 35.3 mV
+(seed 38), least 14.5 mV, mean 32.9 mV and sigma 3.4 mV, none above 40 mV.
+The typical run without mismatch gave 33.4 mV. Seeds 11, 34, 49 and 50,
+which had stopped at 0.1 pC, gave 33.1 to 34.8 mV.

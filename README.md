@@ -91,22 +91,23 @@ The project's own rows guard cases of the design reviews
 | source loop through the replica, codes 1, 63 | at least 60 deg | 72.9 deg | 72.9 deg to 82.7 deg | all, worst at fast_hot | stability | schematic |
 
 The CPU time of one run of each bench at tt, with the extracted sink array,
-is given in the next table. Each bench was run alone with
+is given in the next table. Each bench was run alone on 2026-12-24 with
 `signoff sim signoff/stimdriver.toml BENCH --corner tt -j 1`, with at most
-eight such runs at once on eight cores, and timed with `/usr/bin/time` (user
-time). The residual bench took 621 s at slow_cold. The whole of `.ci/run`,
-which runs the 50 mismatch samples of the linearity bench and every bench at
-every corner of its rows, took 25.2 minutes on eight cores.
+eight ngspice runs at once on eight cores, and timed with `/usr/bin/time`
+(user time). The three 60-cycle benches run at ngspice's default charge
+tolerance (doc/cycle_benches.rst); an earlier timing run at 0.1 pC gave 595 s
+to 614 s for them, and in it the other benches took 10 % to 46 % less than
+here. CI_TIME
 
 | bench | CPU (s) | bench | CPU (s) |
 |---|---|---|---|
-| residual | 613 | stability | 66 |
-| residual_top | 614 | linearity (one sample) | 65 |
-| residual_low | 595 | settling | 37 |
-| powerup (its rows run at slow_cold and fast_hot) | 104 | compliance | 32 |
-| settling_low (codes 50 and 1) | 68 | abort | 28 |
-| channel | 28 | fullscale | 22 |
-| quiescent | 8 | logic (Icarus) | 17 |
+| residual | 1401 | stability | 89 |
+| residual_top | 1424 | linearity (one sample) | 37 |
+| residual_low | 1350 | settling | 54 |
+| powerup (its rows run at slow_cold and fast_hot) | 142 | compliance | 41 |
+| settling_low (codes 50 and 1) | 94 | abort | 58 |
+| channel | 51 | fullscale | 27 |
+| quiescent | 10 | logic (Icarus) | 19 |
 
 ## 3. Layout
 
@@ -136,15 +137,16 @@ bit-4 lines, is caught by LVS in the same run.
 
 ## 4. Runs outside CI
 
-Three recorded runs cover the corners and mismatch that CI does not run. Each
+Four recorded runs cover the corners, cases and mismatch that CI does not run. Each
 is a make target that writes its committed record in doc/, failures too. The
 next table gives their results.
 
 | run | make target | record | result |
 |---|---|---|---|
 | the shortest bench of each block (fullscale, compliance, stability, settling, settling_low, window, level, quiescent, powerup, channel) at ss, 0 C, 3.6 V; ff, 70 C, 3.0 V; and rppd and cap_cmim at bcs with ss MOS and at wcs with ff MOS | `make crossings` | doc/crossings.md | all 40 runs ended well and every row was met (sink array extracted, other blocks schematic); worst against its limit: source phase margin 69.3 deg (ff, 70 C, 3.0 V), source peak at code 1 7.83 % (ss MOS, bcs passives), charge error 0.20 % (ff MOS, wcs passives) |
-| the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | 46 of 50 seeds ran: worst 35.3 mV (seed 38), least 14.5 mV, mean 32.9 mV, sigma 3.5 mV, none above the 40 mV stretch goal; 4 seeds (11, 34, 49, 50) stopped with a time step too small and are listed as failures; rerun outside the make target at ngspice's default charge tolerance, they gave 33.1 to 34.8 mV (doc/failures.rst, note 14) |
+| the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | all 50 seeds ran through at ngspice's default charge tolerance: worst 35.3 mV (seed 38), least 14.5 mV, mean 32.9 mV, sigma 3.4 mV, none above the 40 mV stretch goal; the run at 0.1 pC had lost seeds 11, 34, 49 and 50 (doc/failures.rst, notes 14 and 15) |
 | bench settling_low at every code from 1 to 63 at the three corners | `make peak-sweep` | doc/peak_sweep.md | largest sink peak 4.44 % (code 50, fast_hot), largest source peak 6.61 % (code 1, tt), against 20 % |
+| the residual bench over 18 cases: nine codes from 1 to 63, trim starts -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings, slow_cold and fast_hot | `make cycle-sweep` | doc/cycle_sweep.md | 17 of 18 cases ran through, all within the 40 mV stretch goal: 27.8 mV to 39.3 mV (code 63, trim start +3, fast_hot); ss_passives_bcs stopped at 9.605 ms with a time step too small at a clock edge, in the co-simulation (doc/failures.rst, note 16), and is listed as a miss on `signoff/pending` |
 
 ## 5. Getting started
 
@@ -162,12 +164,20 @@ listed in the next table.
 | `make channel` | runs the whole channel with its logic for two cycles at code 63 at the typical corner |
 | `make test` | passes the tests: the measurement package's tests and the logic's self-checking testbench |
 | `make picture` | redraws doc/sink_array_layout.png from the GDS |
-| `make crossings`, `make residual-mismatch`, `make peak-sweep` | the recorded runs of section 4 |
+| `make crossings`, `make residual-mismatch`, `make peak-sweep`, `make cycle-sweep` | the recorded runs of section 4 |
 
 All but `make all` and `make picture` first install numpy, pytest and, if it
 is missing, KLayout's Python module. `.ci/run` installs the tools that it uses, runs `make all`,
 then `signoff run` on each configuration in `signoff/` side by side, prints
-`signoff/pending`, and runs `make test`.
+`signoff/pending`, and runs `make test`. The channel's configuration runs with
+half again as many workers as cores, so that its nine 60-cycle runs start
+together.
+
+The cycle benches take the cathodic code, the trim start and the electrode as
+deck parameters, so a case of an application runs without a copy of the
+bench, for example `signoff sim signoff/stimdriver.toml residual --corner tt
+--at code=40 --at trim=-2 --at r_elec=10k --at c_elec=47n`. Their parameters
+and solver settings are given in doc/cycle_benches.rst.
 
 ## 6. Contents
 

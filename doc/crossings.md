@@ -491,47 +491,47 @@ exit 0
 ## channel at ss_cold_high
 
 ```
-channel ss_cold_high: charge_error_pct=0.13239, q_cath_nc=6.2985, q_anod_nc=6.3083
+channel ss_cold_high: charge_error_pct=0.13235, q_cath_nc=6.2985, q_anod_nc=6.3083, end_peak_cath_ua=250.3, end_peak_anod_ua=259.01, end_excess_cath_pc=0.28565, end_excess_anod_pc=0.35018
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13239 | % | ss_cold_high | 0.13239 | 0.13239 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13239 | % | ss_cold_high | 0.13239 | 0.13239 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13235 | % | ss_cold_high | 0.13235 | 0.13235 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13235 | % | ss_cold_high | 0.13235 | 0.13235 | met on the schematic |
 
 ## channel at ff_hot_low
 
 ```
-channel ff_hot_low: charge_error_pct=0.17613, q_cath_nc=6.296, q_anod_nc=6.3111
+channel ff_hot_low: charge_error_pct=0.17608, q_cath_nc=6.296, q_anod_nc=6.3111, end_peak_cath_ua=211.03, end_peak_anod_ua=224.41, end_excess_cath_pc=0.24747, end_excess_anod_pc=0.2569
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17613 | % | ff_hot_low | 0.17613 | 0.17613 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17613 | % | ff_hot_low | 0.17613 | 0.17613 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17608 | % | ff_hot_low | 0.17608 | 0.17608 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17608 | % | ff_hot_low | 0.17608 | 0.17608 | met on the schematic |
 
 ## channel at ss_passives_bcs
 
 ```
-channel ss_passives_bcs: charge_error_pct=0.10875, q_cath_nc=6.2958, q_anod_nc=6.3068
+channel ss_passives_bcs: charge_error_pct=0.10869, q_cath_nc=6.2958, q_anod_nc=6.3068, end_peak_cath_ua=207.78, end_peak_anod_ua=216.57, end_excess_cath_pc=0.21587, end_excess_anod_pc=0.2477
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.10875 | % | ss_passives_bcs | 0.10875 | 0.10875 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.10875 | % | ss_passives_bcs | 0.10875 | 0.10875 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.10869 | % | ss_passives_bcs | 0.10869 | 0.10869 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.10869 | % | ss_passives_bcs | 0.10869 | 0.10869 | met on the schematic |
 
 ## channel at ff_passives_wcs
 
 ```
-channel ff_passives_wcs: charge_error_pct=0.19858, q_cath_nc=6.2991, q_anod_nc=6.3125
+channel ff_passives_wcs: charge_error_pct=0.19854, q_cath_nc=6.2991, q_anod_nc=6.3125, end_peak_cath_ua=250.68, end_peak_anod_ua=266.81, end_excess_cath_pc=0.30828, end_excess_anod_pc=0.33607
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19858 | % | ff_passives_wcs | 0.19858 | 0.19858 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19858 | % | ff_passives_wcs | 0.19858 | 0.19858 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19854 | % | ff_passives_wcs | 0.19854 | 0.19854 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19854 | % | ff_passives_wcs | 0.19854 | 0.19854 | met on the schematic |

@@ -3,7 +3,7 @@
 # Residual over mismatch
 
 The residual bench was run at fast_hot over 50 fixed mismatch seeds with
-runs/mismatch.toml (signoff sim exited with 1). The first table is
+runs/mismatch.toml (signoff sim exited with 0). The first table is
 signoff's own. The second gives each seed's largest end-of-cycle residual
 as the bench printed it (max_abs_mv), or the first error of a seed that
 gave none, and the summary below it covers the seeds that gave a figure.
@@ -12,32 +12,32 @@ gave none, and the summary below it covers the seeds that gave a figure.
 |---|---|---|---|---|---|---|---|
 | largest end-of-cycle electrode residual over 60 cycles, anodic DAC starting one code high | at most 50 | 33.428 | mV | fast_hot | 33.428 | 33.428 | met on the schematic |
 | largest end-of-cycle electrode residual over 60 cycles, anodic DAC starting one code high | at most 40 | 33.428 | mV | fast_hot | 33.428 | 33.428 | met on the schematic (stretch) |
-| largest end-of-cycle residual over 60 cycles, anodic one code high, every seed | at most 50 |  | mV |  |  |  | not measured |
-| as residual_mismatch, against the stretch goal | at most 40 |  | mV |  |  |  | not measured (stretch) |
+| largest end-of-cycle residual over 60 cycles, anodic one code high, every seed | at most 50 | 35.329 | mV | fast_hot sample 38 | 14.479 | 35.329 | met on the schematic |
+| as residual_mismatch, against the stretch goal | at most 40 | 35.329 | mV | fast_hot sample 38 | 14.479 | 35.329 | met on the schematic (stretch) |
 
 | Seed | max_abs_mv | Status |
 |---|---|---|
 | 1 | 32.763 | ran |
 | 2 | 33.323 | ran |
-| 3 | 32.346 | ran |
-| 4 | 33.327 | ran |
+| 3 | 32.347 | ran |
+| 4 | 33.328 | ran |
 | 5 | 34.660 | ran |
 | 6 | 35.113 | ran |
-| 7 | 33.494 | ran |
+| 7 | 33.495 | ran |
 | 8 | 33.247 | ran |
 | 9 | 32.825 | ran |
 | 10 | 33.676 | ran |
-| 11 | | failed: doAnalyses: TRAN:  Timestep too small; time = 1.00652e-05, timestep = 1.25e-18: trouble with node "ibias" |
+| 11 | 33.072 | ran |
 | 12 | 34.255 | ran |
-| 13 | 32.590 | ran |
+| 13 | 32.591 | ran |
 | 14 | 33.091 | ran |
 | 15 | 33.767 | ran |
 | 16 | 33.032 | ran |
 | 17 | 34.440 | ran |
-| 18 | 33.698 | ran |
+| 18 | 33.697 | ran |
 | 19 | 34.969 | ran |
 | 20 | 19.646 | ran |
-| 21 | 33.576 | ran |
+| 21 | 33.577 | ran |
 | 22 | 34.072 | ran |
 | 23 | 33.385 | ran |
 | 24 | 35.190 | ran |
@@ -47,10 +47,10 @@ gave none, and the summary below it covers the seeds that gave a figure.
 | 28 | 33.612 | ran |
 | 29 | 33.132 | ran |
 | 30 | 33.358 | ran |
-| 31 | 34.659 | ran |
-| 32 | 33.389 | ran |
+| 31 | 34.660 | ran |
+| 32 | 33.388 | ran |
 | 33 | 33.892 | ran |
-| 34 | | failed: doAnalyses: TRAN:  Timestep too small; time = 0.00812282, timestep = 1.25e-18: cause unrecorded. |
+| 34 | 33.416 | ran |
 | 35 | 34.916 | ran |
 | 36 | 34.191 | ran |
 | 37 | 35.090 | ran |
@@ -62,18 +62,18 @@ gave none, and the summary below it covers the seeds that gave a figure.
 | 43 | 33.755 | ran |
 | 44 | 34.568 | ran |
 | 45 | 30.499 | ran |
-| 46 | 33.102 | ran |
-| 47 | 32.719 | ran |
+| 46 | 33.101 | ran |
+| 47 | 32.718 | ran |
 | 48 | 33.281 | ran |
-| 49 | | failed: doAnalyses: TRAN:  Timestep too small; time = 0.0112101, timestep = 1.25e-18: cause unrecorded. |
-| 50 | | failed: doAnalyses: TRAN:  Timestep too small; time = 0.0105233, timestep = 1.25e-18: cause unrecorded. |
+| 49 | 34.506 | ran |
+| 50 | 34.760 | ran |
 
-Seeds with a figure: 46 of 50; failed: 4.
-Worst: 35.329 mV (seed 38); least: 14.479 mV; spread: 20.850 mV; mean: 32.852 mV; sigma: 3.540 mV.
+Seeds with a figure: 50 of 50; failed: 0.
+Worst: 35.329 mV (seed 38); least: 14.479 mV; spread: 20.850 mV; mean: 32.939 mV; sigma: 3.414 mV.
 Over 50 mV: 0; over 40 mV: 0.
 
 ```
-residual fast_hot: anod_code_start=63, anod_code_end=61, trim_rise=-2, max_abs_mv=33.428, final_mv=9.5917, cycles=60
-residual fast_hot mismatch: 4 of 50 runs failed: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.00652e-05, timestep = 1.25e-18: trouble with node "ibias", tran simulation(s) aborted and 1 more; see build/signoff/mismatch/spec/residual/fast_hot_sample_11/run.log
+residual fast_hot: anod_code_start=63, anod_code_end=61, trim_rise=-2, max_abs_mv=33.428, final_mv=9.5913, cycles=60
+residual fast_hot mismatch: anod_code_start=63, anod_code_end=61..63(sigma 0.563), trim_rise=-2..0(sigma 0.563), max_abs_mv=14.479..35.329(sigma 3.45), final_mv=6.2171..34.756(sigma 9.44), cycles=60
 Not a sign-off. Schematic of bias, level_up, source_array, opamp_pin, opamp_nin and 3 more; runs in build/signoff/mismatch/spec
 ```
