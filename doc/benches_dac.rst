@@ -31,19 +31,19 @@ In the typical run at tt and in samples 1 to 10, each sweep needed gmin stepping
 1.2 Results
 -----------
 
-The next table gives the results of two runs at tt, on the extracted sink array and the schematic of every other block. The typical run is ``signoff sim signoff/stimdriver.toml linearity --corner tt --samples 0``, without mismatch. The mismatch figures are from the sign-off run of ``.ci/run`` (``signoff run signoff/stimdriver.toml``), with the 50 fixed seeds of the specification's rows, made with the transient version of this deck, which held each code for 2 us. The limits are the specification's. Each DNL and INL limit applies to the greatest of the 50 samples, and the code-60 limit to their sigma.
+The next table gives the results of two runs at tt, on the extracted sink array and the schematic of every other block. The typical run is ``signoff sim signoff/stimdriver.toml linearity --corner tt --samples 0``, without mismatch. The mismatch figures are from the sign-off run of ``.ci/run`` (``signoff run signoff/stimdriver.toml``), on 2026-12-24, with the 50 fixed seeds of the specification's rows. The limits are the specification's. Each DNL and INL limit applies to the greatest of the 50 samples, and the code-60 limit to their sigma.
 
 ================== ======= ========= ========= ======== ===== =====
 Figure             Typical Least     Greatest  Mean     Sigma Limit
 ================== ======= ========= ========= ======== ===== =====
-``dnl_cath_lsb``   7.0e-7  0.018     0.170     0.071          0.5
-``inl_cath_lsb``   6.7e-7  0.016     0.106     0.053          1
+``dnl_cath_lsb``   7.0e-7  0.018     0.169     0.071          0.5
+``inl_cath_lsb``   6.7e-7  0.016     0.106     0.052          1
 ``dnl_anod_lsb``   4.1e-8  0.019     0.165     0.068          0.5
-``inl_anod_lsb``   4.1e-8  0.016     0.091     0.046          1
-``mismatch60_pct`` 0.174   -1.47     1.39      0.028    0.572 1
+``inl_anod_lsb``   4.1e-8  0.016     0.090     0.045          1
+``mismatch60_pct`` 0.174   -1.47     1.39      0.027    0.572 1
 ================== ======= ========= ========= ======== ===== =====
 
-The worst sink DAC (sample 25) reached 0.170 LSB of DNL, and sample 42 0.106 LSB of INL. The worst source DAC (sample 6) reached 0.165 LSB and 0.091 LSB. The sigma of the code-60 mismatch is signoff's, over the 50 samples.
+The worst sink DAC (sample 25) reached 0.169 LSB of DNL, and sample 42 0.106 LSB of INL. The worst source DAC (sample 6) reached 0.165 LSB and 0.090 LSB. The sigma of the code-60 mismatch is signoff's, over the 50 samples.
 
 The transient version gave 0.00044 LSB to 0.00085 LSB of DNL and INL without mismatch, which was left over from its settling. Against it, in the typical run and in samples 1 to 3, no code current moved by more than 0.0012 LSB, no DNL or INL figure by more than 0.00085 LSB, and the code-60 mismatch by no more than 0.0016 % (0.001 LSB). The largest moves were at sink code 63 and at source codes 0 and 1, the codes just before and after the transient version switched sides.
 

@@ -27,6 +27,21 @@ cycle_end    code 62, trim start +1, from start_mv, one decision     210 us
 quiescent    stim_en low before the first clock                      220 us
 ============ ======================================================= ==========
 
+The channel bench prints the charge of each phase of the second cycle
+(``q_cath_nc``, ``q_anod_nc``) and its worst error against 6.3 nC
+(``charge_error_pct``, the specification's row). It also prints the event at
+each phase end of review case F2, which no row limits: ``end_peak_cath_ua``
+and ``end_peak_anod_ua`` are the largest current within 0.5 us of the point
+where the phase current last falls through half its settled level, and
+``end_excess_cath_pc`` and ``end_excess_anod_pc`` the charge in that 1 us
+window beyond what a clean stop would carry there. In the sign-off run of
+.ci/run on 2026-12-24 they were 231.9 and 245.1 uA and 0.27 and 0.30 pC at
+tt, and 205.1 to 269.7 uA and 0.22 to 0.32 pC over its three corners. The
+four range crossings of ``make crossings`` gave 207.8 to 266.8 uA and 0.22 to
+0.35 pC (doc/crossings.md). All of these ran with the sink array extracted
+and the other blocks as schematics. Against the
+100 pC of one LSB of the balance step, the net of both ends is small.
+
 cycle_end runs one cycle from a stated residual and prints the residual after
 the anodic phase (``rest_mv``) and the trim step that the logic took at the
 cycle end (``trim_step``). No row uses it. It serves for design runs near a

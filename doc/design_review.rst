@@ -315,12 +315,12 @@ following table.
      - minor
      - None. The spike is the same on both sides, so the net charge is
        small against the 100 pC of one LSB, and the datasheet states it.
-     - Channel bench at tt, figures of ``post charge`` that no row
-       limits: the current peaks at 231.9 uA at the cathodic end and
-       245.1 uA at the anodic end, and each end moves 0.27 pC (cathodic)
-       and 0.30 pC (anodic) beyond a clean stop, counted over 0.5 us about
-       the edge (``signoff sim signoff/stimdriver.toml channel --corner
-       tt``, 2026-12-24).
+     - Channel bench, figures of ``post charge`` that no row limits
+       (doc/cycle_benches.rst): at tt the current peaks at 231.9 uA at the
+       cathodic end and 245.1 uA at the anodic end, and each end carries
+       0.27 pC (cathodic) and 0.30 pC (anodic) beyond a clean stop, counted
+       over 0.5 us either side of the edge; 205.1 to 269.7 uA and 0.22 to
+       0.32 pC over the three corners.
    * - F3
      - Two of the seven residual runs, and four of the 50 seeds of make
        residual-mismatch, stopped with a time step too small, within a few

@@ -37,7 +37,7 @@ drains never collapse and the phase starts without a kick on the bias lines
 ## 2. Results
 
 Every figure in the next two tables is from the sign-off run of `.ci/run`
-on 2026-12-23 (`signoff run signoff/stimdriver.toml`), at the corners tt
+on 2026-12-24 (`signoff run signoff/stimdriver.toml`), at the corners tt
 (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 70 C), or
 over 50 fixed-seed mismatch samples at tt where the row asks for them. Every
 bench holds the sink array as extracted from its layout (capacitance only)
@@ -60,10 +60,10 @@ The specification's rows are listed in the next table.
 | sink current change, 0.5 V to vdd - 0.7 V | 1 % | 0.085 % | 0.002 % to 0.085 % | all, worst at fast_hot | compliance | sink extracted |
 | source current change, 0.5 V to vdd - 0.7 V | 1 % | 0.0017 % | 0.0002 % to 0.0017 % | all, worst at fast_hot | compliance | schematic |
 | anodic minus cathodic at code 60, sigma | 1 % | 0.57 % |  | sigma of 50 samples at tt | linearity | sink extracted |
-| sink DNL | 0.5 LSB | 0.170 LSB | 0.018 LSB to 0.170 LSB | worst of 50 samples at tt | linearity | sink extracted |
+| sink DNL | 0.5 LSB | 0.169 LSB | 0.018 LSB to 0.169 LSB | worst of 50 samples at tt | linearity | sink extracted |
 | sink INL | 1 LSB | 0.106 LSB | 0.016 LSB to 0.106 LSB | worst of 50 samples at tt | linearity | sink extracted |
 | source DNL | 0.5 LSB | 0.165 LSB | 0.019 LSB to 0.165 LSB | worst of 50 samples at tt | linearity | schematic |
-| source INL | 1 LSB | 0.091 LSB | 0.016 LSB to 0.091 LSB | worst of 50 samples at tt | linearity | schematic |
+| source INL | 1 LSB | 0.090 LSB | 0.016 LSB to 0.090 LSB | worst of 50 samples at tt | linearity | schematic |
 | sink loop phase margin, codes 1, 8, 63 | at least 60 deg | 79.2 deg | 79.2 deg to 86.0 deg | all, worst at fast_hot | stability | sink extracted |
 | source loop phase margin, codes 1, 8, 63 | at least 60 deg | 69.2 deg | 69.2 deg to 79.9 deg | all, worst at fast_hot | stability | schematic |
 | sink settling to 1 % from the on edge | 2 us | 0.021 us | 0.020 us to 0.021 us | all, worst at fast_hot | settling | sink extracted |
@@ -97,7 +97,11 @@ eight ngspice runs at once on eight cores, and timed with `/usr/bin/time`
 (user time). The three 60-cycle benches run at ngspice's default charge
 tolerance (doc/cycle_benches.rst); an earlier timing run at 0.1 pC gave 595 s
 to 614 s for them, and in it the other benches took 10 % to 46 % less than
-here. CI_TIME
+here. The whole of `.ci/run` on a clean clone, which runs the 50 mismatch samples
+of the linearity bench and every bench at every corner of its rows, took
+36.0 minutes on eight cores and 265 minutes of CPU time (2026-12-24, timed
+with `/usr/bin/time`), against the 30 minutes aimed at. The nine 60-cycle
+runs, at about 23 minutes of CPU each, make up most of it.
 
 | bench | CPU (s) | bench | CPU (s) |
 |---|---|---|---|
