@@ -299,7 +299,7 @@ above mid-supply and nothing in the circuit had moved. The step that ngspice
 reported, 1.25e-18 s, is one eighth of its least step of 1e-17 s (1e-11 of
 the 1 us cap), and ngspice cuts a step by eight when Newton iteration fails,
 so every attempt from that point failed to converge down to the least step,
-and no node was named. At 1e-17 s a bridge output moves by nanovolts, so the
+and no node was named. At 1e-17 s a bridge output moves by about 20 nV, so the
 circuit's equations are not what fails. ngspice's stop and resume were tried
 on the same deck, to rerun the edge with a higher iteration limit and looser
 absolute tolerances, but the stop condition added a time point of its own
@@ -308,9 +308,9 @@ and every resumed run failed at once, so that test could not be made.
 The stop therefore lies in the simulator's handling of the logic outputs at
 the instant they reach their bridges, and was not traced further into
 d_cosim or XSPICE. It is rare: each run meets 360 such edges, and at 10 fC
-it struck one of the 18 sweep cases and none of the 51 runs of ``make
+it struck one of the 18 sweep cases, none of the 51 runs of ``make
 residual-mismatch`` (doc/cycle_sweep.md and doc/residual_mismatch.md list
-every run). Three attempts are recorded: the
-pacing breakpoints at and before each edge (note 11), a tolerance of 50 fC,
-and the default of 10 fC. The case stays in the sweep as a listed miss and
-on signoff/pending.
+every run) and none of the nine 60-cycle runs of .ci/run on 2026-12-24.
+Three attempts are recorded: the pacing breakpoints at and before each edge
+(note 11), a tolerance of 50 fC, and the default of 10 fC. The case stays in
+the sweep as a listed miss and on signoff/pending.
