@@ -15,17 +15,17 @@ and the window is taken at its end.
 
 The benches that use it are listed in the next table.
 
-============ ======================================================= ==========
-Bench        Run                                                     Length
-============ ======================================================= ==========
-channel      code 63, trim start 0, charge of the second cycle       2 cycles
+============ ======================================================== ==========
+Bench        Run                                                      Length
+============ ======================================================== ==========
+channel      code 63, trim start 0, charge of the second cycle        2 cycles
 abort        code 63, stim_en falling at clock 10 of the second cycle 610 us
-residual     code 62, trim start +1                                  60 cycles
-residual_top code 63, trim start +1                                  60 cycles
-residual_low code 62, trim start -3                                  60 cycles
-cycle_end    code 62, trim start +1, from start_mv, one decision     210 us
-quiescent    stim_en low before the first clock                      220 us
-============ ======================================================= ==========
+residual     code 62, trim start +1                                   60 cycles
+residual_top code 63, trim start +1                                   60 cycles
+residual_low code 62, trim start -3                                   60 cycles
+cycle_end    code 62, trim start +1, from start_mv, one decision      210 us
+quiescent    stim_en low before the first clock                       220 us
+============ ======================================================== ==========
 
 The channel bench prints the charge of each phase of the second cycle
 (``q_cath_nc``, ``q_anod_nc``) and its worst error against 6.3 nC
@@ -39,8 +39,8 @@ window beyond what a clean stop would carry there. In the sign-off run of
 tt, and 205.1 to 269.7 uA and 0.22 to 0.32 pC over its three corners. The
 four range crossings of ``make crossings`` gave 207.8 to 266.8 uA and 0.22 to
 0.35 pC (doc/crossings.md). All of these ran with the sink array extracted
-and the other blocks as schematics. Against the
-100 pC of one LSB of the balance step, the net of both ends is small.
+and the other blocks as schematics. Against the 100 pC of one LSB of the
+balance step, the net of both ends is small.
 
 cycle_end runs one cycle from a stated residual and prints the residual after
 the anodic phase (``rest_mv``) and the trim step that the logic took at the
