@@ -113,6 +113,7 @@ the record was then rebuilt from the run folders with DRY=1.
 
 ``make residual-mismatch`` ran the residual bench at fast_hot over its 50
 fixed mismatch seeds at the same settings on 2026-12-24, eight runs at once,
+with the sink array extracted and the other blocks as schematics,
 and every seed ran through (doc/residual_mismatch.md): worst 35.3 mV
 (seed 38), least 14.5 mV, mean 32.9 mV and sigma 3.4 mV, none above 40 mV.
 The typical run without mismatch gave 33.4 mV. Seeds 11, 34, 49 and 50,
