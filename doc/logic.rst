@@ -250,3 +250,99 @@ source_code_top        64        Source code at cathodic 63 after ``lo``
 source_extra_read      1         ``source_extra`` read with binary weights
 anod_code_after_lo     64        ``anod_code`` after ``lo``
 ====================== ========= =========================================
+
+6.4 Reset test
+~~~~~~~~~~~~~~
+
+``tests/logic/reset_tb.sv`` starts with every input unknown, the clock and
+``rst_n`` included. It then asserts ``rst_n``, holds the other inputs unknown
+for three clocks and random for three more, releases the reset and runs eight
+cycles of 40 clocks with ``stim_en`` high. Meanwhile the cathodic code changes
+at random and the comparator takes random legal states, never ``hi`` and ``lo``
+together. The round is repeated six times with a fixed seed. The outputs are
+sampled at every falling clock edge from the first random clock on, and every
+output bit that is ever unknown or floating (x or z) is counted.
+``tests/logic/run_reset.py`` builds and runs the testbench and prints
+``unknown_outputs = N``.
+
+The run of ``signoff sim signoff/stimdriver.toml logic_reset --corner tt`` on
+the RTL sampled the 24 output bits 1,938 times and found 0 unknown.
+
+7. Layout in the stock flow
+---------------------------
+
+7.1 Flow settings
+~~~~~~~~~~~~~~~~~
+
+The balance logic is synthesised, placed and routed by the stock OpenROAD flow
+of the PDK (platform ihp-sg13g2) through ``flow/run_flow.sh``, which both
+``make flow`` and the ``flow`` bench call. The run works in ``build/flow`` and
+uses at most two cores. The settings that differ from the platform's defaults
+are given in the following table.
+
+===================== ============================================== ==================================
+Setting               Value                                          Reason
+===================== ============================================== ==================================
+``CORNERS``           slow (1.08 V, 125 °C), fast (1.32 V, -40 °C)   Repair at both Liberty corners
+``HOLD_SLACK_MARGIN`` 0.1 ns                                         Hold margin at the fast corner
+``CORE_UTILIZATION``  30 %
+``PLACE_DENSITY``     0.60
+``CTS_CLUSTER_SIZE``  8                                              Liberty fanout limit of 8
+``CTS_BUF_DISTANCE``  100 um                                         Same limit at the tree root
+``MAKE_TRACKS``       0.48 um (x) and 0.42 um (y), Metal1 to Metal5  Platform tracks miss the cell grid
+``FASTROUTE_TCL``     Layer adjustment 0.3                           Shorter routing run
+``FILL_CELLS``        ``sg13g2_fill_1``, ``sg13g2_fill_2``           No decap cells
+===================== ============================================== ==================================
+
+7.2 Constraints
+~~~~~~~~~~~~~~~
+
+``flow/constraint.sdc`` holds the constraints in the following table. The
+codes, the enable and the reset release are quasi-static, and ``hi`` and
+``lo`` are asynchronous and enter only the first synchroniser stage.
+
+========================================== ==============================================
+Item                                       Constraint
+========================================== ==============================================
+``clk``                                    5000 ns (200 kHz), uncertainty 0.2 ns setup
+                                           and 0.05 ns hold
+On-chip variation                          Derate 0.95 early and 1.05 late, cells and nets
+``rst_n``, ``stim_en``, ``cath_code``,     Input delay 0 to 1000 ns, driven by
+``trim_start``                             ``sg13g2_buf_4``
+``hi``, ``lo``                             Maximum delay 10 ns without clock latency, no
+                                           hold check
+Outputs                                    Output delay 0 to 1000 ns, 10 fF load
+========================================== ==============================================
+
+7.3 Results
+~~~~~~~~~~~
+
+The figures in the following table were printed by ``signoff sim
+signoff/stimdriver.toml flow --corner tt``. They come from the routed layout,
+timed with the parasitics that the flow extracts with OpenRCX. The flow's own
+reports give only the worst corner of each check, so ``flow/read_back.tcl``
+times the final database again at each corner. It finds the derate as the ratio
+of a register-to-register arrival with and without it, late and early, and the
+smaller of the two is given.
+
+====================== ========== ============== ==========================================
+Figure                 Value      Limit          Meaning
+====================== ========== ============== ==========================================
+route_violations       0          at most 0      Detailed-route violations
+derate_pct             5.00       at least 5     On-chip variation derate as applied
+setup_slack_slow_ns    9.7151     at least 0     Worst setup slack, slow corner
+hold_slack_slow_ns     0.3826     at least 0     Worst hold slack, slow corner
+setup_slack_fast_ns    9.8856     at least 0     Worst setup slack, fast corner
+hold_slack_fast_ns     0.1165     at least 0     Worst hold slack, fast corner
+cell_count             369                       Standard cells, fillers excluded
+area_um2               5198.3                    Area of those cells in um²
+====================== ========== ============== ==========================================
+
+The worst setup slack at both corners is on ``hi`` and ``lo`` against their
+10 ns bound, and every other path has microseconds to spare. The worst hold
+slack at both corners is from ``trim_start`` to its register, after the flow's
+hold repair, because the inputs take no credit at hold.
+The 369 cells are 42 flip-flops, 227 logic gates, 17 inverters, 15 clock-tree
+cells and 68 buffers of the flow's own repair. The die is 25,426 um². The run
+took 141 s of CPU (123 s user, 18 s system) and 135 s of wall time, measured
+with ``/usr/bin/time``.
