@@ -14,12 +14,12 @@ KLAYOUT_ENV    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # Build
 # ------------------------------------------------------------------------------
 
-.PHONY: all setup rtl layout picture test signoff channel crossings residual-mismatch peak-sweep cycle-sweep clean
+.PHONY: all setup rtl model layout picture flow test signoff channel datasheet crossings residual-mismatch peak-sweep cycle-sweep model-cycles model-starts clean
 
-all: rtl layout
+all: rtl layout model
 
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 	$(PYTHON) -c "import klayout.db" 2>/dev/null \
 	    || $(PYTHON) -m pip install -q --disable-pip-version-check klayout
 
@@ -39,6 +39,19 @@ picture: doc/sink_array_layout.png
 doc/sink_array_layout.png: build/gds/sink_array.gds layout/sink_array_png.py
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/sink_array_png.py $< $@
 
+# balance logic through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run_flow.sh
+
+# Verilog-A model of the channel, compiled by OpenVAF
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf -o $@ $<
+
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
@@ -52,6 +65,9 @@ signoff: all
 
 channel: setup all
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+datasheet: setup
+	$(PYTHON) -m stimdriver.datasheet build/signoff
 
 # ------------------------------------------------------------------------------
 # Recorded runs, outside CI
@@ -68,6 +84,12 @@ peak-sweep: setup all
 
 cycle-sweep: setup all
 	bash runs/cycle_sweep.sh doc/cycle_sweep.md
+
+model-cycles: setup all
+	$(SIGNOFF) sim runs/model_runs.toml model_cycles --corner tt -j 1 --out build/model_cycles
+
+model-starts: setup all
+	$(SIGNOFF) sim runs/model_runs.toml model_starts --corner tt -j 1 --out build/model_starts
 
 clean:
 	rm -rf build

@@ -14,8 +14,8 @@ severity, what was done about it, and the bench or run that covers it, with the
 result of that run where one exists. Unless a row says otherwise, every
 figure is from the sign-off run of .ci/run (``signoff run
 signoff/stimdriver.toml``), on the extracted sink array and the schematic of
-every other block, and names its bench and corner; "not built" marks a part
-that is still on signoff/pending.
+every other block, and names its bench and corner. A figure of the model says
+so.
 
 2. First review
 ===============
@@ -40,8 +40,10 @@ The findings of the first review are listed in the following table.
        from trim_start at reset and kept over amplitude changes.
      - Logic bench cases for cathodic steps 30 to 40, 62 to 54, 62 to 20 and
        20 to 62, trim starts of -3 and +3 and starting residuals of +-63 mV,
-       also over 300 cycles: worst 38.2 mV, no failure. The 300-cycle model
-       runs are not built.
+       also over 300 cycles: worst 38.2 mV, no failure. make model-cycles
+       (doc/model_cycles.md, model characterised at tt): the four amplitude
+       steps, both trim starts and both starting residuals over 2000 cycles,
+       worst 34.8 mV after entering the window.
    * - R2
      - With no code above 63 a weak source DAC cannot be balanced at full
        scale.
@@ -51,7 +53,8 @@ The findings of the first review are listed in the following table.
      - Bench residual_top (cathodic 63, trim start +1): 27.6 to 33.5 mV over
        the three corners. Bench fullscale puts the sink within 0.07 % and the
        source within 0.30 % of 126 uA at every corner, so the ratio is well
-       inside 1 %. The 2000-cycle model target is not built.
+       inside 1 %. make model-cycles with the source 0.6 % weak at code 63
+       over 2000 cycles: 30.7 mV (model, characterised at tt).
    * - R3
      - stim_en falling in mid-cycle strands charge, and a running update winds
        the code up while disabled.
@@ -94,9 +97,15 @@ The findings of the first review are listed in the following table.
      - A model that takes only DC currents misses the agreement row, since the
        two sides lose different charge at their edges.
      - serious
-     - Each side's charge per phase is to be characterised from one transistor
-       cycle at the bench's corner.
-     - Not built (model and agreement benches).
+     - Each side's charge per phase is characterised from one transistor cycle
+       at the bench's corner (cathodic 62, anodic 63), and the model's delay on
+       each side is set so that its phase charge equals the transistors'.
+     - Bench model (``signoff sim``, 2026-12-24) prints both charges side by
+       side: after calibration they differ by 0.016 pC at most over the three
+       corners, against about 100 pC an LSB. Its residual lies within
+       0.012 mV of the transistor residual bench at every cycle end at
+       slow_cold and fast_hot. Bench agreement at tt:
+       agreement.residual_delta_mv 0.0084 mV against 5 mV.
    * - R8
      - The 60-cycle transistor run may not fit the CI budget.
      - serious
@@ -153,8 +162,9 @@ checked against the design as built.
      - When the residual re-enters the window, the logic takes back half of the
        trim steps made outside it, rounded toward zero.
      - Logic bench damping cases, comparator offsets 0 and +-3 mV: worst
-       40.0 mV (48.7 to 51.6 mV without the take-back). The model test is not
-       built.
+       40.0 mV (48.7 to 51.6 mV without the take-back). make model-cycles,
+       code 63 to 3 at cycle 400 and back at 800, source 3.9 % weak, window
+       at +-32.7 mV, 2000 cycles: 37.4 mV (model, characterised at tt).
    * - S3
      - Cathodic code 0 gave anodic-only pulses and wound the trim to -3.
      - serious
@@ -169,8 +179,13 @@ checked against the design as built.
      - The model bench must characterise the comparator thresholds and start
        both runs from one stated residual, chosen so that every decision
        clears its threshold by more than the accumulated model error.
-     - Not built (model and agreement benches); the rule stands with the
-       model_agreement row on signoff/pending.
+     - Bench agreement at tt starts both runs from 0 mV, the start that
+       make model-starts found best between -1.0 and +0.4 mV (least margin
+       0.122 mV on the model, 0.092 mV or less at every other start). In the
+       agreement run (``signoff sim``, 2026-12-24) the transistors' residual
+       came no closer than 0.128 mV to either characterised threshold, the
+       model's error never exceeded 0.0084 mV, and no decision was unclear
+       (doc/model.rst, section 4).
 
 4. Review of the first channel
 ==============================

@@ -314,3 +314,29 @@ every run) and none of the nine 60-cycle runs of .ci/run on 2026-12-24.
 Three attempts are recorded: the pacing breakpoints at and before each edge
 (note 11), a tolerance of 50 fC, and the default of 10 fC. The case stays in
 the sweep as a listed miss and on signoff/pending.
+
+17. Model operating point with no value
+========================================
+
+The first model runs stopped before time zero, with every model node at
+not-a-number. The DAC and op-amp modules scaled their logic thresholds by
+V(dvdd), and ngspice starts its operating-point search from zero on every
+node, so the first evaluation divided by zero. Each input now switches over a
+fixed width of 20 mV about half of dvdd, and no equation divides by a node
+voltage.
+
+18. Model phase charge that did not follow its delay
+====================================================
+
+The first calibration moved each side's delay by the missing charge and ran
+the cycle again, but the model's charge barely moved, and after two rounds it
+was still 1.2 pC short on the sink side and 1.1 pC on the source side. Three
+causes were found. The soft corners of the op-amp's current share left 0.7 %
+of the current flowing at rest, because its state rested exactly at the ends
+of the swing. The charge was read by summing the current over the simulator's
+time points, which step over a 6 ns edge. And the logic clears the bits
+together with the on line, so a negative delay, which ends the phase late, was
+cut off by the bits. The state now rests 5 % beyond either end of its swing,
+each DAC holds its bits for 100 ns before they fall, and each phase charge is
+read from the electrode's steps between the phases. The calibrated charge then
+lies within 0.02 pC of the transistors' at tt and fast_hot.

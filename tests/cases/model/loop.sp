@@ -1,0 +1,2 @@
+* loop  Deck that includes itself
+.include loop.sp

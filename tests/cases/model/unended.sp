@@ -1,0 +1,3 @@
+* unended
+.subckt leaf a b
+r1 a b 1k
