@@ -113,6 +113,9 @@ let gain_n = db(loop_n)
 let gain_p = db(loop_p)
 let phase_n = 180*cph(loop_n)/pi
 let phase_p = 180*cph(loop_p)/pi
+set wr_singlescale
+set wr_vecnames
+wrdata loop_code1.txt gain_n phase_n gain_p phase_p
 meas ac unity_n when gain_n=0
 meas ac unity_p when gain_p=0
 meas ac crossing_n find phase_n at=unity_n
