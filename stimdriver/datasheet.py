@@ -397,10 +397,10 @@ def peak_sweep_result(text, source):
             "source_corner": source_side[0]}
 
 
-def cases_result(text, source):
+def cases_result(text, source, figure_start="Largest residual"):
     """Cases of a table whose first column is Case, by their largest residual."""
     names, table = markdown_table(text, "Case", source)
-    figure = column(names, "Largest residual", source)
+    figure = column(names, figure_start, source)
     ran = {row["Case"]: number_or_none(row[figure]) for row in table}
     good = {case: value for case, value in ran.items() if value is not None}
     if not good:
@@ -412,6 +412,11 @@ def cases_result(text, source):
             "failed": [case for case, value in ran.items() if value is None],
             "within_40": sum(1 for value in good.values() if value <= 40),
             "names": names, "table": table}
+
+
+def settled_cases_result(text, source):
+    """Cases of the model's long runs, by their residual once inside the window."""
+    return cases_result(text, source, "Largest from entering the window")
 
 
 # ------------------------------------------------------------------------------
@@ -979,7 +984,8 @@ class Datasheet:
             text.append(
                 f"\nThe model was run for 2000 cycles in each case below (``make {target}``). "
                 f"Of {result['cases']} cases, {result['ran']} ran through, and the largest "
-                f"residual was {number(result['worst'])} mV ({result['worst_case']}). The cases "
+                f"residual from the first cycle end inside the window on was "
+                f"{number(result['worst'])} mV ({result['worst_case']}). The cases "
                 "are listed in the next table.\n")
             text.append(table(result["names"], [[row[name] for name in result["names"]]
                                                 for row in result["table"]]))
@@ -1055,7 +1061,7 @@ class Datasheet:
         target, text = read_record(path)
         parse = {"crossings": crossings_result, "residual_mismatch": mismatch_result,
                  "peak_sweep": peak_sweep_result, "cycle_sweep": cases_result,
-                 "model_cycles": cases_result}[key]
+                 "model_cycles": settled_cases_result}[key]
         return target, parse(text, str(path))
 
     def recorded(self):

@@ -13,7 +13,8 @@ from PIL import Image
 from stimdriver.datasheet import (DatasheetError, cases_result, crossings_result,
                                   dnl_inl_curves, main, mark, markdown_table,
                                   mismatch_result, peak_sweep_result, read_agreement,
-                                  read_report, read_values, report_figure, worst)
+                                  read_report, read_values, report_figure,
+                                  settled_cases_result, worst)
 from stimdriver.measure import dnl_inl
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -94,6 +95,9 @@ def test_tables_from_records():
     mismatch = mismatch_result((ROOT / "doc" / "residual_mismatch.md").read_text(), "mismatch")
     assert (mismatch["worst"], mismatch["worst_seed"], mismatch["ran"]) == (35.0, "3", 3)
     assert mismatch["mean"] == pytest.approx(97.0 / 3)
+
+    model = settled_cases_result((ROOT / "doc" / "model_cycles.md").read_text(), "model")
+    assert (model["worst"], model["worst_case"], model["ran"]) == (44.25, "amplitude_steps", 3)
 
     peaks = peak_sweep_result((ROOT / "doc" / "peak_sweep.md").read_text(), "peaks")
     assert (peaks["sink"], peaks["sink_code"], peaks["sink_corner"]) == (4.5, 50, "fast_hot")
