@@ -177,7 +177,7 @@ The model ran through every case, and each kept its residual within 50 mV
 from the first cycle end inside +-30 mV on (doc/model_cycles.md). The worst
 was 37.4 mV, in the S2 case, and the seeded cases stayed within 35.7 mV. The
 two cases that start at +-63 mV entered the window by cycle 14. All 18 cases
-took 2723 s of CPU (user) with six runs at once.
+took 2682 s of CPU (user) with six runs at once, characterisation included.
 
 6. What the model leaves out
 ============================
