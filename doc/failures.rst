@@ -340,3 +340,43 @@ cut off by the bits. The state now rests 5 % beyond either end of its swing,
 each DAC holds its bits for 100 ns before they fall, and each phase charge is
 read from the electrode's steps between the phases. The calibrated charge then
 lies within 0.02 pC of the transistors' at tt and fast_hot.
+
+19. CI longer than its 30 minutes
+=================================
+
+With the model, agreement and flow benches in place, .ci/run on a clean clone
+took 48.9 minutes and 287 minutes of CPU on 2026-12-24, with two of the eight
+cores taken by a separate timing run. Ten 60-cycle transistor runs (the three
+residual benches at three corners, and the agreement bench) take about 22
+minutes of CPU each, so they alone need 28 minutes of eight cores. About 75 %
+of their CPU goes into evaluating the PSP devices, so it follows the number of
+Newton iterations, and most time points fall in the first microseconds after
+each logic edge.
+
+Two ways of cutting the iterations were measured on copies of the generated
+decks (``signoff sim ... --out``, sink array extracted, other blocks
+schematic), with the results in the following table. The tolerances were set
+in the deck, the 1 us step cap, gear integration, xtrtol=7 and the charge
+tolerance of 10 fC kept.
+
+========================= ========= ============== =============== ====================
+Setting                   Corner    CPU, 60 cycles Accepted points Result
+========================= ========= ============== =============== ====================
+reltol 1e-4 (as built)    tt        1193 s         73,229          ran through
+reltol 3e-4               tt        851 s          54,293          within 0.43 uV
+reltol 3e-4               fast_hot  878 s          54,797          within 0.80 uV
+reltol 3e-4               slow_cold 837 s          53,630          within 0.49 uV
+reltol 5e-4               tt        745 s          47,084          within 0.83 uV
+reltol 5e-4               fast_hot  727 s          47,508          within 0.68 uV
+reltol 1e-3               tt                                        stopped at 6.72 ms
+reltol 1e-3               fast_hot                                  stopped at 120.3 us
+========================= ========= ============== =============== ====================
+
+ngspice scales its charge tolerance by reltol, so reltol 1e-3 at 10 fC acts
+like the 0.1 pC that made runs stop in notes 14 and 15, and 5e-4 like the
+50 fC of note 16. Both stops came 0.3 us after an anodic phase end. Step cap,
+bridge edges, iteration limits and the integration order gave little or
+nothing. reltol 3e-4 would cut each run by about 29 %, which leaves CI near 35
+minutes, and it would have to run through the cycle sweep and the 50
+mismatch seeds again before it could be trusted. It is not adopted, and the
+CI time stays on signoff/pending.

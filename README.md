@@ -36,82 +36,65 @@ drains never collapse and the phase starts without a kick on the bias lines
 
 ## 2. Results
 
-Every figure in the next two tables is from the sign-off run of `.ci/run`
-on 2026-12-24 (`signoff run signoff/stimdriver.toml`), at the corners tt
-(3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 70 C), or
-over 50 fixed-seed mismatch samples at tt where the row asks for them. Every
-bench holds the sink array as extracted from its layout (capacitance only)
-and the schematic of every other block. The netlist column says which drawn
-or schematic part sets each figure: "sink extracted" for a figure of the
-sink DAC or of the whole channel, "schematic" for a figure of the source DAC
-alone, and "RTL" for the logic. The Verilog-A model, the logic's reset test
-and flow, and the datasheet are not built, so their rows stand on
-`signoff/pending` and the run ends SIGNOFF OPEN. Only a last line of SIGNOFF
-PASS is signed off.
+The datasheet, doc/datasheet.rst, holds every figure of the channel. Its
+summary (section 2) lists each row of the specification and of the design
+reviews with its limit, worst figure, range over corners or samples, bench,
+run and mark: model, schematic, or sink extracted for a figure that the drawn
+and extracted sink array sets. `make datasheet` writes it and its plots from
+the sign-off runs in build/signoff and the records in doc/. The committed
+datasheet comes from the sign-off runs of `.ci/run` on a clean clone of commit
+0ebe832 (2026-12-24), at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
+0 C) and fast_hot (ff, 3.6 V, 70 C), and over 50 fixed-seed mismatch samples
+at tt where a row asks for them. In that run `signoff run
+signoff/stimdriver.toml` and `signoff run signoff/sink_array.toml` both ended
+SIGNOFF PASS, which is the only verdict that is signed off. Two items of the
+project's own stay on `signoff/pending`: a case of the cycle sweep that stops
+in the co-simulation (section 4), and the CI time.
 
-The specification's rows are listed in the next table.
+The main figures of that run are the following. Each holds at every corner
+unless a row says otherwise.
 
-| figure | limit | worst | range | corners or samples | bench | netlist |
-|---|---|---|---|---|---|---|
-| pulse charge error at code 63, whole channel with logic | 3 % | 0.30 % | 0.07 % to 0.30 % | all, worst at fast_hot | channel | sink extracted |
-| residual over 60 cycles, anodic one code high | 50 mV (stretch 40 mV) | 33.4 mV | 27.6 mV to 33.4 mV | all, worst at fast_hot | residual | sink extracted |
-| sink full-scale error at code 63 | 3 % | 0.070 % | 0.033 % to 0.070 % | all, worst at fast_hot | fullscale | sink extracted |
-| source full-scale error at code 63 | 3 % | 0.30 % | 0.07 % to 0.30 % | all, worst at fast_hot | fullscale | schematic |
-| sink current change, 0.5 V to vdd - 0.7 V | 1 % | 0.085 % | 0.002 % to 0.085 % | all, worst at fast_hot | compliance | sink extracted |
-| source current change, 0.5 V to vdd - 0.7 V | 1 % | 0.0017 % | 0.0002 % to 0.0017 % | all, worst at fast_hot | compliance | schematic |
-| anodic minus cathodic at code 60, sigma | 1 % | 0.57 % |  | sigma of 50 samples at tt | linearity | sink extracted |
-| sink DNL | 0.5 LSB | 0.169 LSB | 0.018 LSB to 0.169 LSB | worst of 50 samples at tt | linearity | sink extracted |
-| sink INL | 1 LSB | 0.106 LSB | 0.016 LSB to 0.106 LSB | worst of 50 samples at tt | linearity | sink extracted |
-| source DNL | 0.5 LSB | 0.165 LSB | 0.019 LSB to 0.165 LSB | worst of 50 samples at tt | linearity | schematic |
-| source INL | 1 LSB | 0.090 LSB | 0.016 LSB to 0.090 LSB | worst of 50 samples at tt | linearity | schematic |
-| sink loop phase margin, codes 1, 8, 63 | at least 60 deg | 79.2 deg | 79.2 deg to 86.0 deg | all, worst at fast_hot | stability | sink extracted |
-| source loop phase margin, codes 1, 8, 63 | at least 60 deg | 69.2 deg | 69.2 deg to 79.9 deg | all, worst at fast_hot | stability | schematic |
-| sink settling to 1 % from the on edge | 2 us | 0.021 us | 0.020 us to 0.021 us | all, worst at fast_hot | settling | sink extracted |
-| source settling to 1 % from the on edge | 2 us | 0.014 us | 0.012 us to 0.014 us | all, worst at slow_cold | settling | schematic |
-| quiescent current, vdd plus bias | 120 uA | 75.4 uA |  | tt | quiescent | sink extracted |
-| self-checking logic bench failures | 0 | 0 |  | one run | logic | RTL |
-
-The project's own rows guard cases of the design reviews
-(doc/design_review.rst), as the next table shows.
-
-| figure | limit | worst | range | corners or samples | bench | netlist |
-|---|---|---|---|---|---|---|
-| residual, cathodic 63 on a balance-only unit | 50 mV | 33.5 mV | 27.6 mV to 33.5 mV | all, worst at fast_hot | residual_top | sink extracted |
-| residual, anodic three codes low | 50 mV | 35.9 mV | 32.3 mV to 35.9 mV | all, worst at fast_hot | residual_low | sink extracted |
-| anodic code rise from the lower comparator | at least 1 LSB | 3 LSB | 3 LSB at every corner | all | residual_low | sink extracted |
-| electrode charge at power-up, dvdd 1 ms late | 10 pC | 0.44 pC | 0.36 pC to 0.44 pC | slow_cold, fast_hot | powerup | sink extracted |
-| vdd current while dvdd is absent | 120 uA | 71.4 uA | 68.7 uA to 71.4 uA | slow_cold, fast_hot | powerup | sink extracted |
-| net charge when stim_en falls in mid-cycle | 100 pC | 21.2 pC |  | tt | abort | sink extracted |
-| sink peak in the first us of a phase, code 63 | 20 % | 4.42 % | 4.14 % to 4.42 % | all, worst at tt | settling | sink extracted |
-| source peak in the first us of a phase, code 63 | 20 % | 0.37 % | 0.36 % to 0.37 % | all, worst at tt | settling | schematic |
-| sink peak, code 50 (its worst code) | 20 % | 4.44 % | 4.10 % to 4.44 % | all, worst at fast_hot | settling_low | sink extracted |
-| source peak, code 1 (its worst code) | 20 % | 6.61 % | 5.52 % to 6.61 % | all, worst at tt | settling_low | schematic |
-| sink peak, code 1 | 20 % | 1.51 % | 1.06 % to 1.51 % | all, worst at fast_hot | settling_low | sink extracted |
-| sink loop through the replica, codes 1, 63 | at least 60 deg | 81.6 deg | 81.6 deg to 87.7 deg | all, worst at fast_hot | stability | sink extracted |
-| source loop through the replica, codes 1, 63 | at least 60 deg | 72.9 deg | 72.9 deg to 82.7 deg | all, worst at fast_hot | stability | schematic |
+| figure | limit | result | mark |
+|---|---|---|---|
+| pulse charge error at code 63, whole channel with its logic | 3 % | 0.07 % to 0.30 % | sink extracted |
+| residual over 60 cycles, anodic one code high | 50 mV (stretch 40 mV) | 27.6 mV to 33.4 mV | sink extracted |
+| the same row run on the Verilog-A model, characterised at each corner | 50 mV | 27.6 mV to 33.4 mV | model |
+| model against transistors over the same 60 cycles, tt | 5 mV | 0.0084 mV | model and sink extracted |
+| full-scale error at code 63, sink and source | 3 % | 0.07 % and 0.30 % at worst | sink extracted, schematic |
+| anodic minus cathodic at code 60, sigma of 50 samples | 1 % | 0.57 % | sink extracted |
+| DNL and INL, worst of 50 samples, either DAC | 0.5 LSB and 1 LSB | 0.17 LSB and 0.11 LSB | sink extracted, schematic |
+| phase margin of either regulated cascode | 60 deg | 69.2 deg at worst | sink extracted, schematic |
+| quiescent current, tt | 120 uA | 75.4 uA | sink extracted |
+| logic bench failures, unknown outputs after reset | 0 | 0 and 0 | RTL |
+| route violations and worst slack of the logic in the stock flow, 5 % derate | 0 and 0 ns | 0, setup 9.72 ns, hold 0.12 ns | flow layout |
 
 The CPU time of one run of each bench at tt, with the extracted sink array,
 is given in the next table. Each bench was run alone on 2026-12-24 with
-`signoff sim signoff/stimdriver.toml BENCH --corner tt -j 1`, with at most
-eight ngspice runs at once on eight cores, and timed with `/usr/bin/time`
-(user time). The three 60-cycle benches run at ngspice's default charge
-tolerance (doc/cycle_benches.rst); an earlier timing run at 0.1 pC gave 595 s
-to 614 s for them, and in it the other benches took 10 % to 46 % less than
-here. The whole of `.ci/run` on a clean clone, which runs the 50 mismatch samples
-of the linearity bench and every bench at every corner of its rows, took
-36.0 minutes on eight cores and 265 minutes of CPU time (2026-12-24, timed
-with `/usr/bin/time`), against the 30 minutes aimed at. The nine 60-cycle
-runs, at about 23 minutes of CPU each, make up most of it.
+`signoff sim signoff/stimdriver.toml BENCH --corner tt`, with other runs
+sharing the eight cores, and timed with `/usr/bin/time` (user time). The three
+60-cycle benches run at ngspice's default charge tolerance
+(doc/cycle_benches.rst). The model bench characterises the model from
+transistor runs before it runs the model, and the agreement bench also runs
+the transistors for 60 cycles. logic_reset was not timed.
 
 | bench | CPU (s) | bench | CPU (s) |
 |---|---|---|---|
 | residual | 1401 | stability | 89 |
 | residual_top | 1424 | linearity (one sample) | 37 |
 | residual_low | 1350 | settling | 54 |
-| powerup (its rows run at slow_cold and fast_hot) | 142 | compliance | 41 |
-| settling_low (codes 50 and 1) | 94 | abort | 58 |
-| channel | 51 | fullscale | 27 |
-| quiescent | 10 | logic (Icarus) | 19 |
+| agreement | 1313 | compliance | 41 |
+| model (372 s at slow_cold, 152 s at fast_hot) | 175 | abort | 58 |
+| powerup (its rows run at slow_cold and fast_hot) | 142 | fullscale | 27 |
+| flow (user and system) | 141 | channel | 51 |
+| settling_low (codes 50 and 1) | 94 | logic (Icarus) | 19 |
+| quiescent | 10 | | |
+
+The whole of `.ci/run` on that clean clone took 48.9 minutes and 287 minutes
+of CPU time (timed with `/usr/bin/time`), against the 30 minutes aimed at.
+Two of the eight cores were taken by a separate timing run for most of that
+time. The ten 60-cycle transistor runs, at about 22 minutes of CPU each, make
+up most of it, and alone they need 28 minutes of eight cores. The CI time
+stands on `signoff/pending` (doc/failures.rst, note 19).
 
 ## 3. Layout
 
@@ -141,9 +124,9 @@ bit-4 lines, is caught by LVS in the same run.
 
 ## 4. Runs outside CI
 
-Four recorded runs cover the corners, cases and mismatch that CI does not run. Each
-is a make target that writes its committed record in doc/, failures too. The
-next table gives their results.
+Six recorded runs cover the corners, cases and mismatch that CI does not run. Each
+is a make target that writes its committed record in doc/ or prints its
+figures, failures too. The next table gives their results.
 
 | run | make target | record | result |
 |---|---|---|---|
@@ -151,27 +134,32 @@ next table gives their results.
 | the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | all 50 seeds ran through at ngspice's default charge tolerance: worst 35.3 mV (seed 38), least 14.5 mV, mean 32.9 mV, sigma 3.4 mV, none above the 40 mV stretch goal; the run at 0.1 pC had lost seeds 11, 34, 49 and 50 (doc/failures.rst, notes 14 and 15) |
 | bench settling_low at every code from 1 to 63 at the three corners | `make peak-sweep` | doc/peak_sweep.md | largest sink peak 4.44 % (code 50, fast_hot), largest source peak 6.61 % (code 1, tt), against 20 % |
 | the residual bench over 18 cases: nine codes from 1 to 63, trim starts -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings, slow_cold and fast_hot | `make cycle-sweep` | doc/cycle_sweep.md | 17 of 18 cases ran through, all within the 40 mV stretch goal: 27.8 mV to 39.3 mV (code 63, trim start +3, fast_hot); ss_passives_bcs stopped at 9.605 ms with a time step too small at a clock edge, in the co-simulation (doc/failures.rst, note 16), and is listed as a miss on `signoff/pending` |
+| the Verilog-A model, characterised at tt, for 2000 cycles in 18 cases: eight seeded cases of codes, trim start, start residual and source gain error (sigma 1 %), and the cases of review findings R1, R2 (source 0.6 % weak at code 63) and S2 (code 63 to 3 and back, source 3.9 % weak, window at +-32.7 mV) | `make model-cycles` | doc/model_cycles.md | all 18 cases ran through and every one kept its residual within 50 mV once inside the window; worst 37.4 mV (S2), seeded cases 30.6 mV to 35.7 mV (model) |
+| the characterised model at tt from start residuals of -1.0 mV to +0.4 mV in 0.1 mV steps, for the agreement bench's start | `make model-starts` | doc/model.rst, section 4 | 0 mV leaves every decision at least 0.122 mV from its threshold, every other start 0.092 mV or less (model) |
 
 ## 5. Getting started
 
 The project needs these tools, all of which are on the design machines: the
 `signoff` command (the project's sign-off, of which only a last line of
 SIGNOFF PASS is signed off), ngspice 45 with d_cosim and its Icarus library,
-Icarus Verilog 13, Python 3.11 with numpy and pytest, KLayout's Python module
-(`klayout`), Magic and netgen (for the extraction and LVS that `signoff` runs),
-GNU make, and the IHP SG13G2 PDK under `$PDK_ROOT`. The main commands are
-listed in the next table.
+Icarus Verilog 13, OpenVAF (for the model), Python 3.11 with numpy, pytest and
+matplotlib, KLayout's Python module (`klayout`), Magic and netgen (for the
+extraction and LVS that `signoff` runs), the stock OpenROAD flow under
+`$FLOW_HOME` with Yosys and OpenROAD, GNU make, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. The main commands are listed in the next table.
 
 | command | what it does |
 |---|---|
-| `make all` | builds the logic and the GDS of the sink array into build/ |
+| `make all` | builds the logic, the GDS of the sink array and the compiled model into build/ |
 | `make channel` | runs the whole channel with its logic for two cycles at code 63 at the typical corner |
-| `make test` | passes the tests: the measurement package's tests and the logic's self-checking testbench |
+| `make test` | passes the tests: the Python package's tests and the logic's self-checking testbench |
 | `make picture` | redraws doc/sink_array_layout.png from the GDS |
-| `make crossings`, `make residual-mismatch`, `make peak-sweep`, `make cycle-sweep` | the recorded runs of section 4 |
+| `make flow` | takes the balance logic through the stock OpenROAD flow into build/flow |
+| `make datasheet` | writes doc/datasheet.rst and its plots from the sign-off runs in build/signoff |
+| `make crossings`, `make residual-mismatch`, `make peak-sweep`, `make cycle-sweep`, `make model-cycles`, `make model-starts` | the recorded runs of section 4 |
 
-All but `make all` and `make picture` first install numpy, pytest and, if it
-is missing, KLayout's Python module. `.ci/run` installs the tools that it uses, runs `make all`,
+All but `make all`, `make picture` and `make flow` first install numpy, pytest,
+matplotlib and, if it is missing, KLayout's Python module. `.ci/run` installs the tools that it uses, runs `make all`,
 then `signoff run` on each configuration in `signoff/` side by side, prints
 `signoff/pending`, and runs `make test`. The channel's configuration runs with
 half again as many workers as cores, so that its nine 60-cycle runs start
@@ -191,10 +179,12 @@ The folders of the project are listed in the next table.
 |---|---|
 | `design/` | one SPICE subcircuit a block; leaf cells of kit devices, and the parents regcas_sink, regcas_source, window and channel |
 | `rtl/` | balance logic (SystemVerilog) and its d_cosim shell |
+| `model/` | Verilog-A model of the channel, one module a block, and its subcircuit with the channel's pins |
+| `flow/` | the script, settings and constraints of the logic's pass through the stock OpenROAD flow |
 | `layout/` | the KLayout script of the sink array and the script of its picture |
 | `benches/` | ngspice testbenches, one a figure group |
-| `stimdriver/` | Python measurement code run after the benches |
+| `stimdriver/` | Python measurement code run after the benches, the model's characterisation and runs, and the datasheet generator |
 | `signoff/` | sign-off configurations, the locked limits, and the pending list |
 | `runs/` | configurations and scripts of the recorded runs outside CI |
 | `tests/` | pytest tests, the logic testbench, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | block notes, the layout, the design review table, the design failures and the records of the runs outside CI |
+| `doc/` | the datasheet, block notes, the model, the layout, the design review table, the design failures and the records of the runs outside CI |
