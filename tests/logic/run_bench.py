@@ -3,46 +3,21 @@
 # run_bench.py  Build and run the balance logic testbench in Icarus
 # ==============================================================================
 
-import pathlib
 import re
-import subprocess
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
+from icarus import run_testbench
+
 SOURCES = ["tests/logic/balance_ctrl_tb.sv", "rtl/balance_ctrl.sv"]
-IMAGE = ROOT / "build" / "logic" / "balance_ctrl_tb.vvp"
+IMAGE = "build/logic/balance_ctrl_tb.vvp"
 VERDICT = re.compile(r"^VERDICT failures (\d+)$")
 
 
 def main():
-    IMAGE.parent.mkdir(parents=True, exist_ok=True)
-
-    # build
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(IMAGE)] + SOURCES,
-                           cwd=ROOT, capture_output=True, text=True)
-    sys.stderr.write(build.stderr)
-    if build.returncode != 0:
-        print("testbench did not build", file=sys.stderr)
+    verdict = run_testbench(SOURCES, IMAGE, VERDICT)
+    if verdict is None:
         return 1
-
-    # run
-    run = subprocess.run(["vvp", "-n", str(IMAGE)], cwd=ROOT, capture_output=True, text=True)
-    sys.stderr.write(run.stderr)
-    verdicts = []
-    for line in run.stdout.splitlines():
-        match = VERDICT.match(line.strip())
-        if match:
-            verdicts.append(int(match.group(1)))
-        elif "$finish" not in line:
-            print(line)
-    if run.returncode != 0:
-        print(f"vvp exited with {run.returncode}", file=sys.stderr)
-        return 1
-    if len(verdicts) != 1:
-        print("testbench printed no single verdict", file=sys.stderr)
-        return 1
-
-    print(f"failures = {verdicts[0]}")
+    print(f"failures = {int(verdict[0])}")
     return 0
 
 
