@@ -345,8 +345,9 @@ lies within 0.02 pC of the transistors' at tt and fast_hot.
 =================================
 
 With the model, agreement and flow benches in place, .ci/run on a clean clone
-took 48.9 minutes and 287 minutes of CPU on 2026-12-24, with two of the eight
-cores taken by a separate timing run. Ten 60-cycle transistor runs (the three
+took 37.5 minutes and 266 minutes of CPU on eight cores with nothing else
+running (2026-12-24), and 48.9 minutes in an earlier run that shared two cores
+with a separate timing run. Ten 60-cycle transistor runs (the three
 residual benches at three corners, and the agreement bench) take about 22
 minutes of CPU each, so they alone need 28 minutes of eight cores. About 75 %
 of their CPU goes into evaluating the PSP devices, so it follows the number of
@@ -376,7 +377,7 @@ ngspice scales its charge tolerance by reltol, so reltol 1e-3 at 10 fC acts
 like the 0.1 pC that made runs stop in notes 14 and 15, and 5e-4 like the
 50 fC of note 16. Both stops came 0.3 us after an anodic phase end. Step cap,
 bridge edges, iteration limits and the integration order gave little or
-nothing. reltol 3e-4 would cut each run by about 29 %, which leaves CI near 35
+nothing. reltol 3e-4 would cut each run by about 29 %, which leaves CI near 31
 minutes, and it would have to run through the cycle sweep and the 50
 mismatch seeds again before it could be trusted. It is not adopted, and the
 CI time stays on signoff/pending.

@@ -90,9 +90,11 @@ the transistors for 60 cycles. logic_reset was not timed.
 | quiescent | 10 | | |
 
 The whole of `.ci/run` on that clean clone took 48.9 minutes and 287 minutes
-of CPU time (timed with `/usr/bin/time`), against the 30 minutes aimed at.
-Two of the eight cores were taken by a separate timing run for most of that
-time. The ten 60-cycle transistor runs, at about 22 minutes of CPU each, make
+of CPU time (timed with `/usr/bin/time`), with two of the eight cores taken by
+a separate timing run for most of that time. A second run on a clean clone of
+464bfeb, with nothing else on the machine, ended SIGNOFF PASS for both
+configurations in 37.5 minutes and 266 minutes of CPU time, against the 30
+minutes aimed at. The ten 60-cycle transistor runs, at about 22 minutes of CPU each, make
 up most of it, and alone they need 28 minutes of eight cores. The CI time
 stands on `signoff/pending` (doc/failures.rst, note 19).
 
