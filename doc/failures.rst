@@ -377,7 +377,8 @@ ngspice scales its charge tolerance by reltol, so reltol 1e-3 at 10 fC acts
 like the 0.1 pC that made runs stop in notes 14 and 15, and 5e-4 like the
 50 fC of note 16. Both stops came 0.3 us after an anodic phase end. Step cap,
 bridge edges, iteration limits and the integration order gave little or
-nothing. reltol 3e-4 would cut each run by about 29 %, which leaves CI near 31
-minutes, and it would have to run through the cycle sweep and the 50
-mismatch seeds again before it could be trusted. It is not adopted, and the
+nothing. reltol 3e-4 would cut each run by about 29 %. Scaled by CPU, that would bring
+the 37.5 minutes near 29, but the setting must first run through the cycle
+sweep and the 50 mismatch seeds, about 18 hours of CPU, before it can be
+trusted, since a stop at this level is rare. It is not adopted yet, and the
 CI time stays on signoff/pending.
