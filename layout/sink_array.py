@@ -4,32 +4,16 @@
 import os
 import sys
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path += [os.path.join(KIT, "python"),
-             os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # registers the SG13_dev PCells
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from unit_grid import (GATPOLY, METAL1, METAL2, METAL3, THICK_OX, COLUMNS, CORE, ROWS,
+                       active_top, box, kit_cell, label, layout, m1_m2, m1_m3, m1_m3_three,
+                       m2_m3, m2_m3_two, place, poly_m1, poly_m2, position, stub, write)
 
 OUTPUT = "build/gds/sink_array.gds"
 
 # ------------------------------------------------------------------------------
-# Floorplan
+# Grid
 # ------------------------------------------------------------------------------
-# Bit of each unit in the core, top row first, '-' for a spare position. Every
-# position's point mirror about the centre holds the same bit. Bit 0 has one
-# unit, so it sits just below the centre and a spare mirrors it.
-FLOORPLAN = """
-5 4 5 2 5 4 5 3 5 4 5
-3 5 4 5 1 5 4 5 3 5 4
-- 5 4 5 3 - 5 4 5 2 5
-5 2 5 4 5 0 3 5 4 5 -
-4 5 3 5 4 5 1 5 4 5 3
-5 4 5 3 5 4 5 2 5 4 5
-"""
-
-CORE = [row.split() for row in reversed(FLOORPLAN.split("\n")) if row.strip()]
-ROWS, COLUMNS = len(CORE) + 2, len(CORE[0]) + 2
 PITCH_X, PITCH_Y = 8.0, 25.6
 
 # Column lines over each unit, left to right
@@ -73,75 +57,16 @@ COLUMN    = 0.3
 STRAP     = 0.3
 
 # ------------------------------------------------------------------------------
-# Layout and kit cells
+# Kit cells
 # ------------------------------------------------------------------------------
-layout = db.Layout()
-layout.dbu = 0.001
-technology = db.Technology()
-technology.load(os.path.join(KIT, "tech", "sg13g2.lyt"))
-db.Technology.register_technology(technology)
-layout.technology_name = "sg13g2"
-
-ACTIV    = layout.layer(1, 0)
-GATPOLY  = layout.layer(5, 0)
-METAL1   = layout.layer(8, 0)
-METAL2   = layout.layer(10, 0)
-METAL3   = layout.layer(30, 0)
-THICK_OX = layout.layer(44, 0)
-LABEL    = {"Metal2": layout.layer(10, 25), "Metal3": layout.layer(30, 25)}
-
-
-def kit_cell(name, **parameters):
-    return layout.create_cell(name, "SG13_dev", parameters)
-
-
 source  = kit_cell("nmosHV", w="8u", l="6u", ng="1")
 cascode = kit_cell("nmosHV", w="12u", l="1u", ng="1")
 switch  = kit_cell("nmosHV", w="1u", l="0.45u", ng="1")
 tap     = kit_cell("ptap1", w="6.68u", l="0.3u")
-poly_m1 = kit_cell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
-poly_m2 = kit_cell("via_stack", b_layer="GatPoly", t_layer="Metal2", vn_columns=1, vn_rows=1)
-m1_m2   = kit_cell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
-m2_m3   = kit_cell("via_stack", b_layer="Metal2", t_layer="Metal3", vn_columns=1, vn_rows=1)
-m1_m3   = kit_cell("via_stack", b_layer="Metal1", t_layer="Metal3", vn_columns=1, vn_rows=1)
 
 # steering switches, fingers of up to 4 um
 steering = {bit: kit_cell("nmosHV", w=f"{2 ** bit}u", l="0.45u", ng=str(FINGERS[bit]))
             for bit in STEERING_COLUMN}
-
-# bus vias
-m2_m3_two   = kit_cell("via_stack", b_layer="Metal2", t_layer="Metal3", vn_columns=2, vn_rows=1)
-m1_m3_three = kit_cell("via_stack", b_layer="Metal1", t_layer="Metal3", vn_columns=3, vn_rows=1)
-
-
-def place(parent, child, x, y, mirrored=False):
-    # A mirrored device keeps its active area where the unmirrored one would be.
-    if mirrored:
-        where = db.DTrans(db.DTrans.M90, x + child.dbbox(ACTIV).right, y)
-    else:
-        where = db.DTrans(x, y)
-    parent.insert(db.DCellInstArray(child.cell_index(), where))
-
-
-def active_top(device, at):
-    return at[1] + device.dbbox(ACTIV).top
-
-
-def box(parent, layer, x1, y1, x2, y2):
-    parent.shapes(layer).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(parent, metal, text, x, y):
-    parent.shapes(LABEL[metal]).insert(db.DText(text, x, y))
-
-
-def stub(parent, from_x, line_x, y):
-    # Metal2 from a contact to a column line, long enough for M2.d
-    left = min(from_x, line_x) - 0.145
-    right = max(from_x + 0.145, line_x + 0.145, left + 0.8)
-    box(parent, METAL2, left, y - 0.1, right, y + 0.1)
-    place(parent, m2_m3, line_x, y)
-
 
 # ------------------------------------------------------------------------------
 # Unit cells
@@ -198,10 +123,10 @@ core_left, core_right = PITCH_X, (COLUMNS - 1) * PITCH_X
 for row in range(ROWS):
     for column in range(COLUMNS):
         x, y = column * PITCH_X, row * PITCH_Y
-        inside = 0 < row < ROWS - 1 and 0 < column < COLUMNS - 1
-        bit = CORE[row - 1][column - 1] if inside else "-"
-        place(top, dummy if bit == "-" else unit, x, y)
-        if bit == "-":
+        bit = position(row, column)
+        active = bit.isdigit()
+        place(top, unit if active else dummy, x, y)
+        if not active:
             continue
 
         # bit gate and drain to their own column lines
@@ -319,5 +244,4 @@ for name, (left, right) in BUS_X.items():
 # would otherwise leave gaps narrower than TGO.e between neighbours.
 box(top, THICK_OX, -0.5, TAP_Y - 0.5, COLUMNS * PITCH_X, ROWS * PITCH_Y + 0.8)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+write(OUTPUT)

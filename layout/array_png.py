@@ -1,5 +1,5 @@
 # ==============================================================================
-# sink_array_png.py  Picture of the sink array layout
+# array_png.py  Picture of a drawn DAC array
 # ==============================================================================
 import os
 import sys
