@@ -29,15 +29,15 @@ build/rtl/balance_shell.vvp: rtl/balance_ctrl.sv rtl/balance_shell.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-layout: build/gds/sink_array.gds
+layout: build/gds/sink_array.gds build/gds/source_array.gds
 
-build/gds/sink_array.gds: layout/sink_array.py
-	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/sink_array.py
+build/gds/%.gds: layout/%.py layout/unit_grid.py
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) $<
 
-picture: doc/sink_array_layout.png
+picture: doc/sink_array_layout.png doc/source_array_layout.png
 
-doc/sink_array_layout.png: build/gds/sink_array.gds layout/sink_array_png.py
-	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/sink_array_png.py $< $@
+doc/%_layout.png: build/gds/%.gds layout/array_png.py
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/array_png.py $< $@
 
 # balance logic through the stock OpenROAD flow, into build/flow
 flow:

@@ -27,8 +27,8 @@ xfc  fc    ibias fs  vss sg13_hv_nmos w=12u  l=1u    m=5
 xfs  fs    vbn   vss vss sg13_hv_nmos w=8u   l=6u    m=5
 xrcp vbp   vcp   vdd     rppd         w=1u   l=70u        $ mirror image of rcn
 xpw  vbp   vss   pc  vdd sg13_hv_pmos w=2u   l=0.4u  m=5  $ unit switch, always on
-xpc  pc    vcp   ps  vdd sg13_hv_pmos w=24u  l=1u    m=5  $ unit cascode
-xps  ps    vbp   vdd vdd sg13_hv_pmos w=16u  l=3u    m=5  $ five source units
+xpc  pc    vcp   ps  vdd sg13_hv_pmos w=24u  l=1u    m=5 ng=2  $ unit cascode, two fingers as in the array
+xps  ps    vbp   vdd vdd sg13_hv_pmos w=16u  l=3u    m=5 ng=2  $ five source units, two fingers as in the array
 
 * ------------------------------------------------------------------------------
 * Sinks, one unit each (2 uA)
@@ -53,17 +53,17 @@ xas5 as5   vbn   vss vss sg13_hv_nmos w=8u   l=6u    m=1
 * Sources, one unit each (2 uA)
 * ------------------------------------------------------------------------------
 xbw1 ibopp vss   bc1 vdd sg13_hv_pmos w=2u   l=0.4u  m=1  $ source op-amp bias
-xbc1 bc1   vcp   bs1 vdd sg13_hv_pmos w=24u  l=1u    m=1
-xbs1 bs1   vbp   vdd vdd sg13_hv_pmos w=16u  l=3u    m=1
+xbc1 bc1   vcp   bs1 vdd sg13_hv_pmos w=24u  l=1u    m=1 ng=2
+xbs1 bs1   vbp   vdd vdd sg13_hv_pmos w=16u  l=3u    m=1 ng=2
 xbw2 irepp vss   bc2 vdd sg13_hv_pmos w=2u   l=0.4u  m=1  $ source parking replica
-xbc2 bc2   vcp   bs2 vdd sg13_hv_pmos w=24u  l=1u    m=1
-xbs2 bs2   vbp   vdd vdd sg13_hv_pmos w=16u  l=3u    m=1
+xbc2 bc2   vcp   bs2 vdd sg13_hv_pmos w=24u  l=1u    m=1 ng=2
+xbs2 bs2   vbp   vdd vdd sg13_hv_pmos w=16u  l=3u    m=1 ng=2
 xbw3 vrefn vss   bc3 vdd sg13_hv_pmos w=2u   l=0.4u  m=1  $ sink summing-node reference
-xbc3 bc3   vcp   bs3 vdd sg13_hv_pmos w=24u  l=1u    m=1
-xbs3 bs3   vbp   vdd vdd sg13_hv_pmos w=16u  l=3u    m=1
+xbc3 bc3   vcp   bs3 vdd sg13_hv_pmos w=24u  l=1u    m=1 ng=2
+xbs3 bs3   vbp   vdd vdd sg13_hv_pmos w=16u  l=3u    m=1 ng=2
 xbw4 pd    vss   bc4 vdd sg13_hv_pmos w=2u   l=0.4u  m=1  $ pok detector load
-xbc4 bc4   vcp   bs4 vdd sg13_hv_pmos w=24u  l=1u    m=1
-xbs4 bs4   vbp   vdd vdd sg13_hv_pmos w=16u  l=3u    m=1
+xbc4 bc4   vcp   bs4 vdd sg13_hv_pmos w=24u  l=1u    m=1 ng=2
+xbs4 bs4   vbp   vdd vdd sg13_hv_pmos w=16u  l=3u    m=1 ng=2
 
 * ------------------------------------------------------------------------------
 * Summing-node references

@@ -63,23 +63,10 @@ xwin  elec ibchi ibclo hi lo dvdd vdd vss window
 * ------------------------------------------------------------------------------
 * Wire loads, estimated
 * ------------------------------------------------------------------------------
-* The sink array is simulated extracted, so its bit, steering and bus wires
+* Both DAC arrays are simulated extracted, so their bit, steering and bus wires
 * carry their drawn capacitance and have no estimate here.
 xwe   elec  vss cparasitic c=150f   $ output bus to the pad
-xwxp  xp    vss cparasitic c=60f    $ summing bus beside the source array
-xwdp  irepp vss cparasitic c=60f    $ dump bus beside the source array
 xwgn  gn    vss cparasitic c=20f
 xwgp  gp    vss cparasitic c=20f
-xwp0  pb0n  vss cparasitic c=30f    $ bit lines over the source array columns
-xwp1  pb1n  vss cparasitic c=30f
-xwp2  pb2n  vss cparasitic c=30f
-xwp3  pb3n  vss cparasitic c=30f
-xwp4  pb4n  vss cparasitic c=30f
-xwp5  pb5n  vss cparasitic c=30f
-xwe0  pe0n  vss cparasitic c=30f
-xwe1  pe1n  vss cparasitic c=30f
-xwe2  pe2n  vss cparasitic c=30f
-xwpo  ponb  vss cparasitic c=30f    $ steering lines over the source array rows
-xwpd  pdump vss cparasitic c=30f
 
 .ends channel
