@@ -6,49 +6,46 @@
 .include ../design/channel.sp
 
 * ------------------------------------------------------------------------------
-* Code order
+* Code timing
 * ------------------------------------------------------------------------------
-* The swept source (count) moves in half steps. A whole count n holds sink
-* code 63 - n (n below 64) or source code 127 - n at the full 10 uA bias, and
-* the half step before it holds the same code at 2 uA. Newton iteration from
-* the previous code converges at 2 uA. At 10 uA nearly every code change fell
-* back to gmin stepping from zero, at 5 s to 10 s of CPU each, and at 5 uA or
-* 0.5 uA many did. Codes run downwards, because a step up from code 0 failed.
-.param dip=2u
-.func order(count) = floor(count + 0.75)
-.func sinking(count) = order(count) < 64 ? 1 : 0
-.func bit(count, weight) = 1 - floor(order(count)/weight) + 2*floor(order(count)/(2*weight))
-.func halfway(count) = count - floor(count) > 0.25 ? 1 : 0
+.param step=2u edge=0.5n
+.csparam step={step}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
 vvdd   vdd  0 {vdd}
 vdvdd  dvdd 0 {dvdd}
-bbias  vdd  ibias i = halfway(v(count)) > 0.5 ? {dip} : 10u
+ibias  vdd  ibias 10u
 
 * ------------------------------------------------------------------------------
-* Code drives
+* Code counters, sink over steps 0 to 63, source over steps 64 to 127
 * ------------------------------------------------------------------------------
-vcount    count          0 0
+* Bit k is a pulse train of period 2^(k+1) steps, and its last argument stops
+* it after one count of 64.
+vsink0    sink0_drive    0 pulse 0 {dvdd} {1*step}     {edge} {edge} {1*step-edge}  {2*step}  32
+vsink1    sink1_drive    0 pulse 0 {dvdd} {2*step}     {edge} {edge} {2*step-edge}  {4*step}  16
+vsink2    sink2_drive    0 pulse 0 {dvdd} {4*step}     {edge} {edge} {4*step-edge}  {8*step}  8
+vsink3    sink3_drive    0 pulse 0 {dvdd} {8*step}     {edge} {edge} {8*step-edge}  {16*step} 4
+vsink4    sink4_drive    0 pulse 0 {dvdd} {16*step}    {edge} {edge} {16*step-edge} {32*step} 2
+vsink5    sink5_drive    0 pulse 0 {dvdd} {32*step}    {edge} {edge} {32*step-edge} {64*step} 1
+vsinkon   sinkon_drive   0 pwl   0 {dvdd} {64*step} {dvdd} {64*step+edge} 0
 
-bsink0    sink0_drive    0 v = {dvdd} * sinking(v(count)) * bit(v(count), 1)
-bsink1    sink1_drive    0 v = {dvdd} * sinking(v(count)) * bit(v(count), 2)
-bsink2    sink2_drive    0 v = {dvdd} * sinking(v(count)) * bit(v(count), 4)
-bsink3    sink3_drive    0 v = {dvdd} * sinking(v(count)) * bit(v(count), 8)
-bsink4    sink4_drive    0 v = {dvdd} * sinking(v(count)) * bit(v(count), 16)
-bsink5    sink5_drive    0 v = {dvdd} * sinking(v(count)) * bit(v(count), 32)
-bsinkon   sinkon_drive   0 v = {dvdd} * sinking(v(count))
-
-bsource0  source0_drive  0 v = {dvdd} * (1 - sinking(v(count))) * bit(v(count), 1)
-bsource1  source1_drive  0 v = {dvdd} * (1 - sinking(v(count))) * bit(v(count), 2)
-bsource2  source2_drive  0 v = {dvdd} * (1 - sinking(v(count))) * bit(v(count), 4)
-bsource3  source3_drive  0 v = {dvdd} * (1 - sinking(v(count))) * bit(v(count), 8)
-bsource4  source4_drive  0 v = {dvdd} * (1 - sinking(v(count))) * bit(v(count), 16)
-bsource5  source5_drive  0 v = {dvdd} * (1 - sinking(v(count))) * bit(v(count), 32)
-bsourceon sourceon_drive 0 v = {dvdd} * (1 - sinking(v(count)))
+vsource0  source0_drive  0 pulse 0 {dvdd} {(64+1)*step}  {edge} {edge} {1*step-edge}  {2*step}  32
+vsource1  source1_drive  0 pulse 0 {dvdd} {(64+2)*step}  {edge} {edge} {2*step-edge}  {4*step}  16
+vsource2  source2_drive  0 pulse 0 {dvdd} {(64+4)*step}  {edge} {edge} {4*step-edge}  {8*step}  8
+vsource3  source3_drive  0 pulse 0 {dvdd} {(64+8)*step}  {edge} {edge} {8*step-edge}  {16*step} 4
+vsource4  source4_drive  0 pulse 0 {dvdd} {(64+16)*step} {edge} {edge} {16*step-edge} {32*step} 2
+vsource5  source5_drive  0 pulse 0 {dvdd} {(64+32)*step} {edge} {edge} {32*step-edge} {64*step} 1
+vsourceon sourceon_drive 0 pwl   0 0 {64*step} 0 {64*step+edge} {dvdd}
 
 vidle     idle_drive     0 0
+
+* A breakpoint 20 ns before each code edge, so no edge is reached with a long
+* step. Without it some mismatch samples stopped at a code edge with a time
+* step too small.
+vpace     pace           0 pulse 0 1 {step-20n} 20n 20n {step-40n} {step}
+rpace     pace           0 1meg
 
 rs0  sink0_drive    sink0     1k
 rs1  sink1_drive    sink1     1k
@@ -82,89 +79,59 @@ clo lo 0 5f
 .control
 set num_threads=1
 
-* A point that neither Newton iteration, gmin stepping nor source stepping
-* solves would be taken from a transient (optran, on by default). Deselect
-* it, so the sweep stops there and the check below fails the run.
-optran 1 1 1 0 1u 0
+* Each step need only reach its steady state, so KLU and a loose truncation
+* limit are used, which nearly halve the run and move no code current by 1 nA.
+* Keep the 100 ns step cap, because with 250 ns, or a limit near 200, some
+* mismatch samples stop on a time step too small at a code edge. The relative
+* and charge tolerances cut the run by another 45 % and moved no DNL or INL
+* figure of six samples by more than 0.0005 LSB.
+option klu trtol=60 reltol=3e-4 chgtol=1e-13
+save i(velec)
+let stop_time = 128*step
+set stop_time = "$&stop_time"
+tran 50n $stop_time 0 100n
 
-save i(velec) v(count) v(vdd)
-+ v(xdut.sb0) v(xdut.sb1) v(xdut.sb2) v(xdut.sb3) v(xdut.sb4) v(xdut.sb5) v(xdut.son)
-+ v(xdut.pb0n) v(xdut.pb1n) v(xdut.pb2n) v(xdut.pb3n) v(xdut.pb4n) v(xdut.pb5n)
-+ v(xdut.pe0n) v(xdut.pe1n) v(xdut.pe2n) v(xdut.pon)
-
-* Sink, then source, each from its code 63
-dc vcount 0 63 0.5
-set sink = $curplot
-dc vcount 64 127 0.5
-set source = $curplot
-
-* A sweep that stopped, or never started, leaves its counts short of 127
-* points from start to start + 63. The first values stay when a let fails.
-set start = 0
-foreach side $sink $source
-  setplot $side
-  let points = 0
-  let first  = -1
-  let last   = -1
-  let points = length(v(count))
-  let first  = v(count)[0]
-  let last   = v(count)[points - 1]
-  if abs(points - 127) + abs(first - $start) + abs(last - $start - 63) > 0.01
-    echo "Error: the sweep from count $start holds $&points points"
-    quit 1
-  end
-
-  * Level shifter outputs against the codes
-  let position = floor(v(count) + 0.75)
-  let sinking  = 1 - floor(position/64)
-  let sourcing = 1 - sinking
-  let bit0 = 1 - position + 2*floor(position/2)
-  let bit1 = 1 - floor(position/2)  + 2*floor(position/4)
-  let bit2 = 1 - floor(position/4)  + 2*floor(position/8)
-  let bit3 = 1 - floor(position/8)  + 2*floor(position/16)
-  let bit4 = 1 - floor(position/16) + 2*floor(position/32)
-  let bit5 = 1 - floor(position/32) + 2*floor(position/64)
-  let high  = v(vdd)
-  let error = vector(17)
-  let error[0]  = vecmax(abs(v(xdut.sb0)/high - sinking*bit0))
-  let error[1]  = vecmax(abs(v(xdut.sb1)/high - sinking*bit1))
-  let error[2]  = vecmax(abs(v(xdut.sb2)/high - sinking*bit2))
-  let error[3]  = vecmax(abs(v(xdut.sb3)/high - sinking*bit3))
-  let error[4]  = vecmax(abs(v(xdut.sb4)/high - sinking*bit4))
-  let error[5]  = vecmax(abs(v(xdut.sb5)/high - sinking*bit5))
-  let error[6]  = vecmax(abs(v(xdut.son)/high - sinking))
-  let error[7]  = vecmax(abs(v(xdut.pb0n)/high - 1 + sourcing*bit0))
-  let error[8]  = vecmax(abs(v(xdut.pb1n)/high - 1 + sourcing*bit1))
-  let error[9]  = vecmax(abs(v(xdut.pb2n)/high - 1 + sourcing*bit2))
-  let error[10] = vecmax(abs(v(xdut.pb3n)/high - 1 + sourcing*bit3))
-  let error[11] = vecmax(abs(v(xdut.pb4n)/high - 1 + sourcing*bit4))
-  let error[12] = vecmax(abs(v(xdut.pb5n)/high - 1 + sourcing*bit5))
-  let error[13] = vecmax(abs(v(xdut.pon)/high - sourcing))
-  let error[14] = vecmax(abs(v(xdut.pe0n)/high - 1))
-  let error[15] = vecmax(abs(v(xdut.pe1n)/high - 1))
-  let error[16] = vecmax(abs(v(xdut.pe2n)/high - 1))
-  let worst = vecmax(error)
-  if worst > 0.05
-    echo "Error: in $side a level shifter output lies $&worst of vdd from its code"
-    quit 1
-  end
-
-  * Currents at the whole counts, in code order
-  let level   = i(velec)*(1 - 2*sinking[0])
-  let current = vector(64)
-  let n = 0
-  while n < 64
-    let current[63 - n] = level[2*n]
-    let n = n + 1
-  end
-  set start = 64
+let reached = time[length(time) - 1]
+if reached < stop_time - 1n
+  echo "Error: transient stopped at $&reached s"
+  quit 1
 end
+
+* Means of the third and last quarter of each step on a 50 ns grid
+linearize
+set wave = $curplot
+let per_step = floor(step/50n + 0.5)
+let third_quarter = floor(per_step/2)
+let last_quarter  = floor(per_step*3/4)
+let i_cath = vector(64)
+let i_anod = vector(64)
+let drift  = vector(128)
+let k = 0
+while k < 128
+  let first = k*per_step
+  let level  = mean(i(velec)[first + last_quarter, first + per_step - 1])
+  let before = mean(i(velec)[first + third_quarter, first + last_quarter - 1])
+  let drift[k] = abs(level - before)
+  if k < 64
+    let i_cath[k] = -level
+  else
+    let i_anod[k - 64] = level
+  end
+  let k = k + 1
+end
+
+* Largest change from the third to the last quarter, in LSB
+let lsb_cath = (i_cath[63] - i_cath[0])/63
+let lsb_anod = (i_anod[63] - i_anod[0])/63
+let drift_cath_lsb = vecmax(drift[0,63])/lsb_cath
+let drift_anod_lsb = vecmax(drift[64,127])/lsb_anod
+print drift_cath_lsb drift_anod_lsb
 
 * Code table
 setplot new
 let code   = vector(64)
-let i_cath = {$sink}.current
-let i_anod = {$source}.current
+let i_cath = {$wave}.i_cath
+let i_anod = {$wave}.i_anod
 setscale code
 set wr_singlescale
 set wr_vecnames

@@ -82,6 +82,12 @@ iip   0  gp dc 0 ac 0
 
 .control
 set num_threads=1
+
+* Newton iteration from zero, gmin and source stepping do not reliably find
+* the operating point of the whole channel, so each operating point is taken
+* from a 20 us power-on transient in 10 ns steps (doc/failures.rst, note 22).
+optran 0 0 0 10n 20u 0
+
 op
 let logic_level = v(dvdd)
 set level = "$&logic_level"

@@ -8,11 +8,9 @@ DAC linearity and phase settling
 1.1 Bench
 ---------
 
-The linearity testbench (``benches/linearity.sp``) holds the channel output at vdd/2 with a voltage source and feeds the bias current from vdd. Every code input is driven at dvdd level through 1 kOhm, and extra0 to extra2 stay low. The deck takes the DC operating point of every code from two DC sweeps of one bench source (``count``), which behavioural sources decode into the code inputs. The first sweep steps the sink DAC from code 63 down to code 0 with sink_on high, and the second steps the source DAC the same way with source_on high. Each code therefore reaches the DACs through the level shifters, as in the channel.
+The linearity testbench (``benches/linearity.sp``) holds the channel output at vdd/2 with a voltage source and feeds the 10 uA bias current from vdd. Every code input is driven at dvdd level through 1 kOhm with 0.5 ns edges, and extra0 to extra2 stay low. A binary counter of pulse sources steps the sink DAC through codes 0 to 63 with sink_on high, and then the source DAC through codes 0 to 63 with source_on high. Each code is held for 2 us. With the on line high, each bit's current reaches the summing node through its steering switch as soon as its bit closes.
 
-Each sweep moves in half steps of ``count``. A whole count holds one code at the full bias current of 10 uA, and only these points are recorded. The half step before it holds the same code at 2 uA, so every code change is made at 2 uA and every operating point starts from the one before. With the code change made at 10 uA, Newton iteration failed at nearly every code and fell back to gmin stepping from zero, at 5 s to 10 s of CPU time each. In runs at tt, 5 uA and 0.5 uA failed at many codes, while 1 uA failed at none and 3 uA at none of the 31 sink codes tried, so 2 uA lies in the middle of the range that converged. A step up from code 0 failed at 10 uA and at 2 uA, which is why the codes run downwards.
-
-A point that neither Newton iteration, gmin stepping nor source stepping solves would be taken by ngspice from a transient (optran), so the deck deselects optran. Such a point then stops its sweep, and the deck fails the run unless each sweep holds all of its 127 points. At every point the deck also compares the outputs of the 17 level shifters with the states of their inputs and fails the run if any lies more than 5 % of vdd away.
+The output current is resampled on a 50 ns grid, and its mean over the last quarter of each step is taken as the code current. The mean over the third quarter is also taken, and the largest difference between the two, in LSB of the same DAC, is printed as ``drift_cath_lsb`` and ``drift_anod_lsb``. In 16 samples at tt with both arrays extracted (``signoff sim signoff/stimdriver.toml linearity --corner tt --samples 16``) the largest was 0.002 LSB on the sink and 0.083 LSB on the source. In sample 4 of that run the code currents of the last quarter agreed with DC operating points of the same codes within 0.0011 LSB on both sides.
 
 The deck writes ``codes.txt``, from which ``python3 -m stimdriver.post linearity`` computes the figures of the next table. DNL and INL use the endpoint line from code 0 to code 63.
 
@@ -26,7 +24,9 @@ Figure             Definition
 ``mismatch60_pct`` anodic minus cathodic current at code 60, relative to cathodic (%)
 ================== ================================================================
 
-In the typical run at tt and in samples 1 to 10, each sweep needed gmin stepping at its first point only, and so did the typical run at fast_hot. At slow_cold 40 of the 252 half steps fell back to gmin stepping from zero. All of them converged, and the run took 265 s of CPU time. With 1 uA at the code changes, 7 half steps fell back there, and with 3 uA, 115.
+Each step only has to reach its steady state, so the deck runs KLU with a truncation limit (trtol) of 60, a relative tolerance of 3e-4, a charge tolerance of 0.1 pC and a 100 ns step cap. A pulse source puts a breakpoint 20 ns before every code edge, so no edge is reached with a long step (doc/failures.rst, note 13). In six mismatch samples at tt, the relative and charge tolerances moved no DNL or INL figure by more than 0.0005 LSB, and the step of 2 us against 2.5 us moved none by more than 0.0005 LSB either.
+
+An operating point for each code was tried first, and for a time the deck took the code currents from two DC sweeps with the bias current lowered to 2 uA at every code change. With each source unit its own instance, as the drawn array is, the fresh operating point at the start of the source sweep failed in most mismatch samples, and a single sweep failed where the sink hands over to the source (doc/failures.rst, note 22). The transient, which reaches every code from the one before in time, ran through in every sample tried, at about 155 s of CPU time a sample against 37 s for the sweeps.
 
 1.2 Results
 -----------

@@ -382,3 +382,63 @@ the 37.5 minutes near 29, but the setting must first run through the cycle
 sweep and the 50 mismatch seeds, about 18 hours of CPU, before it can be
 trusted, since a stop at this level is rare. It is not adopted yet, and the
 CI time stays on signoff/pending.
+
+20. Source array 0.35 % high once drawn in two fingers
+======================================================
+
+The source unit (16 / 3 um source, 24 / 1 um cascode) was drawn with two
+fingers a device, so the unit keeps the sink unit's aspect. Extracted, the
+source DAC gave 0.481 % at code 63 and tt against 0.130 % on the schematic,
+with every bench input the same. Splitting only the schematic's unit source
+into two fingers gave the same 0.481 %, so the 8 um fingers carry about
+0.35 % more current than the single 16 um device of the bias block that they
+mirror (a narrow-width shift of a fraction of a millivolt, at gm/Id near 10).
+The unit source and cascode now carry ng=2 in design/source_array.sp, and so do
+the five reference units and the four single-unit sources of design/bias.sp,
+so every mirror again copies a whole unit as drawn. The drawn array then gives
+0.130 % at tt, 0.068 % at slow_cold and 0.300 % at fast_hot, within 0.00001
+percentage points of the schematic.
+
+21. No operating point for the drawn source array with the sparse solver
+========================================================================
+
+The first run of ``signoff run signoff/source_array.toml`` gave no figure at
+slow_cold: ngspice's operating point reported a singular matrix at the
+compensation node of the source op-amp, gmin and source stepping failed, and
+the transient operating point stopped with a time step too small. The schematic
+converged at the same corner. The source array has no substrate tap, so the
+extracted netlist carries an untied substrate node, which sign-off ties to
+ground through 1 mOhm. With that resistor raised to 1 Ohm in a copy of the deck
+the sparse solver converged, so the likely cause is the pivoting of the sparse
+solver beside that conductance. The configuration now uses KLU, as the channel's
+configuration always has, and the operating point converges at every corner
+with the same result as the schematic (0.0678 % at slow_cold).
+
+22. Operating points lost once each source unit was its own instance
+=====================================================================
+
+With both arrays extracted, the stability bench found no operating point at
+tt and fast_hot (Newton iteration, gmin and source stepping and ngspice's
+transient fallback all failed), and the linearity bench's DC sweeps lost their
+operating point in 40 of 50 mismatch samples at tt. Both had run through with
+the source array as one device a bit (m=2^k). A stricter pivot threshold
+(pivrel 0.1 or 0.5) and node sets from a converged solution helped at one
+corner and not at another. Dropping the extracted junction areas helped the
+stability bench at tt but not the linearity bench (12 of 16 samples still
+failed). On the schematic, 16 mismatch samples of the linearity sweeps failed
+in 7 with the source units as separate instances and in 1 with only the bias
+block's two-finger devices changed, against none before either change, so the
+separate unit instances, which the drawn array needs for LVS and for a
+mismatch draw of its own in each unit, make the sweeps' Newton iteration
+fragile. Lowering the bias at the code changes to 1 uA, one sweep over both
+DACs, a lower or higher bias at the hand-over and bringing the source in one
+bit at a time each left samples that failed.
+
+The stability bench now takes each operating point from a 20 us power-on
+transient in steps of at most 10 ns (ngspice's optran, with Newton iteration,
+gmin and source stepping skipped). At tt, slow_cold and fast_hot it gives the
+same operating point as Newton iteration where that converges (xp within
+1 uV) and runs at all three corners, at about 30 s of CPU time an operating
+point. The linearity bench is the transient of note 13 again, which steps the
+codes in time and ran through in 16 of 16 samples at tt, with code currents
+within 0.0011 LSB of the DC sweeps in a sample where both ran.
