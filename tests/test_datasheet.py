@@ -13,7 +13,7 @@ from PIL import Image
 from stimdriver.datasheet import (DatasheetError, cases_result, crossings_result,
                                   dnl_inl_curves, main, mark, markdown_table,
                                   mismatch_result, peak_sweep_result, read_agreement,
-                                  read_report, read_values, report_figure,
+                                  read_cells, read_report, read_values, report_figure,
                                   settled_cases_result, worst)
 from stimdriver.measure import dnl_inl
 
@@ -35,6 +35,40 @@ def generate(base, *extra):
                  "--out", str(base / "out"), *extra])
 
 
+def summary_marks(base):
+    """Netlist column of the summary table, by the row's sentence."""
+    text = (base / "out" / "datasheet.rst").read_text()
+    lines = text.split("\n2. Summary\n", 1)[1].splitlines()
+    rules = [index for index, line in enumerate(lines) if line.startswith("=") and " " in line]
+    spans, start = [], 0
+    for width in map(len, lines[rules[0]].split(" ")):
+        spans.append((start, start + width))
+        start += width + 1
+    header = [lines[rules[0] + 1][begin:end].strip() for begin, end in spans]
+    about, netlist = header.index("Row"), header.index("Netlist")
+    marks = {}
+    for line in lines[rules[1] + 1:rules[2]]:
+        cells = [line[begin:end].strip() for begin, end in spans]
+        marks[cells[about]] = cells[netlist]
+    return marks
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def sink_only(base):
+    """The channel's run as it was with only the sink array drawn."""
+    edit(base / "root" / "signoff" / "stimdriver.toml",
+         '[[cell]]\nname       = "source_array"\nlayout     = "build/gds/source_array.gds"\n',
+         '[[cell]]\nname       = "source_array"\n')
+    for path in (base / "run" / "stimdriver" / "spec").glob("*/*/cells.spice"):
+        path.write_text(path.read_text().replace("* source_array, extracted by Magic",
+                                                 "* source_array"))
+
+
 # ------------------------------------------------------------------------------
 # Functions
 # ------------------------------------------------------------------------------
@@ -54,30 +88,47 @@ def test_worst_either_order(values):
     assert worst(values, "min") == ("tt", 1.0)
 
 
-@pytest.mark.parametrize("figure, config, answer", [
-    ("channel.charge_error_pct",    "stimdriver", "sink extracted"),
-    ("fullscale.cath_error_pct",    "stimdriver", "sink extracted"),
-    ("fullscale.anod_error_pct",    "stimdriver", "schematic"),
-    ("settling_low.anod_peak_pct",  "stimdriver", "schematic"),
-    ("linearity.mismatch60_pct",    "stimdriver", "sink extracted"),
-    ("model.residual_mv",           "stimdriver", "model"),
-    ("agreement.residual_delta_mv", "stimdriver", "model and sink extracted"),
-    ("logic_reset.unknown_outputs", "stimdriver", "RTL"),
-    ("flow.hold_slack_fast_ns",     "stimdriver", "flow layout"),
+BOTH = {"sink_array": True, "source_array": True, "bias": False, "ladder": False}
+SINK = {"sink_array": True, "source_array": False, "bias": False, "ladder": False}
+PLAIN = {"sink_array": False, "source_array": False, "bias": False, "ladder": False}
+
+
+@pytest.mark.parametrize("bench, held, answer", [
+    ("channel",     BOTH,                 "both arrays extracted"),
+    ("settling",    SINK,                 "sink extracted"),
+    ("fullscale",   PLAIN,                "schematic"),
+    ("fullscale",   {"sink_array": True}, "extracted"),
+    ("model",       BOTH,                 "model"),
+    ("agreement",   BOTH,                 "model and both arrays extracted"),
+    ("logic_reset", {},                   "RTL"),
+    ("flow",        {},                   "flow layout"),
+    ("fullscale",   None,                 "not run"),
 ])
-def test_mark(figure, config, answer):
-    assert mark(figure, config, {"sink_array"}) == answer
+def test_mark(bench, held, answer):
+    assert mark(bench, held) == answer
 
 
-def test_mark_without_layout():
-    assert mark("fullscale.cath_error_pct", "stimdriver", set()) == "schematic"
-    assert mark("fullscale.cath_error_pct", "sink_array", set(), all_drawn=True) == "extracted"
+def test_mark_refuses_what_a_bench_cannot_hold():
+    with pytest.raises(DatasheetError, match="bench logic held bias"):
+        mark("logic", {"bias": False})
+    with pytest.raises(DatasheetError, match="held none of the configuration's cells"):
+        mark("fullscale", {})
+
+
+def test_cells_of_a_run():
+    held = read_cells(RUN / "stimdriver" / "spec" / "fullscale" / "tt" / "cells.spice",
+                      "fullscale")
+    assert held["sink_array"] and held["source_array"]
+    assert not held["bias"] and len(held) == 9
+    with pytest.raises(DatasheetError, match="first line"):
+        read_cells(RUN / "stimdriver" / "spec" / "fullscale" / "tt" / "cells.spice", "channel")
 
 
 def test_values_by_row():
-    values = read_values(RUN / "stimdriver")
+    values, netlists = read_values(RUN / "stimdriver")
     assert values["phase_peak_cathodic_worst"]["fast_hot code=50"] == pytest.approx(6.0)
     assert list(values["mismatch_code60"]) == ["tt, sigma of 2 samples"]
+    assert netlists["residual"] == {"schematic"} and netlists["flow_route"] == {"configured"}
 
 
 def test_tables_from_records():
@@ -152,7 +203,7 @@ def test_datasheet_from_whole_runs(copy, capsys):
     ("garbled_values",    "two values"),
     ("garbled_codes",     "fields"),
     ("no_record_table",   "no table with the first column 'Case'"),
-    ("no_flow",           "bench flow has no run folder tt"),
+    ("no_flow",           "bench flow has no run folder"),
     ("no_model_record",   "model_cycles.md: no such record"),
 ])
 def test_missing_or_garbled_input_fails(copy, capsys, damage, message):
@@ -198,7 +249,10 @@ def test_draft_marks_missing_runs(copy, capsys):
     assert generate(copy) != 0
     assert generate(copy, "--draft") == 0
     text = (copy / "out" / "datasheet.rst").read_text()
-    assert "marked not run" in text and "flow layout" in text
+    assert "marked not run" in text
+    marks = summary_marks(copy)
+    assert marks["test row flow_derate"] == "not run"
+    assert marks["test row logic_reset"] == "RTL"
     assert not (copy / "out" / "datasheet_agreement.png").exists()
 
 
@@ -206,3 +260,106 @@ def test_draft_still_fails_on_garbled_input(copy, capsys):
     shutil.copy(DAMAGED / "agreement.csv", copy / "run" / "stimdriver" / "spec" / "agreement" / "tt")
     assert generate(copy, "--draft") != 0
     assert "not a finite number" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Netlist marks
+# ------------------------------------------------------------------------------
+
+def test_marks_of_whole_runs(copy, capsys):
+    assert generate(copy) == 0
+    marks = summary_marks(copy)
+    assert marks["test row fullscale_anodic"] == "both arrays extracted"
+    assert marks["test row phase_peak_anodic_worst"] == "both arrays extracted"
+    assert marks["test row model_residual"] == "model"
+    assert marks["test row model_agreement"] == "model and both arrays extracted"
+    assert marks["test row logic_bench"] == "RTL"
+    assert marks["hold slack of the balance logic at the flow's fast corner"] == "flow layout"
+    assert marks["test row fullscale_cathodic_drawn"] == "extracted"
+    assert marks["test row fullscale_anodic_drawn"] == "extracted"
+    assert not any(name.startswith("flow.") for name in marks)
+
+    text = " ".join((copy / "out" / "datasheet.rst").read_text().split())
+    assert ("the sink and source arrays were simulated as extracted from their layouts "
+            "(capacitance only) and every other block from its schematic") in text
+
+
+def test_marks_of_a_sink_only_run(copy, capsys):
+    sink_only(copy)
+    assert generate(copy) == 0
+    marks = summary_marks(copy)
+    assert marks["test row fullscale_anodic"] == "sink extracted"
+    assert marks["test row phase_peak_anodic_worst"] == "sink extracted"
+    assert marks["test row model_agreement"] == "model and sink extracted"
+    assert marks["test row fullscale_anodic_drawn"] == "extracted"
+
+    text = " ".join((copy / "out" / "datasheet.rst").read_text().split())
+    assert "the sink array was simulated as extracted from its layout" in text
+
+
+def test_missing_cells_fail_outside_draft(copy, capsys):
+    (copy / "run" / "stimdriver" / "spec" / "fullscale" / "tt" / "cells.spice").unlink()
+    assert generate(copy) != 0
+    assert "fullscale/tt/cells.spice: no such file" in capsys.readouterr().err
+    assert not (copy / "out" / "datasheet.rst").exists()
+
+    assert generate(copy, "--draft") == 0
+    marks = summary_marks(copy)
+    assert marks["test row fullscale_anodic"] == "not run"
+    assert marks["test row compliance_anodic"] == "both arrays extracted"
+
+
+@pytest.mark.parametrize("contradiction, message", [
+    ("layout_in_models",  "row fullscale_anodic has netlist layout in spec/values.csv"),
+    ("undrawn_extracted", "source_array was extracted, but stimdriver does not draw it"),
+    ("drawn_schematic",   "source_array was simulated from its schematic, but stimdriver draws it"),
+    ("runs_differ",       "the runs of bench linearity held different netlists"),
+    ("analog_undrawn",    "sink_array was extracted, but sink_array does not draw it"),
+    ("logic_with_cells",  "bench logic held bias"),
+])
+def test_contradicting_evidence_fails(copy, capsys, contradiction, message):
+    stim = copy / "run" / "stimdriver" / "spec"
+    if contradiction == "layout_in_models":
+        lines = (stim / "values.csv").read_text().splitlines(keepends=True)
+        (stim / "values.csv").write_text("".join(
+            line.replace(",schematic", ",layout") if line.startswith("fullscale_anodic,")
+            else line for line in lines))
+    elif contradiction == "undrawn_extracted":
+        sink_only(copy)
+        edit(stim / "channel" / "tt" / "cells.spice", "* source_array\n",
+             "* source_array, extracted by Magic\n")
+    elif contradiction == "drawn_schematic":
+        edit(stim / "channel" / "fast_hot" / "cells.spice",
+             "* source_array, extracted by Magic\n", "* source_array\n")
+    elif contradiction == "runs_differ":
+        edit(stim / "linearity" / "tt_sample_2" / "cells.spice",
+             "* ladder\n.subckt ladder vdd vss thi tlo\n", "")
+    elif contradiction == "analog_undrawn":
+        edit(copy / "root" / "signoff" / "sink_array.toml",
+             'layout     = "build/gds/{cell}.gds"\n', "")
+    elif contradiction == "logic_with_cells":
+        edit(stim / "logic" / "tt" / "cells.spice", "logic\n",
+             "logic\n* bias\n.subckt bias ibias dvdd vbn vbp vcp vdd vss\n")
+
+    for extra in ((), ("--draft",)):
+        assert generate(copy, *extra) != 0
+        assert message in capsys.readouterr().err
+    assert not (copy / "out" / "datasheet.rst").exists()
+
+def test_layout_of_both_arrays(copy, capsys):
+    assert generate(copy) == 0
+    text = (copy / "out" / "datasheet.rst").read_text()
+    section = text[text.index("8. Layout"):]
+    area = next(line for line in section.splitlines() if line.startswith("area"))
+    assert area.split() == ["area", "25,000", "um2", "29,976", "um2"]
+    lvs = next(line for line in section.splitlines() if line.startswith("LVS"))
+    assert "sink_array: 200 devices and 13 ports match" in lvs
+    assert "source_array: 218 devices and 16 ports match" in lvs
+    assert "Source DAC array, drawn from the GDS" in section
+    assert section.index("Sink DAC array") < section.index("Source DAC array")
+
+
+def test_layout_without_source_picture_fails(copy, capsys):
+    (copy / "root" / "doc" / "source_array_layout.png").unlink()
+    assert generate(copy) == 1
+    assert "source_array_layout.png: no such picture" in capsys.readouterr().err

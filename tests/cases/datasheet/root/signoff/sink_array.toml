@@ -1,8 +1,12 @@
 # Test configuration of the datasheet generator, shaped as signoff/sink_array.toml
 
+kind = "analog"
+
 [library]
-cells  = ["sink_array"]
-layout = "build/gds/{cell}.gds"
+cells      = ["sink_array"]
+layout     = "build/gds/{cell}.gds"
+schematic  = "design/{cell}.sp"
+parasitics = "c"
 
 [[corner]]
 name    = "tt"

@@ -1,0 +1,3 @@
+* The cells of bench fullscale
+* sink_array, extracted by Magic
+.subckt sink_array b0 b1 b2 b3 b4 b5 on dumpon vbn vcn xn dump vss
