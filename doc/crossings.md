@@ -55,266 +55,266 @@ and the table.
 ## fullscale at ss_cold_high
 
 ```
-fullscale ss_cold_high: isink=-0.00012596, isource=0.00012616, cath_error_pct=0.033826, anod_error_pct=0.12705
+fullscale ss_cold_high: isink=-0.00012596, isource=0.00012616, cath_error_pct=0.032543, anod_error_pct=0.12752
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink DAC current at code 63 against 126 uA | at most 3 | 0.033826 | % | ss_cold_high | 0.033826 | 0.033826 | met on the schematic |
-| source DAC current at code 63 against 126 uA | at most 3 | 0.12705 | % | ss_cold_high | 0.12705 | 0.12705 | met on the schematic |
+| sink DAC current at code 63 against 126 uA | at most 3 | 0.032543 | % | ss_cold_high | 0.032543 | 0.032543 | met on the schematic |
+| source DAC current at code 63 against 126 uA | at most 3 | 0.12752 | % | ss_cold_high | 0.12752 | 0.12752 | met on the schematic |
 
 ## fullscale at ff_hot_low
 
 ```
-fullscale ff_hot_low: isink=-0.00012591, isource=0.00012622, cath_error_pct=0.071061, anod_error_pct=0.17503
+fullscale ff_hot_low: isink=-0.00012591, isource=0.00012622, cath_error_pct=0.07106, anod_error_pct=0.17509
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink DAC current at code 63 against 126 uA | at most 3 | 0.071061 | % | ff_hot_low | 0.071061 | 0.071061 | met on the schematic |
-| source DAC current at code 63 against 126 uA | at most 3 | 0.17503 | % | ff_hot_low | 0.17503 | 0.17503 | met on the schematic |
+| sink DAC current at code 63 against 126 uA | at most 3 | 0.07106 | % | ff_hot_low | 0.07106 | 0.07106 | met on the schematic |
+| source DAC current at code 63 against 126 uA | at most 3 | 0.17509 | % | ff_hot_low | 0.17509 | 0.17509 | met on the schematic |
 
 ## fullscale at ss_passives_bcs
 
 ```
-fullscale ss_passives_bcs: isink=-0.00012591, isource=0.00012613, cath_error_pct=0.073548, anod_error_pct=0.10683
+fullscale ss_passives_bcs: isink=-0.00012591, isource=0.00012614, cath_error_pct=0.07484, anod_error_pct=0.111
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink DAC current at code 63 against 126 uA | at most 3 | 0.073548 | % | ss_passives_bcs | 0.073548 | 0.073548 | met on the schematic |
-| source DAC current at code 63 against 126 uA | at most 3 | 0.10683 | % | ss_passives_bcs | 0.10683 | 0.10683 | met on the schematic |
+| sink DAC current at code 63 against 126 uA | at most 3 | 0.07484 | % | ss_passives_bcs | 0.07484 | 0.07484 | met on the schematic |
+| source DAC current at code 63 against 126 uA | at most 3 | 0.111 | % | ss_passives_bcs | 0.111 | 0.111 | met on the schematic |
 
 ## fullscale at ff_passives_wcs
 
 ```
-fullscale ff_passives_wcs: isink=-0.00012597, isource=0.00012625, cath_error_pct=0.023081, anod_error_pct=0.1953
+fullscale ff_passives_wcs: isink=-0.00012597, isource=0.00012625, cath_error_pct=0.02308, anod_error_pct=0.19533
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink DAC current at code 63 against 126 uA | at most 3 | 0.023081 | % | ff_passives_wcs | 0.023081 | 0.023081 | met on the schematic |
-| source DAC current at code 63 against 126 uA | at most 3 | 0.1953 | % | ff_passives_wcs | 0.1953 | 0.1953 | met on the schematic |
+| sink DAC current at code 63 against 126 uA | at most 3 | 0.02308 | % | ff_passives_wcs | 0.02308 | 0.02308 | met on the schematic |
+| source DAC current at code 63 against 126 uA | at most 3 | 0.19533 | % | ff_passives_wcs | 0.19533 | 0.19533 | met on the schematic |
 
 ## compliance at ss_cold_high
 
 ```
-compliance ss_cold_high: sink0=-0.00012596, sink1=-0.00012596, sink2=-0.00012596, sink3=-0.00012603, source0=0.00012616, source1=0.00012616, source2=0.00012616, source3=0.00012616, cath_change_pct=0.059312, anod_change_pct=0.0010276
+compliance ss_cold_high: sink0=-0.00012596, sink1=-0.00012596, sink2=-0.00012596, sink3=-0.00012603, source0=0.00012616, source1=0.00012616, source2=0.00012616, source3=0.00012616, cath_change_pct=0.0593, anod_change_pct=0.0010252
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.059312 | % | ss_cold_high | 0.059312 | 0.059312 | met on the schematic |
-| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.0010276 | % | ss_cold_high | 0.0010276 | 0.0010276 | met on the schematic |
+| sink current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.0593 | % | ss_cold_high | 0.0593 | 0.0593 | met on the schematic |
+| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.0010252 | % | ss_cold_high | 0.0010252 | 0.0010252 | met on the schematic |
 
 ## compliance at ff_hot_low
 
 ```
-compliance ff_hot_low: sink0=-0.00012591, sink1=-0.00012591, sink2=-0.00012591, sink3=-0.00012591, source0=0.00012622, source1=0.00012622, source2=0.00012622, source3=0.00012622, cath_change_pct=0.002564, anod_change_pct=0.00028886
+compliance ff_hot_low: sink0=-0.00012591, sink1=-0.00012591, sink2=-0.00012591, sink3=-0.00012591, source0=0.00012622, source1=0.00012622, source2=0.00012622, source3=0.00012622, cath_change_pct=0.0025635, anod_change_pct=0.00028888
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.002564 | % | ff_hot_low | 0.002564 | 0.002564 | met on the schematic |
-| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.00028886 | % | ff_hot_low | 0.00028886 | 0.00028886 | met on the schematic |
+| sink current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.0025635 | % | ff_hot_low | 0.0025635 | 0.0025635 | met on the schematic |
+| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.00028888 | % | ff_hot_low | 0.00028888 | 0.00028888 | met on the schematic |
 
 ## compliance at ss_passives_bcs
 
 ```
-compliance ss_passives_bcs: sink0=-0.00012591, sink1=-0.00012591, sink2=-0.00012591, sink3=-0.00012591, source0=0.00012613, source1=0.00012613, source2=0.00012613, source3=0.00012613, cath_change_pct=0.0028088, anod_change_pct=0.00023792
+compliance ss_passives_bcs: sink0=-0.00012591, sink1=-0.00012591, sink2=-0.00012591, sink3=-0.00012591, source0=0.00012614, source1=0.00012614, source2=0.00012614, source3=0.00012614, cath_change_pct=0.0028274, anod_change_pct=0.00023919
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.0028088 | % | ss_passives_bcs | 0.0028088 | 0.0028088 | met on the schematic |
-| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.00023792 | % | ss_passives_bcs | 0.00023792 | 0.00023792 | met on the schematic |
+| sink current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.0028274 | % | ss_passives_bcs | 0.0028274 | 0.0028274 | met on the schematic |
+| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.00023919 | % | ss_passives_bcs | 0.00023919 | 0.00023919 | met on the schematic |
 
 ## compliance at ff_passives_wcs
 
 ```
-compliance ff_passives_wcs: sink0=-0.00012597, sink1=-0.00012597, sink2=-0.00012597, sink3=-0.00012604, source0=0.00012625, source1=0.00012625, source2=0.00012625, source3=0.00012625, cath_change_pct=0.058821, anod_change_pct=0.00097077
+compliance ff_passives_wcs: sink0=-0.00012597, sink1=-0.00012597, sink2=-0.00012597, sink3=-0.00012604, source0=0.00012625, source1=0.00012625, source2=0.00012625, source3=0.00012625, cath_change_pct=0.058404, anod_change_pct=0.00097134
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.058821 | % | ff_passives_wcs | 0.058821 | 0.058821 | met on the schematic |
-| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.00097077 | % | ff_passives_wcs | 0.00097077 | 0.00097077 | met on the schematic |
+| sink current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.058404 | % | ff_passives_wcs | 0.058404 | 0.058404 | met on the schematic |
+| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.00097134 | % | ff_passives_wcs | 0.00097134 | 0.00097134 | met on the schematic |
 
 ## stability at ss_cold_high
 
 ```
-stability ss_cold_high: unity_n=1.5879e+06..1.6204e+06, unity_p=2.2171e+06..2.2387e+06, crossing_n=-93.959..-90.737, crossing_p=-99.967..-94.704, unity_cath_code1_mhz=1.5879, unity_anod_code1_mhz=2.218, pm_cath_code1_deg=86.041, pm_anod_code1_deg=80.033, unity_cath_code8_mhz=1.5976, unity_anod_code8_mhz=2.2387, pm_cath_code8_deg=89.263, pm_anod_code8_deg=85.296, unity_cath_code63_mhz=1.6086, unity_anod_code63_mhz=2.2171, pm_cath_code63_deg=88.752, pm_anod_code63_deg=83.769, cath_pm_deg=86.041, anod_pm_deg=80.033, unity_cath_pre1_mhz=1.597, unity_anod_pre1_mhz=2.234, pm_cath_pre1_deg=87.805, pm_anod_pre1_deg=82.883, unity_cath_pre63_mhz=1.6204, unity_anod_pre63_mhz=2.2227, pm_cath_pre63_deg=88.721, pm_anod_pre63_deg=83.732, cath_pre_pm_deg=87.805, anod_pre_pm_deg=82.883
+stability ss_cold_high: unity_n=1.591e+06..1.6167e+06, unity_p=2.2097e+06..2.2384e+06, crossing_n=-94.018..-90.763, crossing_p=-101.52..-95.121, unity_cath_code1_mhz=1.591, unity_anod_code1_mhz=2.2097, pm_cath_code1_deg=85.982, pm_anod_code1_deg=78.475, unity_cath_code8_mhz=1.6005, unity_anod_code8_mhz=2.2384, pm_cath_code8_deg=89.237, pm_anod_code8_deg=84.879, unity_cath_code63_mhz=1.6049, unity_anod_code63_mhz=2.2299, pm_cath_code63_deg=89.006, pm_anod_code63_deg=83.814, cath_pm_deg=85.982, anod_pm_deg=78.475, unity_cath_pre1_mhz=1.6001, unity_anod_pre1_mhz=2.2313, pm_cath_pre1_deg=87.748, pm_anod_pre1_deg=81.862, unity_cath_pre63_mhz=1.6167, unity_anod_pre63_mhz=2.2355, pm_cath_pre63_deg=88.973, pm_anod_pre63_deg=83.781, cath_pre_pm_deg=87.748, anod_pre_pm_deg=81.862
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 86.041 | deg | ss_cold_high | 86.041 | 86.041 | met on the schematic |
-| source regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 80.033 | deg | ss_cold_high | 80.033 | 80.033 | met on the schematic |
-| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 87.805 | deg | ss_cold_high | 87.805 | 87.805 | met on the schematic |
-| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 82.883 | deg | ss_cold_high | 82.883 | 82.883 | met on the schematic |
+| sink regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 85.982 | deg | ss_cold_high | 85.982 | 85.982 | met on the schematic |
+| source regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 78.475 | deg | ss_cold_high | 78.475 | 78.475 | met on the schematic |
+| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 87.748 | deg | ss_cold_high | 87.748 | 87.748 | met on the schematic |
+| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 81.862 | deg | ss_cold_high | 81.862 | 81.862 | met on the schematic |
 
 ## stability at ff_hot_low
 
 ```
-stability ff_hot_low: unity_n=1.7315e+06..1.777e+06, unity_p=2.3694e+06..2.4129e+06, crossing_n=-100.86..-96.5, crossing_p=-110.73..-104.05, unity_cath_code1_mhz=1.7315, unity_anod_code1_mhz=2.3694, pm_cath_code1_deg=79.136, pm_anod_code1_deg=69.266, unity_cath_code8_mhz=1.749, unity_anod_code8_mhz=2.4129, pm_cath_code8_deg=83.5, pm_anod_code8_deg=75.945, unity_cath_code63_mhz=1.7588, unity_anod_code63_mhz=2.3743, pm_cath_code63_deg=82.828, pm_anod_code63_deg=74.502, cath_pm_deg=79.136, anod_pm_deg=69.266, unity_cath_pre1_mhz=1.7441, unity_anod_pre1_mhz=2.3986, pm_cath_pre1_deg=81.522, pm_anod_pre1_deg=72.868, unity_cath_pre63_mhz=1.777, unity_anod_pre63_mhz=2.3998, pm_cath_pre63_deg=82.761, pm_anod_pre63_deg=74.45, cath_pre_pm_deg=81.522, anod_pre_pm_deg=72.868
+stability ff_hot_low: unity_n=1.7347e+06..1.7721e+06, unity_p=2.3558e+06..2.4155e+06, crossing_n=-100.93..-96.53, crossing_p=-112.48..-104.5, unity_cath_code1_mhz=1.7347, unity_anod_code1_mhz=2.3558, pm_cath_code1_deg=79.068, pm_anod_code1_deg=67.523, unity_cath_code8_mhz=1.7519, unity_anod_code8_mhz=2.4127, pm_cath_code8_deg=83.47, pm_anod_code8_deg=75.504, unity_cath_code63_mhz=1.7537, unity_anod_code63_mhz=2.3905, pm_cath_code63_deg=83.139, pm_anod_code63_deg=74.547, cath_pm_deg=79.068, anod_pm_deg=67.523, unity_cath_pre1_mhz=1.7473, unity_anod_pre1_mhz=2.3942, pm_cath_pre1_deg=81.456, pm_anod_pre1_deg=71.709, unity_cath_pre63_mhz=1.7721, unity_anod_pre63_mhz=2.4155, pm_cath_pre63_deg=83.068, pm_anod_pre63_deg=74.505, cath_pre_pm_deg=81.456, anod_pre_pm_deg=71.709
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 79.136 | deg | ff_hot_low | 79.136 | 79.136 | met on the schematic |
-| source regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 69.266 | deg | ff_hot_low | 69.266 | 69.266 | met on the schematic |
-| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 81.522 | deg | ff_hot_low | 81.522 | 81.522 | met on the schematic |
-| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 72.868 | deg | ff_hot_low | 72.868 | 72.868 | met on the schematic |
+| sink regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 79.068 | deg | ff_hot_low | 79.068 | 79.068 | met on the schematic |
+| source regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 67.523 | deg | ff_hot_low | 67.523 | 67.523 | met on the schematic |
+| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 81.456 | deg | ff_hot_low | 81.456 | 81.456 | met on the schematic |
+| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 71.709 | deg | ff_hot_low | 71.709 | 71.709 | met on the schematic |
 
 ## stability at ss_passives_bcs
 
 ```
-stability ss_passives_bcs: unity_n=1.9272e+06..1.9662e+06, unity_p=2.5983e+06..2.6394e+06, crossing_n=-99.3..-95.395, crossing_p=-107.98..-101.88, unity_cath_code1_mhz=1.9272, unity_anod_code1_mhz=2.6029, pm_cath_code1_deg=80.7, pm_anod_code1_deg=72.016, unity_cath_code8_mhz=1.941, unity_anod_code8_mhz=2.6394, pm_cath_code8_deg=84.605, pm_anod_code8_deg=78.117, unity_cath_code63_mhz=1.9475, unity_anod_code63_mhz=2.5983, pm_cath_code63_deg=83.968, pm_anod_code63_deg=76.691, cath_pm_deg=80.7, anod_pm_deg=72.016, unity_cath_pre1_mhz=1.9388, unity_anod_pre1_mhz=2.6291, pm_cath_pre1_deg=82.821, pm_anod_pre1_deg=75.284, unity_cath_pre63_mhz=1.9662, unity_anod_pre63_mhz=2.6175, pm_cath_pre63_deg=83.909, pm_anod_pre63_deg=76.656, cath_pre_pm_deg=82.821, anod_pre_pm_deg=75.284
+stability ss_passives_bcs: unity_n=1.9309e+06..1.962e+06, unity_p=2.589e+06..2.639e+06, crossing_n=-99.372..-95.432, crossing_p=-109.7..-102.35, unity_cath_code1_mhz=1.9309, unity_anod_code1_mhz=2.589, pm_cath_code1_deg=80.628, pm_anod_code1_deg=70.295, unity_cath_code8_mhz=1.9445, unity_anod_code8_mhz=2.639, pm_cath_code8_deg=84.568, pm_anod_code8_deg=77.654, unity_cath_code63_mhz=1.9431, unity_anod_code63_mhz=2.6146, pm_cath_code63_deg=84.249, pm_anod_code63_deg=76.694, cath_pm_deg=80.628, anod_pm_deg=70.295, unity_cath_pre1_mhz=1.9425, unity_anod_pre1_mhz=2.6244, pm_cath_pre1_deg=82.751, pm_anod_pre1_deg=74.134, unity_cath_pre63_mhz=1.962, unity_anod_pre63_mhz=2.6334, pm_cath_pre63_deg=84.187, pm_anod_pre63_deg=76.666, cath_pre_pm_deg=82.751, anod_pre_pm_deg=74.134
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 80.7 | deg | ss_passives_bcs | 80.7 | 80.7 | met on the schematic |
-| source regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 72.016 | deg | ss_passives_bcs | 72.016 | 72.016 | met on the schematic |
-| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 82.821 | deg | ss_passives_bcs | 82.821 | 82.821 | met on the schematic |
-| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 75.284 | deg | ss_passives_bcs | 75.284 | 75.284 | met on the schematic |
+| sink regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 80.628 | deg | ss_passives_bcs | 80.628 | 80.628 | met on the schematic |
+| source regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 70.295 | deg | ss_passives_bcs | 70.295 | 70.295 | met on the schematic |
+| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 82.751 | deg | ss_passives_bcs | 82.751 | 82.751 | met on the schematic |
+| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 74.134 | deg | ss_passives_bcs | 74.134 | 74.134 | met on the schematic |
 
 ## stability at ff_passives_wcs
 
 ```
-stability ff_passives_wcs: unity_n=1.432e+06..1.4685e+06, unity_p=2.0122e+06..2.0406e+06, crossing_n=-95.784..-92.156, crossing_p=-103..-97.245, unity_cath_code1_mhz=1.432, unity_anod_code1_mhz=2.0122, pm_cath_code1_deg=84.216, pm_anod_code1_deg=77.003, unity_cath_code8_mhz=1.4443, unity_anod_code8_mhz=2.0406, pm_cath_code8_deg=87.844, pm_anod_code8_deg=82.755, unity_cath_code63_mhz=1.4579, unity_anod_code63_mhz=2.0231, pm_cath_code63_deg=87.334, pm_anod_code63_deg=81.271, cath_pm_deg=84.216, anod_pm_deg=77.003, unity_cath_pre1_mhz=1.4416, unity_anod_pre1_mhz=2.0321, pm_cath_pre1_deg=86.21, pm_anod_pre1_deg=80.133, unity_cath_pre63_mhz=1.4685, unity_anod_pre63_mhz=2.0302, pm_cath_pre63_deg=87.294, pm_anod_pre63_deg=81.225, cath_pre_pm_deg=86.21, anod_pre_pm_deg=80.133
+stability ff_passives_wcs: unity_n=1.4347e+06..1.4644e+06, unity_p=2.0031e+06..2.0443e+06, crossing_n=-95.84..-92.178, crossing_p=-104.57..-97.642, unity_cath_code1_mhz=1.4347, unity_anod_code1_mhz=2.0031, pm_cath_code1_deg=84.16, pm_anod_code1_deg=75.429, unity_cath_code8_mhz=1.4468, unity_anod_code8_mhz=2.0405, pm_cath_code8_deg=87.822, pm_anod_code8_deg=82.358, unity_cath_code63_mhz=1.4537, unity_anod_code63_mhz=2.0372, pm_cath_code63_deg=87.615, pm_anod_code63_deg=81.35, cath_pm_deg=84.16, anod_pm_deg=75.429, unity_cath_pre1_mhz=1.4443, unity_anod_pre1_mhz=2.0292, pm_cath_pre1_deg=86.155, pm_anod_pre1_deg=79.108, unity_cath_pre63_mhz=1.4644, unity_anod_pre63_mhz=2.0443, pm_cath_pre63_deg=87.573, pm_anod_pre63_deg=81.308, cath_pre_pm_deg=86.155, anod_pre_pm_deg=79.108
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 84.216 | deg | ff_passives_wcs | 84.216 | 84.216 | met on the schematic |
-| source regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 77.003 | deg | ff_passives_wcs | 77.003 | 77.003 | met on the schematic |
-| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 86.21 | deg | ff_passives_wcs | 86.21 | 86.21 | met on the schematic |
-| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 80.133 | deg | ff_passives_wcs | 80.133 | 80.133 | met on the schematic |
+| sink regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 84.16 | deg | ff_passives_wcs | 84.16 | 84.16 | met on the schematic |
+| source regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 75.429 | deg | ff_passives_wcs | 75.429 | 75.429 | met on the schematic |
+| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 86.155 | deg | ff_passives_wcs | 86.155 | 86.155 | met on the schematic |
+| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 79.108 | deg | ff_passives_wcs | 79.108 | 79.108 | met on the schematic |
 
 ## settling at ss_cold_high
 
 ```
-settling ss_cold_high: cath_us=0.019736, cath_peak_pct=4.3905, anod_us=0.012394, anod_peak_pct=0.38186
+settling ss_cold_high: cath_us=0.019736, cath_peak_pct=4.3906, anod_us=0.014514, anod_peak_pct=0.38601
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | from the phase edge until the sink current stays within 1% of its final value, code 63 | at most 2 | 0.019736 | us | ss_cold_high | 0.019736 | 0.019736 | met on the schematic |
-| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.012394 | us | ss_cold_high | 0.012394 | 0.012394 | met on the schematic |
-| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 4.3905 | % | ss_cold_high | 4.3905 | 4.3905 | met on the schematic |
-| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.38186 | % | ss_cold_high | 0.38186 | 0.38186 | met on the schematic |
+| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.014514 | us | ss_cold_high | 0.014514 | 0.014514 | met on the schematic |
+| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 4.3906 | % | ss_cold_high | 4.3906 | 4.3906 | met on the schematic |
+| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.38601 | % | ss_cold_high | 0.38601 | 0.38601 | met on the schematic |
 
 ## settling at ff_hot_low
 
 ```
-settling ff_hot_low: cath_us=0.021018, cath_peak_pct=4.0759, anod_us=0.013392, anod_peak_pct=0.35103
+settling ff_hot_low: cath_us=0.021018, cath_peak_pct=4.0761, anod_us=0.015437, anod_peak_pct=0.35254
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | from the phase edge until the sink current stays within 1% of its final value, code 63 | at most 2 | 0.021018 | us | ff_hot_low | 0.021018 | 0.021018 | met on the schematic |
-| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.013392 | us | ff_hot_low | 0.013392 | 0.013392 | met on the schematic |
-| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 4.0759 | % | ff_hot_low | 4.0759 | 4.0759 | met on the schematic |
-| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.35103 | % | ff_hot_low | 0.35103 | 0.35103 | met on the schematic |
+| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.015437 | us | ff_hot_low | 0.015437 | 0.015437 | met on the schematic |
+| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 4.0761 | % | ff_hot_low | 4.0761 | 4.0761 | met on the schematic |
+| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.35254 | % | ff_hot_low | 0.35254 | 0.35254 | met on the schematic |
 
 ## settling at ss_passives_bcs
 
 ```
-settling ss_passives_bcs: cath_us=0.020151, cath_peak_pct=4.1458, anod_us=0.012855, anod_peak_pct=0.34955
+settling ss_passives_bcs: cath_us=0.019852, cath_peak_pct=3.6713, anod_us=0.015067, anod_peak_pct=0.35052
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| from the phase edge until the sink current stays within 1% of its final value, code 63 | at most 2 | 0.020151 | us | ss_passives_bcs | 0.020151 | 0.020151 | met on the schematic |
-| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.012855 | us | ss_passives_bcs | 0.012855 | 0.012855 | met on the schematic |
-| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 4.1458 | % | ss_passives_bcs | 4.1458 | 4.1458 | met on the schematic |
-| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.34955 | % | ss_passives_bcs | 0.34955 | 0.34955 | met on the schematic |
+| from the phase edge until the sink current stays within 1% of its final value, code 63 | at most 2 | 0.019852 | us | ss_passives_bcs | 0.019852 | 0.019852 | met on the schematic |
+| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.015067 | us | ss_passives_bcs | 0.015067 | 0.015067 | met on the schematic |
+| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 3.6713 | % | ss_passives_bcs | 3.6713 | 3.6713 | met on the schematic |
+| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.35052 | % | ss_passives_bcs | 0.35052 | 0.35052 | met on the schematic |
 
 ## settling at ff_passives_wcs
 
 ```
-settling ff_passives_wcs: cath_us=0.020415, cath_peak_pct=4.4071, anod_us=0.01263, anod_peak_pct=0.37511
+settling ff_passives_wcs: cath_us=0.020415, cath_peak_pct=4.4072, anod_us=0.014517, anod_peak_pct=0.37777
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | from the phase edge until the sink current stays within 1% of its final value, code 63 | at most 2 | 0.020415 | us | ff_passives_wcs | 0.020415 | 0.020415 | met on the schematic |
-| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.01263 | us | ff_passives_wcs | 0.01263 | 0.01263 | met on the schematic |
-| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 4.4071 | % | ff_passives_wcs | 4.4071 | 4.4071 | met on the schematic |
-| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.37511 | % | ff_passives_wcs | 0.37511 | 0.37511 | met on the schematic |
+| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.014517 | us | ff_passives_wcs | 0.014517 | 0.014517 | met on the schematic |
+| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 4.4072 | % | ff_passives_wcs | 4.4072 | 4.4072 | met on the schematic |
+| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.37777 | % | ff_passives_wcs | 0.37777 | 0.37777 | met on the schematic |
 
 ## settling_low at ss_cold_high
 
 ```
-settling_low ss_cold_high code=50: cath_peak_pct=4.3597, anod_peak_pct=0.92658
-settling_low ss_cold_high code=1: cath_peak_pct=2.2753, anod_peak_pct=6.5147
+settling_low ss_cold_high code=50: cath_peak_pct=4.3598, anod_peak_pct=0.45656
+settling_low ss_cold_high code=1: cath_peak_pct=2.2754, anod_peak_pct=0.3974
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.3597 | % | ss_cold_high code=50 | 4.3597 | 4.3597 | met on the schematic |
-| as phase_peak_anodic at code 1, where the source peak was largest at every corner (make peak-sweep) | at most 20 | 6.5147 | % | ss_cold_high code=1 | 6.5147 | 6.5147 | met on the schematic |
-| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 2.2753 | % | ss_cold_high code=1 | 2.2753 | 2.2753 | met on the schematic |
+| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.3598 | % | ss_cold_high code=50 | 4.3598 | 4.3598 | met on the schematic |
+| as phase_peak_anodic at code 1, where the source peak was largest at every corner (make peak-sweep) | at most 20 | 0.3974 | % | ss_cold_high code=1 | 0.3974 | 0.3974 | met on the schematic |
+| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 2.2754 | % | ss_cold_high code=1 | 2.2754 | 2.2754 | met on the schematic |
 
 ## settling_low at ff_hot_low
 
 ```
-settling_low ff_hot_low code=50: cath_peak_pct=4.0769, anod_peak_pct=0.41981
-settling_low ff_hot_low code=1: cath_peak_pct=0.45831, anod_peak_pct=4.7882
+settling_low ff_hot_low code=50: cath_peak_pct=4.077, anod_peak_pct=0.41966
+settling_low ff_hot_low code=1: cath_peak_pct=0.45839, anod_peak_pct=1.4559
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.0769 | % | ff_hot_low code=50 | 4.0769 | 4.0769 | met on the schematic |
-| as phase_peak_anodic at code 1, where the source peak was largest at every corner (make peak-sweep) | at most 20 | 4.7882 | % | ff_hot_low code=1 | 4.7882 | 4.7882 | met on the schematic |
-| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 0.45831 | % | ff_hot_low code=1 | 0.45831 | 0.45831 | met on the schematic |
+| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.077 | % | ff_hot_low code=50 | 4.077 | 4.077 | met on the schematic |
+| as phase_peak_anodic at code 1, where the source peak was largest at every corner (make peak-sweep) | at most 20 | 1.4559 | % | ff_hot_low code=1 | 1.4559 | 1.4559 | met on the schematic |
+| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 0.45839 | % | ff_hot_low code=1 | 0.45839 | 0.45839 | met on the schematic |
 
 ## settling_low at ss_passives_bcs
 
 ```
-settling_low ss_passives_bcs code=50: cath_peak_pct=4.0959, anod_peak_pct=0.58066
-settling_low ss_passives_bcs code=1: cath_peak_pct=2.2398, anod_peak_pct=7.8303
+settling_low ss_passives_bcs code=50: cath_peak_pct=3.5231, anod_peak_pct=0.43051
+settling_low ss_passives_bcs code=1: cath_peak_pct=1.5829, anod_peak_pct=0.99203
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.0959 | % | ss_passives_bcs code=50 | 4.0959 | 4.0959 | met on the schematic |
-| as phase_peak_anodic at code 1, where the source peak was largest at every corner (make peak-sweep) | at most 20 | 7.8303 | % | ss_passives_bcs code=1 | 7.8303 | 7.8303 | met on the schematic |
-| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 2.2398 | % | ss_passives_bcs code=1 | 2.2398 | 2.2398 | met on the schematic |
+| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 3.5231 | % | ss_passives_bcs code=50 | 3.5231 | 3.5231 | met on the schematic |
+| as phase_peak_anodic at code 1, where the source peak was largest at every corner (make peak-sweep) | at most 20 | 0.99203 | % | ss_passives_bcs code=1 | 0.99203 | 0.99203 | met on the schematic |
+| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 1.5829 | % | ss_passives_bcs code=1 | 1.5829 | 1.5829 | met on the schematic |
 
 ## settling_low at ff_passives_wcs
 
 ```
-settling_low ff_passives_wcs code=50: cath_peak_pct=4.4587, anod_peak_pct=0.56323
-settling_low ff_passives_wcs code=1: cath_peak_pct=0.63114, anod_peak_pct=3.786
+settling_low ff_passives_wcs code=50: cath_peak_pct=4.4056, anod_peak_pct=0.45224
+settling_low ff_passives_wcs code=1: cath_peak_pct=0.63126, anod_peak_pct=0.049485
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.4587 | % | ff_passives_wcs code=50 | 4.4587 | 4.4587 | met on the schematic |
-| as phase_peak_anodic at code 1, where the source peak was largest at every corner (make peak-sweep) | at most 20 | 3.786 | % | ff_passives_wcs code=1 | 3.786 | 3.786 | met on the schematic |
-| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 0.63114 | % | ff_passives_wcs code=1 | 0.63114 | 0.63114 | met on the schematic |
+| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.4056 | % | ff_passives_wcs code=50 | 4.4056 | 4.4056 | met on the schematic |
+| as phase_peak_anodic at code 1, where the source peak was largest at every corner (make peak-sweep) | at most 20 | 0.049485 | % | ff_passives_wcs code=1 | 0.049485 | 0.049485 | met on the schematic |
+| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 0.63126 | % | ff_passives_wcs code=1 | 0.63126 | 0.63126 | met on the schematic |
 
 ## window at ss_cold_high
 
@@ -399,18 +399,18 @@ exit 0
 ## quiescent at ss_cold_high
 
 ```
-quiescent ss_cold_high: ivdd=-7.5325e-05, idvdd=-4.0046e-14, ivdd_late=-7.5325e-05, sink_peak=6.24e-16, idd_ua=75.325, dvdd_na=4.0046e-05, drift_na=6.3482e-06, sink_on_seen=0
+quiescent ss_cold_high: ivdd=-7.5337e-05, idvdd=-1.3612e-10, ivdd_late=-7.5337e-05, sink_peak=4.5851e-16, idd_ua=75.337, dvdd_na=0.13612, drift_na=-0.002209, sink_on_seen=0
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vdd current plus the bias current, stimulation disabled, averaged over a transient | at most 120 | 75.325 | uA | ss_cold_high | 75.325 | 75.325 | met on the schematic |
+| vdd current plus the bias current, stimulation disabled, averaged over a transient | at most 120 | 75.337 | uA | ss_cold_high | 75.337 | 75.337 | met on the schematic |
 
 ## quiescent at ff_hot_low
 
 ```
-quiescent ff_hot_low: ivdd=-7.5508e-05, idvdd=-1.7832e-10, ivdd_late=-7.5508e-05, sink_peak=1.2074e-15, idd_ua=75.508, dvdd_na=0.17832, drift_na=4.367e-06, sink_on_seen=0
+quiescent ff_hot_low: ivdd=-7.5508e-05, idvdd=-1.7832e-10, ivdd_late=-7.5508e-05, sink_peak=1.1816e-15, idd_ua=75.508, dvdd_na=0.17832, drift_na=2.1722e-05, sink_on_seen=0
 exit 0
 ```
 
@@ -421,18 +421,18 @@ exit 0
 ## quiescent at ss_passives_bcs
 
 ```
-quiescent ss_passives_bcs: ivdd=-7.5162e-05, idvdd=-4.1734e-14, ivdd_late=-7.5162e-05, sink_peak=4.7782e-16, idd_ua=75.162, dvdd_na=4.1734e-05, drift_na=-8.6505e-06, sink_on_seen=0
+quiescent ss_passives_bcs: ivdd=-7.5173e-05, idvdd=-1.3612e-10, ivdd_late=-7.5173e-05, sink_peak=3.5953e-16, idd_ua=75.173, dvdd_na=0.13612, drift_na=-0.0023117, sink_on_seen=0
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vdd current plus the bias current, stimulation disabled, averaged over a transient | at most 120 | 75.162 | uA | ss_passives_bcs | 75.162 | 75.162 | met on the schematic |
+| vdd current plus the bias current, stimulation disabled, averaged over a transient | at most 120 | 75.173 | uA | ss_passives_bcs | 75.173 | 75.173 | met on the schematic |
 
 ## quiescent at ff_passives_wcs
 
 ```
-quiescent ff_passives_wcs: ivdd=-7.5647e-05, idvdd=-1.4945e-10, ivdd_late=-7.5647e-05, sink_peak=4.9716e-16, idd_ua=75.647, dvdd_na=0.14945, drift_na=5.6061e-06, sink_on_seen=0
+quiescent ff_passives_wcs: ivdd=-7.5647e-05, idvdd=-1.4945e-10, ivdd_late=-7.5647e-05, sink_peak=4.9175e-16, idd_ua=75.647, dvdd_na=0.14945, drift_na=2.4335e-05, sink_on_seen=0
 exit 0
 ```
 
@@ -443,95 +443,95 @@ exit 0
 ## powerup at ss_cold_high
 
 ```
-powerup ss_cold_high: q_on=4.3963e-13, q_off=4.3966e-13, closed_on=0, closed_off=0, pok_wait_v=1.8799e-11, ivdd_wait=-0.00013993, ivdd_peak=-0.00013993, pok_time=0.0010074, pok_dvdd_v=0.8028, charge_pc=0.43966, charge_on_pc=0.43963, charge_off_pc=0.43966, pok_delay_us=7.4333, idd_wait_ua=69.967, idd_peak_ua=69.967
+powerup ss_cold_high: q_on=4.3211e-13, q_off=4.2345e-13, closed_on=0, closed_off=0, pok_wait_v=1.88e-11, ivdd_wait=-0.00013993, ivdd_peak=-0.00013993, pok_time=0.0010074, pok_dvdd_v=0.80164, charge_pc=0.43211, charge_on_pc=0.43211, charge_off_pc=0.42345, pok_delay_us=7.4226, idd_wait_ua=69.967, idd_peak_ua=69.967
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.43966 | pC | ss_cold_high | 0.43966 | 0.43966 | met on the schematic |
+| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.43211 | pC | ss_cold_high | 0.43211 | 0.43211 | met on the schematic |
 | vdd current of one channel while dvdd is absent | at most 120 | 69.967 | uA | ss_cold_high | 69.967 | 69.967 | met on the schematic |
 
 ## powerup at ff_hot_low
 
 ```
-powerup ff_hot_low: q_on=3.7911e-13, q_off=3.7881e-13, closed_on=0, closed_off=0, pok_wait_v=1.6578e-08, ivdd_wait=-0.00013971, ivdd_peak=-0.00013971, pok_time=0.001005, pok_dvdd_v=0.66084, charge_pc=0.37911, charge_on_pc=0.37911, charge_off_pc=0.37881, pok_delay_us=5.0063, idd_wait_ua=69.857, idd_peak_ua=69.857
+powerup ff_hot_low: q_on=3.3131e-13, q_off=3.313e-13, closed_on=0, closed_off=0, pok_wait_v=1.6578e-08, ivdd_wait=-0.00013971, ivdd_peak=-0.00013971, pok_time=0.001005, pok_dvdd_v=0.65973, charge_pc=0.33131, charge_on_pc=0.33131, charge_off_pc=0.3313, pok_delay_us=4.998, idd_wait_ua=69.857, idd_peak_ua=69.857
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.37911 | pC | ff_hot_low | 0.37911 | 0.37911 | met on the schematic |
+| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.33131 | pC | ff_hot_low | 0.33131 | 0.33131 | met on the schematic |
 | vdd current of one channel while dvdd is absent | at most 120 | 69.857 | uA | ff_hot_low | 69.857 | 69.857 | met on the schematic |
 
 ## powerup at ss_passives_bcs
 
 ```
-powerup ss_passives_bcs: q_on=3.1635e-13, q_off=3.1647e-13, closed_on=0, closed_off=0, pok_wait_v=1.1901e-11, ivdd_wait=-0.0001392, ivdd_peak=-0.0001392, pok_time=0.0010074, pok_dvdd_v=0.80216, charge_pc=0.31647, charge_on_pc=0.31635, charge_off_pc=0.31647, pok_delay_us=7.4274, idd_wait_ua=69.598, idd_peak_ua=69.598
+powerup ss_passives_bcs: q_on=3.0969e-13, q_off=3.0153e-13, closed_on=0, closed_off=0, pok_wait_v=1.1902e-11, ivdd_wait=-0.0001392, ivdd_peak=-0.0001392, pok_time=0.0010074, pok_dvdd_v=0.80111, charge_pc=0.30969, charge_on_pc=0.30969, charge_off_pc=0.30153, pok_delay_us=7.4177, idd_wait_ua=69.598, idd_peak_ua=69.598
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.31647 | pC | ss_passives_bcs | 0.31647 | 0.31647 | met on the schematic |
+| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.30969 | pC | ss_passives_bcs | 0.30969 | 0.30969 | met on the schematic |
 | vdd current of one channel while dvdd is absent | at most 120 | 69.598 | uA | ss_passives_bcs | 69.598 | 69.598 | met on the schematic |
 
 ## powerup at ff_passives_wcs
 
 ```
-powerup ff_passives_wcs: q_on=5.0387e-13, q_off=5.0307e-13, closed_on=0, closed_off=0, pok_wait_v=3.3655e-08, ivdd_wait=-0.00014041, ivdd_peak=-0.00014041, pok_time=0.001005, pok_dvdd_v=0.66174, charge_pc=0.50387, charge_on_pc=0.50387, charge_off_pc=0.50307, pok_delay_us=5.0132, idd_wait_ua=70.206, idd_peak_ua=70.206
+powerup ff_passives_wcs: q_on=4.4295e-13, q_off=4.4297e-13, closed_on=0, closed_off=0, pok_wait_v=3.3655e-08, ivdd_wait=-0.00014041, ivdd_peak=-0.00014041, pok_time=0.001005, pok_dvdd_v=0.66053, charge_pc=0.44297, charge_on_pc=0.44295, charge_off_pc=0.44297, pok_delay_us=5.004, idd_wait_ua=70.206, idd_peak_ua=70.206
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.50387 | pC | ff_passives_wcs | 0.50387 | 0.50387 | met on the schematic |
+| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.44297 | pC | ff_passives_wcs | 0.44297 | 0.44297 | met on the schematic |
 | vdd current of one channel while dvdd is absent | at most 120 | 70.206 | uA | ff_passives_wcs | 70.206 | 70.206 | met on the schematic |
 
 ## channel at ss_cold_high
 
 ```
-channel ss_cold_high: charge_error_pct=0.13235, q_cath_nc=6.2985, q_anod_nc=6.3083, end_peak_cath_ua=250.3, end_peak_anod_ua=259.01, end_excess_cath_pc=0.28565, end_excess_anod_pc=0.35018
+channel ss_cold_high: charge_error_pct=0.13637, q_cath_nc=6.2984, q_anod_nc=6.3086, end_peak_cath_ua=250.3, end_peak_anod_ua=258.68, end_excess_cath_pc=0.28574, end_excess_anod_pc=0.2695
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13235 | % | ss_cold_high | 0.13235 | 0.13235 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13235 | % | ss_cold_high | 0.13235 | 0.13235 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13637 | % | ss_cold_high | 0.13637 | 0.13637 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13637 | % | ss_cold_high | 0.13637 | 0.13637 | met on the schematic |
 
 ## channel at ff_hot_low
 
 ```
-channel ff_hot_low: charge_error_pct=0.17608, q_cath_nc=6.296, q_anod_nc=6.3111, end_peak_cath_ua=211.03, end_peak_anod_ua=224.41, end_excess_cath_pc=0.24747, end_excess_anod_pc=0.2569
+channel ff_hot_low: charge_error_pct=0.17479, q_cath_nc=6.296, q_anod_nc=6.311, end_peak_cath_ua=211.03, end_peak_anod_ua=219.96, end_excess_cath_pc=0.24754, end_excess_anod_pc=0.19477
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17608 | % | ff_hot_low | 0.17608 | 0.17608 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17608 | % | ff_hot_low | 0.17608 | 0.17608 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17479 | % | ff_hot_low | 0.17479 | 0.17479 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17479 | % | ff_hot_low | 0.17479 | 0.17479 | met on the schematic |
 
 ## channel at ss_passives_bcs
 
 ```
-channel ss_passives_bcs: charge_error_pct=0.10869, q_cath_nc=6.2958, q_anod_nc=6.3068, end_peak_cath_ua=207.78, end_peak_anod_ua=216.57, end_excess_cath_pc=0.21587, end_excess_anod_pc=0.2477
+channel ss_passives_bcs: charge_error_pct=0.1119, q_cath_nc=6.2957, q_anod_nc=6.3071, end_peak_cath_ua=207.78, end_peak_anod_ua=218.16, end_excess_cath_pc=0.21595, end_excess_anod_pc=0.20076
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.10869 | % | ss_passives_bcs | 0.10869 | 0.10869 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.10869 | % | ss_passives_bcs | 0.10869 | 0.10869 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.1119 | % | ss_passives_bcs | 0.1119 | 0.1119 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.1119 | % | ss_passives_bcs | 0.1119 | 0.1119 | met on the schematic |
 
 ## channel at ff_passives_wcs
 
 ```
-channel ff_passives_wcs: charge_error_pct=0.19854, q_cath_nc=6.2991, q_anod_nc=6.3125, end_peak_cath_ua=250.68, end_peak_anod_ua=266.81, end_excess_cath_pc=0.30828, end_excess_anod_pc=0.33607
+channel ff_passives_wcs: charge_error_pct=0.19664, q_cath_nc=6.2991, q_anod_nc=6.3124, end_peak_cath_ua=250.68, end_peak_anod_ua=251.54, end_excess_cath_pc=0.30836, end_excess_anod_pc=0.23999
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19854 | % | ff_passives_wcs | 0.19854 | 0.19854 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19854 | % | ff_passives_wcs | 0.19854 | 0.19854 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19664 | % | ff_passives_wcs | 0.19664 | 0.19664 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19664 | % | ff_passives_wcs | 0.19664 | 0.19664 | met on the schematic |
