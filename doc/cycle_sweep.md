@@ -10,15 +10,11 @@ code, the trim start and the electrode set by deck parameters. The corners
 tt, slow_cold and fast_hot are those of signoff/stimdriver.toml, and the
 range crossings those of runs/crossings.toml. Each case ran alone with
 `signoff sim CONFIG residual --corner CORNER -j 1 --at ...` in its own
-folder build/cycle_sweep/CASE, with at most 1 or 3 cases at once, as JOBS
-was set when each case ran. CPU is the user and system time of signoff and
-ngspice together.
+folder build/cycle_sweep/CASE, with at most 9 cases at once. CPU is the user
+and system time of signoff and ngspice together.
 
-In every case sink_array was simulated as extracted from its layout and
-every other block as its schematic.
-
-This record was rebuilt from the run folders already in build/cycle_sweep
-(DRY=1), and no simulation was run to make it.
+In every case sink_array, source_array was simulated as extracted from its
+layout and every other block as its schematic.
 
 The anodic code starts at the cathodic code plus the trim start, held to 0
 to 66, and a case in which the logic started elsewhere fails. The results of
@@ -26,25 +22,25 @@ every case are given in the next table.
 
 | Case | Corner | Code | Trim start | Electrode | Largest residual (mV) | Final anodic code | CPU (s) | Status |
 |---|---|---|---|---|---|---|---|---|
-| code1_minus3 | tt | 1 | -3 | 5 kOhm, 100 nF | 32.988 | 1 | 823 | met |
-| code2_plus2 | tt | 2 | +2 | 5 kOhm, 100 nF | 31.132 | 2 | 896 | met |
-| code8_minus1 | tt | 8 | -1 | 5 kOhm, 100 nF | 30.550 | 8 | 1010 | met |
-| code31_plus3 | tt | 31 | +3 | 5 kOhm, 100 nF | 33.738 | 30 | 1107 | met |
-| code32_minus3 | tt | 32 | -3 | 5 kOhm, 100 nF | 35.314 | 32 | 1035 | met |
-| code47_minus2 | tt | 47 | -2 | 5 kOhm, 100 nF | 31.676 | 47 | 1116 | met |
-| code63_plus3 | tt | 63 | +3 | 5 kOhm, 100 nF | 34.421 | 62 | 1212 | met |
-| code63_minus3 | tt | 63 | -3 | 5 kOhm, 100 nF | 34.665 | 63 | 1137 | met |
-| elec10k_code40_minus2 | tt | 40 | -2 | 10 kOhm, 47 nF | 34.896 | 40 | 1073 | met |
-| elec10k_code8_plus2 | tt | 8 | +2 | 10 kOhm, 47 nF | 32.260 | 8 | 1040 | met |
-| ss_cold_high | ss_cold_high | 62 | +1 | 5 kOhm, 100 nF | 33.047 | 61 | 1228 | met |
-| ff_hot_low | ff_hot_low | 62 | +1 | 5 kOhm, 100 nF | 27.754 | 61 | 1158 | met |
-| ss_passives_bcs | ss_passives_bcs | 62 | +1 | 5 kOhm, 100 nF | none | none | 927 | stopped: at 9.605 ms (cycle 49), doAnalyses: TRAN: Timestep too small; time = 0.009605, timestep = 1.25e-18: cause unrecorded. |
-| ff_passives_wcs | ff_passives_wcs | 62 | +1 | 5 kOhm, 100 nF | 33.025 | 61 | 1173 | met |
-| slow_cold_code1_minus3 | slow_cold | 1 | -3 | 5 kOhm, 100 nF | 29.980 | 1 | 807 | met |
-| slow_cold_elec10k_code40_minus2 | slow_cold | 40 | -2 | 10 kOhm, 47 nF | 31.266 | 40 | 1050 | met |
-| fast_hot_code63_plus3 | fast_hot | 63 | +3 | 5 kOhm, 100 nF | 39.330 | 62 | 1122 | met |
-| fast_hot_code32_minus3 | fast_hot | 32 | -3 | 5 kOhm, 100 nF | 37.447 | 32 | 1006 | met |
+| code1_minus3 | tt | 1 | -3 | 5 kOhm, 100 nF | 33.010 | 1 | 1785 | met |
+| code2_plus2 | tt | 2 | +2 | 5 kOhm, 100 nF | 31.104 | 2 | 1919 | met |
+| code8_minus1 | tt | 8 | -1 | 5 kOhm, 100 nF | 30.588 | 8 | 2297 | met |
+| code31_plus3 | tt | 31 | +3 | 5 kOhm, 100 nF | 33.738 | 30 | 2483 | met |
+| code32_minus3 | tt | 32 | -3 | 5 kOhm, 100 nF | 35.315 | 32 | 2326 | met |
+| code47_minus2 | tt | 47 | -2 | 5 kOhm, 100 nF | 31.658 | 47 | 2408 | met |
+| code63_plus3 | tt | 63 | +3 | 5 kOhm, 100 nF | 34.462 | 62 | 2626 | met |
+| code63_minus3 | tt | 63 | -3 | 5 kOhm, 100 nF | 34.632 | 63 | 2457 | met |
+| elec10k_code40_minus2 | tt | 40 | -2 | 10 kOhm, 47 nF | 34.883 | 40 | 2372 | met |
+| elec10k_code8_plus2 | tt | 8 | +2 | 10 kOhm, 47 nF | 32.230 | 8 | 2489 | met |
+| ss_cold_high | ss_cold_high | 62 | +1 | 5 kOhm, 100 nF | 33.147 | 61 | 2901 | met |
+| ff_hot_low | ff_hot_low | 62 | +1 | 5 kOhm, 100 nF | 27.732 | 61 | 2774 | met |
+| ss_passives_bcs | ss_passives_bcs | 62 | +1 | 5 kOhm, 100 nF | 27.915 | 61 | 2778 | met |
+| ff_passives_wcs | ff_passives_wcs | 62 | +1 | 5 kOhm, 100 nF | none | none | 1446 | stopped: at 6.12 ms (cycle 31), doAnalyses: TRAN: Timestep too small; time = 0.00612, timestep = 1.25e-18: cause unrecorded. |
+| slow_cold_code1_minus3 | slow_cold | 1 | -3 | 5 kOhm, 100 nF | 30.003 | 1 | 2074 | met |
+| slow_cold_elec10k_code40_minus2 | slow_cold | 40 | -2 | 10 kOhm, 47 nF | 31.257 | 40 | 2679 | met |
+| fast_hot_code63_plus3 | fast_hot | 63 | +3 | 5 kOhm, 100 nF | none | none | 684 | stopped: at 2.72 ms (cycle 14), doAnalyses: TRAN: Timestep too small; time = 0.00272, timestep = 1.25e-18: cause unrecorded. |
+| fast_hot_code32_minus3 | fast_hot | 32 | -3 | 5 kOhm, 100 nF | none | none | 615 | stopped: at 2.72 ms (cycle 14), doAnalyses: TRAN: Timestep too small; time = 0.00272, timestep = 1.25e-18: cause unrecorded. |
 
-Of 18 cases, 17 ran through, 17 are within 50 mV and 17 within 40 mV. The
-worst is fast_hot_code63_plus3 at fast_hot, with 39.330 mV. Cases that
-failed: ss_passives_bcs.
+Of 18 cases, 15 ran through, 15 are within 50 mV and 15 within 40 mV. The
+worst is code32_minus3 at tt, with 35.315 mV. Cases that failed:
+ff_passives_wcs, fast_hot_code63_plus3, fast_hot_code32_minus3.
