@@ -41,6 +41,10 @@ alogic [clk d_rst_n d_stim_en d_cath5 d_cath4 d_cath3 d_cath2 d_cath1 d_cath0 d_
 * ------------------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------------------
+* The bridges ramp in 2 ns. With 0.5 ns and 1 ns ramps, the 60-cycle runs at
+* fast_hot on both extracted arrays stopped with a time step too small at the
+* instant the logic outputs reached their bridges (doc/failures.rst, note 23).
+* Both edges of a phase move alike, so the phase charge does not change.
 
 aoutputs [d_sink0 d_sink1 d_sink2 d_sink3 d_sink4 d_sink5 d_sink_on
 + d_src0 d_src1 d_src2 d_src3 d_src4 d_src5 d_ext0 d_ext1 d_ext2 d_source_on
@@ -49,7 +53,7 @@ aoutputs [d_sink0 d_sink1 d_sink2 d_sink3 d_sink4 d_sink5 d_sink_on
 + a_src0 a_src1 a_src2 a_src3 a_src4 a_src5 a_ext0 a_ext1 a_ext2 a_source_on
 + a_anod0 a_anod1 a_anod2 a_anod3 a_anod4 a_anod5 a_anod6]
 + logic_output
-.model logic_output dac_bridge out_low=0 out_high={dvdd} t_rise=0.5n t_fall=0.5n
+.model logic_output dac_bridge out_low=0 out_high={dvdd} t_rise=2n t_fall=2n
 
 rsink0    a_sink0     sink_b0    1k
 rsink1    a_sink1     sink_b1    1k

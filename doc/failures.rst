@@ -442,3 +442,53 @@ same operating point as Newton iteration where that converges (xp within
 point. The linearity bench is the transient of note 13 again, which steps the
 codes in time and ran through in 16 of 16 samples at tt, with code currents
 within 0.0011 LSB of the DC sweeps in a sample where both ran.
+
+23. Cycle runs at fast_hot stopping at clock edges on both extracted arrays
+===========================================================================
+
+With both arrays extracted, ``make cycle-sweep`` lost three of its 18 cases
+to a time step too small: fast_hot_code63_plus3 and fast_hot_code32_minus3 at
+2.72 ms and ff_passives_wcs at 6.12 ms, each at the clock edge that ends an
+anodic phase (doc/cycle_sweep.md). The 15 other cases, tt, slow_cold and the
+three other range crossings among them, ran through. The three 60-cycle rows
+of signoff/stimdriver.toml at fast_hot, run alone with ``signoff sim
+signoff/stimdriver.toml BENCH --corner fast_hot``, also stopped: residual at
+0.320001 ms, residual_low at 2.72 ms and residual_top at 5.52 ms. As in
+note 16, each stop came 1 ns after a clock edge, where the logic outputs
+reach their bridges, and ngspice named no node ("cause unrecorded").
+
+The deck of the residual row at fast_hot, cut to 330 us, stopped at the same
+0.320001 ms in 105 s of CPU, and served for the tries in the next table, each
+a copy of that deck with one change.
+
+=========================================== ==================================
+Change                                      Result
+=========================================== ==================================
+none                                        stopped at 0.320001 ms
+trapezoidal integration                     stopped at 0.120001 ms
+d_cosim output delay 10 ns (from 1 ns)      stopped at 0.06501 ms, 10 ns after
+                                            the edge that closes the source
+                                            bits
+substrate tie of the source array 1 Ohm     stopped at 0.120001 ms
+(from 1 mOhm)
+sparse solver in place of KLU               stopped at 0.120001 ms
+gmin 1e-11                                  stopped at 0.120001 ms
+100 fF at each level_up input, after the    stopped at 0.120001 ms
+1 kOhm (a 100 ps RC)
+no xtrtol setting                           stopped at 0.005001 ms
+bridge edges of 1 ns (from 0.5 ns)          stopped at 0.120001 ms
+bridge edges of 2 ns                        ran through 330 us, and 1.25 ms
+bridge edges of 5 ns                        ran through 1.25 ms
+=========================================== ==================================
+
+Every stop again fell exactly one output delay after a clock edge, and a
+change far from the logic (the substrate tie) moved it from one edge to
+another, so the stop lies in the hand-over from d_cosim to the bridges and
+not in the circuit, as note 16 found. Only a slower bridge ramp removed it.
+The bridges of benches/balance_logic.inc now ramp in 2 ns. A logic output of
+the kit's cells ramps faster than that into its level shifter, so each
+level_up now switches up to about 2 ns later, against clocks of 5 us. Both
+edges of a phase move alike, so the phase charge should not move; the
+channel bench's charge error in the next run of .ci/run is given in the
+datasheet. The cycle sweep of
+doc/cycle_sweep.md ran with the 0.5 ns ramps, before this change.

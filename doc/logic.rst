@@ -136,7 +136,7 @@ ports are all analog nodes in this order:
 * ``anod0 .. anod6`` (read-back of ``anod_code``)
 
 The inputs pass an ``adc_bridge`` with thresholds at 0.3 and 0.7 of dvdd. Each
-output leaves a ``dac_bridge`` (0 to dvdd, 0.5 ns edges) through 1 kOhm. The
+output leaves a ``dac_bridge`` (0 to dvdd, 2 ns edges) through 1 kOhm. The
 clock is a ``d_osc`` inside the subcircuit, in the event domain with its
 control input on ground, whose first rising edge falls at 5 us.
 
