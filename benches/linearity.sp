@@ -89,6 +89,12 @@ option klu trtol=60 reltol=3e-4 chgtol=1e-13
 save i(velec)
 let stop_time = 128*step
 set stop_time = "$&stop_time"
+
+* Where Newton iteration, gmin and source stepping fail, the operating point
+* comes from a power-on transient. ngspice's default of 10 us in 100 ns steps
+* failed in one mismatch sample, so it runs 20 us in 10 ns steps
+* (doc/failures.rst, note 24).
+optran 1 1 1 10n 20u 0
 tran 50n $stop_time 0 100n
 
 let reached = time[length(time) - 1]

@@ -492,3 +492,22 @@ edges of a phase move alike, so the phase charge should not move; the
 channel bench's charge error in the next run of .ci/run is given in the
 datasheet. The cycle sweep of
 doc/cycle_sweep.md ran with the 0.5 ns ramps, before this change.
+
+24. A linearity sample with no operating point
+==============================================
+
+In the run of .ci/run on a clean clone of commit 12a3902, mismatch sample 33
+of the linearity bench (a transient since note 22) found no operating point.
+Newton iteration, gmin stepping and source stepping failed, and so did
+ngspice's fallback, a 10 us power-on transient in 100 ns steps, with
+ngspice naming node ibias. Sample 36 reached its point only through that
+fallback, and the 48 other samples by gmin stepping. The same deck with the
+fallback set to 20 us in 10 ns steps (``optran 1 1 1 10n 20u 0``) reached
+its operating point and ran through. The bench now sets that fallback, so a
+sample whose Newton iteration converges is unchanged. A sample that starts
+from a power-on transient shows more drift (the third quarter of a step
+against the last) at the sink's code 1, 0.061 LSB in sample 33 and 0.169 LSB
+in sample 36 against at most about 0.002 LSB from a Newton operating point,
+because a node left floating at code 0 starts from the transient's value. In sample 1, started both ways, the
+code-1 sink current differed by 0.0025 LSB and no other code current by more
+than 0.0001 LSB.
