@@ -511,3 +511,18 @@ in sample 36 against at most about 0.002 LSB from a Newton operating point,
 because a node left floating at code 0 starts from the transient's value. In sample 1, started both ways, the
 code-1 sink current differed by 0.0025 LSB and no other code current by more
 than 0.0001 LSB.
+
+25. Model bench losing its logic in a folder with capitals
+==========================================================
+
+In the run of .ci/run on a clean clone of commit bad1dc3, made in a folder
+whose name held capitals, the model and agreement benches stopped with "one
+cycle holds 0 cathodic and 0 anodic phases". The characterisation decks named
+the logic image by its absolute path in the d_cosim model line, ngspice folds
+model parameters to lower case, and Icarus then found no such file. The run
+went on with the logic absent, because the messages that say so ("Unable to
+open input file", "mismatched XSPICE/co-simulator input counts") were not
+among the failures that the model code looks for. The run before it, in a
+folder named in lower case, had passed. The model code now links the logic
+image into each run folder and names it there, and it fails a run on either
+message.

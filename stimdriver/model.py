@@ -18,6 +18,7 @@ from .measure import charge_per_phase, residual_per_cycle
 from .waves import WaveError, read_table, read_wave
 
 ROOT = Path.cwd()
+LOGIC = Path("build/rtl/balance_shell.vvp")
 
 PERIOD        = 200e-6
 CYCLE_START   = 5e-6
@@ -28,7 +29,8 @@ ELECTRODE_C   = 100e-9
 COMPLIANCE_V  = ("0.5", "1.1", "1.7", "vdd-0.7")
 KIT_OSDI      = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 MODEL_OSDI    = ("sink_dac", "source_dac", "cascode_amp", "window")
-FAILURES      = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted)",
+FAILURES      = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted"
+                           r"|.*unable to open input file|.*mismatched xspice/co-simulator)",
                            re.IGNORECASE | re.MULTILINE)
 PRINTED       = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\b",
                            re.MULTILINE)
@@ -148,7 +150,10 @@ def build_deck(bench, header, netlist=None, params=None, model_params=None):
         lines = swap_channel(lines)
         includes = [f".include {header}", f".include {model_params}"]
 
+    # ngspice folds the case of model parameters, so d_cosim gets the logic
+    # under a lower-case name in the run folder (see start)
     text = "\n".join([lines[0], *includes, *lines[1:]]) + "\n"
+    text = text.replace(f'"$ROOT/{LOGIC}"', f'"./{LOGIC.name}"')
     return text.replace("$ROOT", str(ROOT))
 
 
@@ -175,6 +180,10 @@ def start(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / f"{name}.sp").write_text(deck)
+    if f'"./{LOGIC.name}"' in deck:
+        logic = folder / LOGIC.name
+        logic.unlink(missing_ok=True)
+        logic.symlink_to(ROOT / LOGIC)
     log = open(folder / f"{name}.log", "w")
     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                stdout=log, stderr=subprocess.STDOUT)

@@ -83,6 +83,24 @@ def test_build_deck_for_transistors_and_model(root, tmp_path):
         build_deck("top.sp", "HEADER")
 
 
+def test_logic_path_survives_case_folding(root, tmp_path):
+    (tmp_path / "Upper").mkdir()
+    deck = tmp_path / "Upper" / "logic.sp"
+    deck.write_text('* logic  Deck with the logic\n'
+                    '.model balance_model d_cosim sim_args=["$ROOT/build/rtl/balance_shell.vvp"]\n')
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    text = build_deck(deck, "HEADER", netlist)
+    assert 'sim_args=["./balance_shell.vvp"]' in text
+    assert "$ROOT" not in text
+
+
+def test_failures_catch_a_missing_logic_image():
+    log = "/tmp/ci.abc/build/rtl/balance_shell.vvp: Unable to open input file.\n"
+    assert model.FAILURES.search(log)
+    assert model.FAILURES.search("Message: Warning: mismatched XSPICE/co-simulator input counts: 14/0.")
+
+
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
