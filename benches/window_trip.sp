@@ -28,9 +28,12 @@ clo lo 0 5f
 .control
 set num_threads=1
 
-* A point that no DC method solves would be taken from a transient. Turn
-* that off, so such a sweep stops and the checks below fail the run.
-optran 1 1 1 0 1u 0
+* With both arrays extracted, no DC method finds the idle channel's operating
+* point at slow_cold, so the start of the op and of each sweep may come from
+* a 20 us power-on transient in 10 ns steps (doc/failures.rst, note 26). The
+* sweep points after it are still solved by Newton iteration from the point
+* before, and a sweep that loses one stops, so the checks below fail the run.
+optran 1 1 1 10n 20u 0
 
 save v(vdd) v(dvdd) v(elec) v(hi) v(lo) v(xdut.xwin.thi) v(xdut.xwin.tlo)
 op
