@@ -526,3 +526,30 @@ among the failures that the model code looks for. The run before it, in a
 folder named in lower case, had passed. The model code now links the logic
 image into each run folder and names it there, and it fails a run on either
 message.
+
+26. No window trip points at slow_cold on both extracted arrays
+================================================================
+
+With both arrays extracted, the model bench found no figures at slow_cold in
+either run of .ci/run on 2026-12-25 (commits 12a3902 and bad1dc3). Its window
+characterisation (benches/window_trip.sp) takes the idle channel's operating
+point, and there Newton iteration, gmin stepping and source stepping all
+failed, while the deck had turned ngspice's transient fallback off so that a
+sweep could not pass on a transient point. The deck now lets the operating
+point and the first point of each sweep come from a 20 us power-on
+transient in 10 ns steps. The sweep points after it are still solved by
+Newton iteration from the point before. Run alone on the failing deck, it
+found the upper trip point at 27.244 mV above mid-supply at slow_cold.
+
+27. Cycle runs cut off by the sign-off time-out
+===============================================
+
+On both extracted arrays a 60-cycle run takes about 40 minutes of one core
+(doc/cycle_sweep.md), against about 22 with only the sink array drawn. In the
+run of .ci/run on a clean clone of commit bad1dc3 the channel's twelve
+workers shared eight cores, so the runs of residual, residual_top and
+residual_low reached the sign-off's default time-out of 60 minutes at about
+41 minutes of CPU each, and were stopped with no figure. No run had
+reported an error before it was stopped. signoff/stimdriver.toml now sets
+patience = 2, which doubles every tool's time-out. The CPU of these runs is
+the matter of the CI time on signoff/pending.
