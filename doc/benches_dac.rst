@@ -31,23 +31,21 @@ An operating point for each code was tried first, and for a time the deck took t
 1.2 Results
 -----------
 
-The next table gives the results of two runs at tt, on the extracted sink array and the schematic of every other block. The typical run is ``signoff sim signoff/stimdriver.toml linearity --corner tt --samples 0``, without mismatch. The mismatch figures are from the sign-off run of ``.ci/run`` (``signoff run signoff/stimdriver.toml``), on 2026-12-24, with the 50 fixed seeds of the specification's rows. The limits are the specification's. Each DNL and INL limit applies to the greatest of the 50 samples, and the code-60 limit to their sigma.
+The next table gives the results of two runs at tt, on both extracted arrays and the schematic of every other block. The typical run is ``signoff sim signoff/stimdriver.toml linearity --corner tt --samples 0``, without mismatch, on 2026-12-25. The mismatch figures are from the run of ``.ci/run`` on a clean clone of commit bad1dc3 (2026-12-25), with the 50 fixed seeds of the specification's rows, read from the bench's logs. That run did not end SIGNOFF PASS for the channel (doc/failures.rst, notes 25 to 27), but every bench of this table gave its figures. The limits are the specification's. Each DNL and INL limit applies to the greatest of the 50 samples, and the code-60 limit to their sigma (here the sample standard deviation).
 
 ================== ======= ========= ========= ======== ===== =====
 Figure             Typical Least     Greatest  Mean     Sigma Limit
 ================== ======= ========= ========= ======== ===== =====
-``dnl_cath_lsb``   7.0e-7  0.018     0.169     0.071          0.5
-``inl_cath_lsb``   6.7e-7  0.016     0.106     0.052          1
-``dnl_anod_lsb``   4.1e-8  0.019     0.165     0.068          0.5
-``inl_anod_lsb``   4.1e-8  0.016     0.090     0.045          1
-``mismatch60_pct`` 0.174   -1.47     1.39      0.027    0.572 1
+``dnl_cath_lsb``   6.7e-4  0.018     0.170     0.071          0.5
+``inl_cath_lsb``   7.3e-4  0.016     0.106     0.053          1
+``dnl_anod_lsb``   9.7e-4  0.015     0.153     0.060          0.5
+``inl_anod_lsb``   5.3e-4  0.009     0.084     0.042          1
+``mismatch60_pct`` 0.175   -1.18     1.30      0.097    0.526 1
 ================== ======= ========= ========= ======== ===== =====
 
-The worst sink DAC (sample 25) reached 0.169 LSB of DNL, and sample 42 0.106 LSB of INL. The worst source DAC (sample 6) reached 0.165 LSB and 0.090 LSB. The sigma of the code-60 mismatch is signoff's, over the 50 samples.
+The worst sink DAC (sample 25) reached 0.170 LSB of DNL, and sample 42 0.106 LSB of INL. The worst source DAC reached 0.153 LSB of DNL (sample 12) and 0.084 LSB of INL (sample 32). Without mismatch the transient leaves under 0.001 LSB of DNL and INL from its settling. The largest drift over the 50 samples was 0.061 LSB on the sink (sample 33, whose operating point came from the power-on fallback of note 24) and 0.083 LSB on the source (sample 15).
 
-The transient version gave 0.00044 LSB to 0.00085 LSB of DNL and INL without mismatch, which was left over from its settling. Against it, in the typical run and in samples 1 to 3, no code current moved by more than 0.0012 LSB, no DNL or INL figure by more than 0.00085 LSB, and the code-60 mismatch by no more than 0.0016 % (0.001 LSB). The largest moves were at sink code 63 and at source codes 0 and 1, the codes just before and after the transient version switched sides.
-
-One run of the deck took 29 s of CPU time at tt, against 77 s for the transient version, both timed with ``/usr/bin/time`` on ngspice alone for sample 1, one after the other. The 50 samples therefore take about 24 minutes of one core.
+The typical run took 176 s of CPU time, timed with ``/usr/bin/time`` beside a run of ``.ci/run``, so the 50 samples take about 2.5 hours of one core.
 
 2. Settling and the phase-start peak
 ====================================
@@ -75,18 +73,18 @@ The time step is capped at 50 ns.
 2.2 Results
 -----------
 
-The next table gives the results of the sign-off run of ``.ci/run`` (``signoff run signoff/stimdriver.toml``), on the extracted sink array and the schematic of every other block. The settling limits are the specification's, and the 20 % limit of the peaks is the project's own (doc/design_review.rst, case F1).
+The next table gives the results of the sign-off run of ``.ci/run`` (``signoff run signoff/stimdriver.toml``) on a clean clone of commit bad1dc3 (2026-12-25), on both extracted arrays and the schematic of every other block. That run did not end SIGNOFF PASS for the channel (doc/failures.rst, notes 25 to 27), but every bench of this table gave its figures. The settling limits are the specification's, and the 20 % limit of the peaks is the project's own (doc/design_review.rst, case F1).
 
 ============================== ======= ========= ======== =====
 Figure                         tt      slow_cold fast_hot Limit
 ============================== ======= ========= ======== =====
 ``cath_us``, sink settling     0.020   0.020     0.021    2 us
-``anod_us``, source settling   0.012   0.014     0.012    2 us
-sink peak, code 63             4.42 %  4.14 %    4.34 %   20 %
-source peak, code 63           0.37 %  0.36 %    0.36 %   20 %
-sink peak, code 50             4.32 %  4.10 %    4.44 %   20 %
-source peak, code 1            6.61 %  5.52 %    6.07 %   20 %
-sink peak, code 1              1.43 %  1.06 %    1.51 %   20 %
+``anod_us``, source settling   0.015   0.016     0.014    2 us
+sink peak, code 63             3.98 %  3.69 %    4.34 %   20 %
+source peak, code 63           0.37 %  0.37 %    0.37 %   20 %
+sink peak, code 50             3.72 %  3.57 %    4.44 %   20 %
+source peak, code 1            0.33 %  0.01 %    1.94 %   20 %
+sink peak, code 1              1.53 %  0.87 %    1.51 %   20 %
 ============================== ======= ========= ======== =====
 
 Before the units were steered to a dump node, each phase started at about 1.9 times its final current, for 0.1 to 0.2 us, and each settling time was 0.64 to 0.81 us (doc/failures.rst, note 9). Each bit now carries its current into the replica of the output device for a clock before its phase, so the output gate waits at its level for the code. The current then settles within 21 ns of the on edge, most of which is the delay of the level shifter.
@@ -94,17 +92,17 @@ Before the units were steered to a dump node, each phase started at about 1.9 ti
 2.3 Peak over the codes
 -----------------------
 
-``make peak-sweep`` ran settling_low at every code from 1 to 63 at each corner, and its record is doc/peak_sweep.md. The next table gives, for each corner, the code with the largest peak on each side and that peak, together with the peaks at codes 1 and 63.
+``make peak-sweep`` ran settling_low at every code from 1 to 63 at each corner, on both extracted arrays, and its record is doc/peak_sweep.md. All three corners exited 0. The next table gives, for each corner, the code with the largest peak on each side and that peak, together with the peaks at codes 1 and 63.
 
-========= ================ ============= ============= ================ ============= =============
-Corner    Sink worst code  Sink peak     Sink code 63  Source worst     Source peak   Source code 63
-========= ================ ============= ============= ================ ============= =============
-tt        63               4.42 %        4.42 %        1                6.61 %        0.37 %
-slow_cold 59               4.16 %        4.14 %        1                5.52 %        0.36 %
-fast_hot  50               4.44 %        4.34 %        1                6.07 %        0.36 %
-========= ================ ============= ============= ================ ============= =============
+========= ================ ============= ============= ================ ============= ============= =============
+Corner    Sink worst code  Sink peak     Sink code 63  Source worst     Source peak   Source code 1 Source code 63
+========= ================ ============= ============= ================ ============= ============= =============
+tt        63               3.98 %        3.98 %        20               0.65 %        0.33 %        0.37 %
+slow_cold 60               3.71 %        3.69 %        30               0.66 %        0.01 %        0.37 %
+fast_hot  50               4.44 %        4.34 %        1                1.94 %        1.94 %        0.37 %
+========= ================ ============= ============= ================ ============= ============= =============
 
-The source peak is largest at code 1 at every corner. There the single unit must bring the summing node to its regulated level, and at every other code the source peak stayed below 2.4 %. The sink peak rises from 1.06 to 1.51 % at code 1 to a plateau that is flat within 0.3 percentage points from code 24 to 63, on which the largest value moves between corners. The rows therefore run settling_low at code 50, the largest sink value of the sweep, and at code 1, the largest source value at every corner and the single-unit case of the sink (review case T3).
+With the source array drawn, the source peak stays below 2 % at every code and corner. It is largest at code 1 at fast_hot, where the single unit must bring the summing node to its regulated level, and elsewhere it stays below 0.91 %. The sink peak rises from 0.87 to 1.53 % at code 1 to a plateau that is flat within 0.8 percentage points from code 24 to 63, on which the largest value moves between corners. The rows therefore run settling_low at code 50, the largest sink value of the sweep, and at code 1, the largest source value over the codes and corners and the single-unit case of the sink (review case T3).
 
 2.4 Rows
 --------

@@ -8,7 +8,7 @@ System benches: quiescent, power-up, abort
 Three benches check the whole channel in states that the cycle benches never
 reach: idle with stimulation off, power-up with the logic supply late, and a
 stimulation enable that falls in the middle of a cycle. Each is a plain
-ngspice deck on the extracted sink array and the schematic of every other
+ngspice deck on both extracted arrays and the schematic of every other
 analog block. The quiescent and abort benches run the balance logic through
 d_cosim and include the same channel, logic and electrode as the cycle
 benches (benches/channel_run.inc). The power-up bench has no logic, because
@@ -108,16 +108,19 @@ after 330 us. Both must be zero apart from leakage.
 ==========
 
 Every figure in this section comes from the sign-off run of ``.ci/run``
-(``signoff run signoff/stimdriver.toml``), on the extracted sink array and the
-schematic of every other block, at the corners that each row names. The
+(``signoff run signoff/stimdriver.toml``) on a clean clone of commit bad1dc3
+(2026-12-25), on both extracted arrays and the schematic of every other
+block, at the corners that each row names. That run did not end SIGNOFF PASS
+for the channel (doc/failures.rst, notes 25 to 27), but each bench of this
+section gave its figures. The
 figures that no row judges are read from the same runs' logs.
 
 5.1 Quiescent current
 ---------------------
 
 The quiescent run at tt, the only corner that its row judges, gave
-``idd_ua`` = 75.4 uA against the limit of 120 uA, ``dvdd_na`` = 0.0013 nA,
-``drift_na`` below 0.00001 nA and ``sink_on_seen`` = 0. The bench holds
+``idd_ua`` = 75.4 uA against the limit of 120 uA, ``dvdd_na`` = 0.15 nA,
+``drift_na`` = -0.0025 nA and ``sink_on_seen`` = 0. The bench holds
 cathodic code 63, so the run also shows that no bit is on while the counter
 idles (review case T4).
 
@@ -130,14 +133,14 @@ place.
 ================== ============ ============
 Figure             slow_cold    fast_hot
 ================== ============ ============
-charge_pc          0.36         0.44
-charge_on_pc       0.36         0.44
-charge_off_pc      0.36         0.44
+charge_pc          0.35         0.39
+charge_on_pc       0.35         0.39
+charge_off_pc      0.34         0.39
 closed_on          0            0
 closed_off         0            0
 pok_wait_v         0.000        0.000
-pok_delay_us       7.43         5.01
-pok_dvdd_v         0.803        0.661
+pok_delay_us       7.42         5.00
+pok_dvdd_v         0.802        0.660
 idd_wait_ua        68.7         71.4
 idd_peak_ua        68.7         71.4
 ================== ============ ============
@@ -159,7 +162,7 @@ The abort run at tt gave the figures in the next table.
 ================== ===========
 Figure             tt
 ================== ===========
-imbalance_pc       21.2
+imbalance_pc       21.8
 cathodic_phases    2
 anodic_phases      2
 late_phase_us      0.0
@@ -168,13 +171,13 @@ late_pc            0.0025
 
 The second cycle completed with its anodic phase, and no phase ran after it.
 A cycle stopped after its cathodic phase would have left about 6.3 nC on the
-electrode, against the 21.2 pC measured over the two complete cycles.
+electrode, against the 21.8 pC measured over the two complete cycles.
 
 5.4 Crossings
 -------------
 
 ``make crossings`` ran the quiescent and powerup benches, among others, at
 the crossings of the specification's ranges (doc/crossings.md). The
-quiescent current was 75.2 to 75.6 uA, the power-up charge 0.32 to 0.50 pC
-and the waiting current 69.6 to 70.2 uA at the four crossings, each within
-its limit.
+quiescent current was 75.2 to 75.6 uA, the power-up charge 0.31 to 0.44 pC
+and the waiting current 69.6 to 70.2 uA at the four crossings, each within its
+limit, on both extracted arrays.

@@ -7,7 +7,7 @@ Stimulator channel: cycle benches
 
 The cycle benches run the whole channel with its balance logic through
 stimulation cycles of 200 us. Each deck includes benches/channel_run.inc,
-which places the channel on the extracted sink array and the schematic of
+which places the channel on both extracted arrays and the schematic of
 every other block, the logic in d_cosim, the bench sources behind 1 kOhm, and
 the electrode (a resistor in series with a capacitor, returned to vdd/2). The
 logic's first clock edge is at 5 us, so cycle k starts at 5 us + 200 us (k - 1)
@@ -34,12 +34,15 @@ each phase end of review case F2, which no row limits: ``end_peak_cath_ua``
 and ``end_peak_anod_ua`` are the largest current within 0.5 us of the point
 where the phase current last falls through half its settled level, and
 ``end_excess_cath_pc`` and ``end_excess_anod_pc`` the charge in that 1 us
-window beyond what a clean stop would carry there. In the sign-off run of
-.ci/run on 2026-12-24 they were 231.9 and 245.1 uA and 0.27 and 0.30 pC at
-tt, and 205.1 to 269.7 uA and 0.22 to 0.32 pC over its three corners. The
-four range crossings of ``make crossings`` gave 207.8 to 266.8 uA and 0.22 to
-0.35 pC (doc/crossings.md). All of these ran with the sink array extracted
-and the other blocks as schematics. Against the 100 pC of one LSB of the
+window beyond what a clean stop would carry there. In the run of .ci/run on
+a clean clone of commit bad1dc3 (2026-12-25), which did not end SIGNOFF PASS
+for the channel (doc/failures.rst, notes 25 to 27), on both extracted
+arrays with 2 ns bridge ramps, they were 232.0 and 240.5 uA and 0.27 and
+0.23 pC at tt, and 205.2 to 250.3 uA and 0.19 to 0.29 pC over its three
+corners. The four range crossings of ``make crossings`` (doc/crossings.md),
+on both extracted arrays with the earlier 0.5 ns ramps, gave 207.8 to
+258.7 uA and 0.19 to 0.31 pC. The other blocks were schematics in all of
+these runs. Against the 100 pC of one LSB of the
 balance step, the net of both ends is small.
 
 cycle_end runs one cycle from a stated residual and prints the residual after
@@ -84,6 +87,9 @@ step cap               1 us      kept from the mismatch runs of note 14
 step pacing            vpace     a breakpoint at and 0.1 us before each clock
                                  edge at which the logic outputs switch
                                  (doc/failures.rst, notes 7 and 11)
+bridge ramps           2 ns      with 0.5 ns ramps the runs at fast_hot on both
+                                 extracted arrays stopped at clock edges
+                                 (doc/failures.rst, note 23)
 ====================== ========= ==============================================
 
 At 0.1 pC the step control did not follow a window decision into its level
@@ -97,24 +103,29 @@ circuit (doc/failures.rst, note 16).
 4. Results
 ==========
 
-``make cycle-sweep`` ran the residual bench at the settings above over 18
-cases of code, trim start, electrode and corner: codes 1, 2, 8, 31, 32, 40,
-47, 62 and 63, trim starts of -3 to +3, a 10 kOhm and 47 nF electrode, the four
-range crossings of runs/crossings.toml, and slow_cold and fast_hot. Its
-record is doc/cycle_sweep.md. Seventeen cases ran through, every one within
-40 mV, from 27.8 mV (ff_hot_low) to 39.3 mV (code 63, trim start +3,
-fast_hot), in 807 to 1228 s of CPU each. The case ss_passives_bcs (ss MOS,
-rppd and cap_cmim at bcs, code 62, trim start +1) stopped at 9.605 ms at a
-clock edge (doc/failures.rst, note 16), gave no figure, and stands in the
-record as a listed miss and on signoff/pending. The 18 cases ran on
-2026-12-24 in two calls of the script: 17 with JOBS=3, and
-fast_hot_code32_minus3, whose first run was stopped before it ended, alone;
-the record was then rebuilt from the run folders with DRY=1.
+``make cycle-sweep`` ran the residual bench over 18 cases of code, trim
+start, electrode and corner: codes 1, 2, 8, 31, 32, 40, 47, 62 and 63, trim
+starts of -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings of
+runs/crossings.toml, and slow_cold and fast_hot. Its record is
+doc/cycle_sweep.md. It ran on both extracted arrays on 2026-12-24 and 25,
+nine cases at once, at the settings above but with the bridges' earlier
+0.5 ns ramps. Fifteen cases ran through, every one within 40 mV, from
+27.7 mV (ff_hot_low) to 35.3 mV (code 32, trim start -3, tt), in 1785 to
+2901 s of CPU each. Three stopped with a time step too small at the clock
+edge that ends an anodic phase, and gave no figure: fast_hot_code63_plus3 and
+fast_hot_code32_minus3 at 2.72 ms and ff_passives_wcs at 6.12 ms
+(doc/failures.rst, note 23). The case ss_passives_bcs, which had stopped at
+9.605 ms with only the sink array extracted (note 16), ran through with
+27.9 mV. The bridges now ramp in 2 ns, which ran the residual row at
+fast_hot through a cut deck where the 0.5 ns ramps stopped, but the sweep has
+not been rerun with them; the three stops stand as listed misses in the
+record and on signoff/pending.
 
 ``make residual-mismatch`` ran the residual bench at fast_hot over its 50
-fixed mismatch seeds at the same settings on 2026-12-24, eight runs at once,
-with the sink array extracted and the other blocks as schematics,
-and every seed ran through (doc/residual_mismatch.md): worst 35.3 mV
+fixed mismatch seeds on 2026-12-24, eight runs at once, before the source
+array was drawn: with the sink array extracted, the source array and the
+other blocks as schematics, and 0.5 ns bridge ramps. It has not been rerun on
+both extracted arrays. In that run every seed ran through (doc/residual_mismatch.md): worst 35.3 mV
 (seed 38), least 14.5 mV, mean 32.9 mV and sigma 3.4 mV, none above 40 mV.
 The typical run without mismatch gave 33.4 mV. Seeds 11, 34, 49 and 50,
 which had stopped at 0.1 pC, gave 33.1 to 34.8 mV.

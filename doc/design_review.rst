@@ -12,10 +12,12 @@ circuit was drawn. The second review gave cases S1 to S4, which were taken up
 while the first whole channel was built. The tables below list each case, its
 severity, what was done about it, and the bench or run that covers it, with the
 result of that run where one exists. Unless a row says otherwise, every
-figure is from the sign-off run of .ci/run (``signoff run
-signoff/stimdriver.toml``), on the extracted sink array and the schematic of
-every other block, and names its bench and corner. A figure of the model says
-so.
+figure of sections 2 to 6 is from the sign-off run of .ci/run (``signoff run
+signoff/stimdriver.toml``) on a clean clone of commit 0ebe832, on the
+extracted sink array and the schematic of every other block, and names its
+bench and corner; those figures were not restated when the source array was
+drawn, and the datasheet holds every row on both extracted arrays. The
+figures of section 7 name their run. A figure of the model says so.
 
 2. First review
 ===============
@@ -355,3 +357,87 @@ following table.
        a clock edge in the co-simulation (note 16) and stands on
        signoff/pending. make residual-mismatch: all 50 seeds ran through,
        worst 35.3 mV. The nine 60-cycle runs of .ci/run are in the README.
+
+7. Review of the whole specification
+====================================
+
+The channel as first signed off, with only the sink array drawn, was read as
+netlists, layout scripts, the datasheet generator and the logic, with the
+logic bench, reset test, flow and planted faults rerun. The findings are
+listed in the following table. Those still open are listed on
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - W1
+     - Every anodic figure (full scale, compliance, DNL and INL, the source
+       loop's phase margin and the anodic side of every pulse, residual and
+       code-60 figure) came from a source array that had never been drawn,
+       although the balancing loop works against the anodic-to-cathodic
+       match.
+     - serious
+     - The source array is drawn on the sink array's grid, in one NWell with
+       an n-tap ring (doc/layout.rst, section 3), and every channel bench
+       simulates both arrays extracted. Its mirror units in the bias block
+       take the two-finger form of the drawn unit (doc/failures.rst,
+       note 20).
+     - ``signoff run signoff/source_array.toml``, row
+       fullscale_anodic_drawn on the extracted array, in the run of .ci/run
+       on a clean clone of commit 12a3902: 0.130 % (tt), 0.068 %
+       (slow_cold) and 0.300 % (fast_hot) against 3 %,
+       DRC clean, LVS match, and the layout fault balance_drain_on_d0 caught
+       by LVS. The channel's rows on both extracted arrays are in the
+       datasheet.
+   * - W2
+     - The datasheet guessed each figure's mark from its name, which turns
+       false once the source array is extracted.
+     - serious
+     - Each row's mark is read from the netlists that its bench included in
+       the run (the cells.spice of each run folder), checked against the
+       configuration's drawn cells and the netlist column of the run.
+     - tests/test_datasheet.py (runs with one and with both arrays
+       extracted, a missing netlist record and contradicting records).
+   * - W3
+     - The flow rows of the datasheet showed their figure names where every
+       other row has a sentence.
+     - minor
+     - Each flow row has a sentence.
+     - The datasheet summary.
+   * - W4
+     - Copies of the datasheet generator changed on purpose (statuses forced
+       to met, blank columns and cells, sink and source swapped, the least
+       result shown as the worst) passed its tests, and a row that the
+       report failed printed as met.
+     - serious
+     - Open.
+     - signoff/pending, datasheet_checks.
+   * - W5
+     - The trim limits of the logic are equality tests on a 3-bit signed
+       register, so a held trim of -4 steps to -5 and wraps to +3.
+     - serious
+     - Open.
+     - signoff/pending, trim_saturation.
+   * - W6
+     - ``make test`` cannot fail on the logic, since its runners exit 0 on
+       failures, and it does not run the reset test.
+     - serious
+     - Open.
+     - signoff/pending, logic_test_exit.
+   * - W7
+     - stim_en, cath_code, trim_start and the release of rst_n enter the
+       logic with no synchroniser.
+     - minor
+     - Open.
+     - signoff/pending, input_synchronisers.
+   * - W8
+     - The flow's derate figure passes only by rounding (0.9500007).
+     - minor
+     - Open.
+     - signoff/pending, flow_derate_raw.

@@ -488,9 +488,11 @@ not in the circuit, as note 16 found. Only a slower bridge ramp removed it.
 The bridges of benches/balance_logic.inc now ramp in 2 ns. A logic output of
 the kit's cells ramps faster than that into its level shifter, so each
 level_up now switches up to about 2 ns later, against clocks of 5 us. Both
-edges of a phase move alike, so the phase charge should not move; the
-channel bench's charge error in the next run of .ci/run is given in the
-datasheet. The cycle sweep of
+edges of a phase move alike, so the phase charge should not move. In the
+runs of .ci/run on 12a3902 and bad1dc3 the channel bench gave a charge error
+of 0.136 % (tt), 0.073 % (slow_cold) and 0.301 % (fast_hot) with the 2 ns
+ramps, against 0.11 % to 0.20 % at the four range crossings with the 0.5 ns
+ramps (doc/crossings.md). The cycle sweep of
 doc/cycle_sweep.md ran with the 0.5 ns ramps, before this change.
 
 24. A linearity sample with no operating point
@@ -506,8 +508,9 @@ fallback set to 20 us in 10 ns steps (``optran 1 1 1 10n 20u 0``) reached
 its operating point and ran through. The bench now sets that fallback, so a
 sample whose Newton iteration converges is unchanged. A sample that starts
 from a power-on transient shows more drift (the third quarter of a step
-against the last) at the sink's code 1, 0.061 LSB in sample 33 and 0.169 LSB
-in sample 36 against at most about 0.002 LSB from a Newton operating point,
+against the last) at the sink's code 1: 0.061 LSB in sample 33 with the new
+fallback, and 0.169 LSB in sample 36 with ngspice's default one, against
+about 0.002 LSB from a Newton operating point,
 because a node left floating at code 0 starts from the transient's value. In sample 1, started both ways, the
 code-1 sink current differed by 0.0025 LSB and no other code current by more
 than 0.0001 LSB.

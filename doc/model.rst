@@ -79,9 +79,15 @@ this. The bench prints both charges side by side (design review, R7).
 =========================
 
 The following table gives the model bench at each corner, run on 2026-12-24
-with ``signoff sim signoff/stimdriver.toml model --corner CORNER``. The
-characterised figures come from the sink array extracted and every other block
-as schematic. The residual is the model's own (60 cycles, cathodic 62, trim
+with ``signoff sim signoff/stimdriver.toml model --corner CORNER``, before the
+source array was drawn. The characterised figures come from the sink array
+extracted and every other block as schematic. On both extracted arrays the
+same command, run alone on 2026-12-25 in a clone of commit 1556d76 (tt and
+fast_hot) and of c624fac (slow_cold, with the window trip fix of
+doc/failures.rst, note 26), gave a model residual of 31.18 mV (tt),
+27.68 mV (slow_cold) and 33.43 mV (fast_hot), with source currents at code
+63 of 126.16, 126.08 and 126.38 uA. The rest of the table has not been
+restated from those runs. The residual is the model's own (60 cycles, cathodic 62, trim
 start +1, start at 0 mV).
 
 ========================================== =========== =========== ===========
@@ -154,7 +160,13 @@ Decisions with a model error not below it        0
 CPU time of the bench (user)                     1313 s
 ================================================ ============
 
-The model's error stayed below 8.4 uV over the 60 cycles. At the closest
+On both extracted arrays, the same command run alone on 2026-12-25 in a
+clone of commit 1556d76 gave a largest difference of 0.058 mV, a largest
+transistor residual of 31.154 mV against 31.18 mV for the model, a least
+distance from a threshold of 0.049 mV and no unclear decision, in 3066 s of
+CPU. The table above and the rest of this section come from the earlier run.
+
+In that earlier run the model's error stayed below 8.4 uV over the 60 cycles. At the closest
 decision (cycle 27) it was 5.6 uV, some 20 times smaller than the decision's
 margin. The
 same model follows the transistor residual bench of the sign-off run to within

@@ -39,43 +39,66 @@ drains never collapse and the phase starts without a kick on the bias lines
 The datasheet, doc/datasheet.rst, holds every figure of the channel. Its
 summary (section 2) lists each row of the specification and of the design
 reviews with its limit, worst figure, range over corners or samples, bench,
-run and mark: model, schematic, or sink extracted for a figure that the drawn
-and extracted sink array sets. `make datasheet` writes it and its plots from
-the sign-off runs in build/signoff and the records in doc/. The committed
-datasheet comes from the sign-off runs of `.ci/run` on a clean clone of commit
-0ebe832 (2026-12-24), at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
-0 C) and fast_hot (ff, 3.6 V, 70 C), and over 50 fixed-seed mismatch samples
-at tt where a row asks for them. In that run `signoff run
-signoff/stimdriver.toml` and `signoff run signoff/sink_array.toml` both ended
-SIGNOFF PASS, which is the only verdict that is signed off. Two items of the
-project's own stay on `signoff/pending`: a case of the cycle sweep that stops
-in the co-simulation (section 4), and the CI time.
+run and mark. `make datasheet` writes it and its plots from the sign-off runs
+in build/signoff and the records in doc/, and takes each row's mark from the
+netlists that its run used: both arrays extracted, sink extracted or source
+extracted, schematic, model, RTL or flow layout. The committed datasheet
+still comes from the sign-off runs of `.ci/run` on a clean clone of commit
+0ebe832 (2026-12-24), made before the source array was drawn, so its channel
+figures are from the extracted sink array and the schematic source array.
+It has not been regenerated on both extracted arrays, because no run of
+`.ci/run` on both arrays has yet ended SIGNOFF PASS (`signoff/pending`,
+datasheet_both_arrays).
 
-The main figures of that run are the following. Each holds at every corner
-unless a row says otherwise.
+Two runs of `.ci/run` on clean clones on 2026-12-25 simulated every channel
+bench on both extracted arrays. In both, `signoff run signoff/sink_array.toml`
+and `signoff run signoff/source_array.toml` ended SIGNOFF PASS. `signoff run
+signoff/stimdriver.toml` did not. In the run of commit 12a3902 mismatch
+sample 33 of the linearity bench found no operating point, and the run was
+then ended by hand. In the run of commit bad1dc3 the model and agreement benches
+lost their logic in a folder named with capitals, the model bench found no
+window trip points at slow_cold, and the nine 60-cycle runs reached the
+sign-off's 60-minute time-out (doc/failures.rst, notes 24 to 27). Each of
+these is mended in the commits after it. The model bench at all three
+corners and the agreement bench were then run alone with `signoff sim`, as
+the next table states, but the whole of `.ci/run` has not run again since.
+The only verdict that is signed off is SIGNOFF PASS.
 
-| figure | limit | result | mark |
+The main figures on both extracted arrays are the following, from the
+benches of the run of bad1dc3 that gave a figure unless a row names another
+run. The window, the amplifiers, the bias and the level shifters are
+schematics in every one.
+
+| figure | limit | result | run |
 |---|---|---|---|
-| pulse charge error at code 63, whole channel with its logic | 3 % | 0.07 % to 0.30 % | sink extracted |
-| residual over 60 cycles, anodic one code high | 50 mV (stretch 40 mV) | 27.6 mV to 33.4 mV | sink extracted |
-| the same row run on the Verilog-A model, characterised at each corner | 50 mV | 27.6 mV to 33.4 mV | model |
-| model against transistors over the same 60 cycles, tt | 5 mV | 0.0084 mV | model and sink extracted |
-| full-scale error at code 63, sink and source | 3 % | 0.07 % and 0.30 % at worst | sink extracted, schematic |
-| anodic minus cathodic at code 60, sigma of 50 samples | 1 % | 0.57 % | sink extracted |
-| DNL and INL, worst of 50 samples, either DAC | 0.5 LSB and 1 LSB | 0.17 LSB and 0.11 LSB | sink extracted, schematic |
-| phase margin of either regulated cascode | 60 deg | 69.2 deg at worst | sink extracted, schematic |
-| quiescent current, tt | 120 uA | 75.4 uA | sink extracted |
-| logic bench failures, unknown outputs after reset | 0 | 0 and 0 | RTL |
-| route violations and worst slack of the logic in the stock flow, 5 % derate | 0 and 0 ns | 0, setup 9.72 ns, hold 0.12 ns | flow layout |
+| pulse charge error at code 63, whole channel with its logic | 3 % | 0.136 % (tt), 0.073 % (slow_cold), 0.301 % (fast_hot) | .ci/run, bad1dc3 |
+| residual over 60 cycles, code 62, trim start +1 | 50 mV (stretch 40 mV) | 31.15 mV at tt; 27.7 to 33.1 mV at three range crossings; no figure at slow_cold and fast_hot (time-out in .ci/run) | the transistor run of the agreement bench alone; `make cycle-sweep` (doc/cycle_sweep.md) |
+| the same row run on the Verilog-A model, characterised at each corner | 50 mV | 31.18 mV (tt), 27.68 mV (slow_cold), 33.43 mV (fast_hot) | `signoff sim ... model`, alone, clones of 1556d76 and c624fac (model) |
+| model against transistors over the same 60 cycles, tt | 5 mV | 0.058 mV, no decision closer than the model's error | `signoff sim ... agreement`, alone, clone of 1556d76 (model and both arrays extracted) |
+| full-scale error at code 63, sink and source | 3 % | 0.070 % and 0.300 % at worst (fast_hot) | .ci/run, bad1dc3 |
+| anodic minus cathodic at code 60, sigma of 50 samples | 1 % | 0.53 % | .ci/run, bad1dc3 |
+| DNL and INL, worst of 50 samples, sink | 0.5 LSB and 1 LSB | 0.170 LSB and 0.106 LSB | .ci/run, bad1dc3 |
+| DNL and INL, worst of 50 samples, source | 0.5 LSB and 1 LSB | 0.153 LSB and 0.084 LSB | .ci/run, bad1dc3 |
+| phase margin of either regulated cascode | 60 deg | 79.1 deg (sink) and 67.4 deg (source) at worst, both at fast_hot | .ci/run, bad1dc3 |
+| quiescent current, tt | 120 uA | 75.4 uA | .ci/run, bad1dc3 |
+| logic bench failures, unknown outputs after reset | 0 | 0 and 0 (RTL) | .ci/run, bad1dc3 |
+| route violations and worst slack of the logic in the stock flow, 5 % derate | 0 and 0 ns | 0, setup 9.72 ns, hold 0.12 ns (flow layout) | .ci/run, bad1dc3 |
 
-The CPU time of one run of each bench at tt, with the extracted sink array,
-is given in the next table. Each bench was run alone on 2026-12-24 with
-`signoff sim signoff/stimdriver.toml BENCH --corner tt`, with other runs
-sharing the eight cores, and timed with `/usr/bin/time` (user time). The three
-60-cycle benches run at ngspice's default charge tolerance
-(doc/cycle_benches.rst). The model bench characterises the model from
-transistor runs before it runs the model, and the agreement bench also runs
-the transistors for 60 cycles. logic_reset was not timed.
+The sigma of the code-60 figure is the sample standard deviation of the 50
+values that the bench printed. The linearity and code-60 figures are read
+from the bench's own logs of that run.
+
+The CPU time of one run of each bench at tt is given in the next table. Each
+bench was run alone on 2026-12-24 with `signoff sim signoff/stimdriver.toml
+BENCH --corner tt`, before the source array was drawn (sink array extracted,
+source array schematic), with other runs sharing the eight cores, and timed
+with `/usr/bin/time` (user time). The table has not been measured again on
+both extracted arrays. There a 60-cycle run takes longer: the tt cases of
+`make cycle-sweep` took 1785 to 2626 s of CPU each with nine cases at once
+(doc/cycle_sweep.md), and the linearity bench, a transient again
+(doc/failures.rst, note 22), took 201 to 232 s of CPU a sample in three
+single runs on 2026-12-25 beside a run of `.ci/run`. logic_reset was not
+timed.
 
 | bench | CPU (s) | bench | CPU (s) |
 |---|---|---|---|
@@ -89,53 +112,63 @@ the transistors for 60 cycles. logic_reset was not timed.
 | settling_low (codes 50 and 1) | 94 | logic (Icarus) | 19 |
 | quiescent | 10 | | |
 
-The whole of `.ci/run` on that clean clone took 48.9 minutes and 287 minutes
-of CPU time (timed with `/usr/bin/time`), with two of the eight cores taken by
-a separate timing run for most of that time. A second run on a clean clone of
-464bfeb, with nothing else on the machine, ended SIGNOFF PASS for both
-configurations in 37.5 minutes and 266 minutes of CPU time, against the 30
-minutes aimed at. The ten 60-cycle transistor runs, at about 22 minutes of CPU each, make
-up most of it, and alone they need 28 minutes of eight cores. The CI time
-stands on `signoff/pending` (doc/failures.rst, note 19).
+The run of `.ci/run` on a clean clone of bad1dc3, with an empty HOME,
+started at 01:26 on 2026-12-25 and had run for more than 110 minutes, and was
+still rerunning the channel's planted faults, when this section was written.
+Three single runs of the cycle sweep at the lowest priority and single bench
+runs shared the machine for part of that time. With only the sink array drawn,
+a run on a clean clone of 464bfeb with nothing else on the machine took 37.5
+minutes and 266 minutes of CPU time, against the 30 minutes aimed at. The CI
+time stands on `signoff/pending` (doc/failures.rst, notes 19 and 27).
 
 ## 3. Layout
 
-The sink DAC array is drawn (doc/layout.rst) and every channel bench of
-`signoff/stimdriver.toml` simulates it as extracted. The source array and the
-other blocks are schematic. The next picture shows the array, drawn by
-`layout/sink_array_png.py` from the GDS that `make layout` builds.
+Both DAC arrays are drawn (doc/layout.rst) and every channel bench of
+`signoff/stimdriver.toml` simulates both as extracted. The window, the
+regulated cascodes' amplifiers, the bias and the level shifters are
+schematic. The next pictures show the sink array and the source array, drawn
+by `layout/array_png.py` from the GDS that `make layout` builds.
 
 ![Sink DAC array layout](doc/sink_array_layout.png)
 
-The figures of the drawn array, all from `signoff run signoff/sink_array.toml`
-in the same run of `.ci/run`, which ended SIGNOFF PASS, are given in the next
-table.
+![Source DAC array layout](doc/source_array_layout.png)
 
-| figure | result | limit |
-|---|---|---|
-| area | 25,349 um2 (109.5 um x 231.5 um) | |
-| DRC, the kit's KLayout decks | no violation | 0 |
-| LVS, Magic extraction against the schematic with netgen | 203 devices and 13 ports match | match |
-| wiring capacitance, extracted | 1,914 fF | |
-| sink current error at code 63 (fullscale_cathodic_drawn), extracted | 0.044 % (tt), 0.033 % (slow_cold), 0.070 % (fast_hot) | 3 % at every corner |
+The figures of the drawn arrays, from `signoff run signoff/sink_array.toml`
+and `signoff run signoff/source_array.toml` in the same run of `.ci/run`,
+both of which ended SIGNOFF PASS, are given in the next table. The
+transistor counts come from `signoff extract` on each configuration.
 
-The extracted array holds 305 transistors, of which 82 belong to the 41
-dummy units (`signoff extract signoff/sink_array.toml sink_array`). The
-planted layout fault unit_on_wrong_bit, which puts one bit-5 unit on the
-bit-4 lines, is caught by LVS in the same run.
+| figure | sink array | source array | limit |
+|---|---|---|---|
+| area | 25,349 um2 (109.5 um x 231.5 um) | 29,976 um2 (119.1 um x 251.6 um) | |
+| DRC, the kit's KLayout decks | no violation | no violation | 0 |
+| LVS, Magic extraction against the schematic with netgen | 203 devices and 13 ports match | 218 devices and 16 ports match | match |
+| wiring capacitance, extracted | 1,914 fF | 2,455 fF | |
+| current error at code 63, extracted (fullscale_cathodic_drawn, fullscale_anodic_drawn) | 0.044 % (tt), 0.033 % (slow_cold), 0.070 % (fast_hot) | 0.130 % (tt), 0.068 % (slow_cold), 0.300 % (fast_hot) | 3 % at every corner |
+| transistors extracted, of which dummy | 305, 82 (41 dummy units) | 522, 152 (dummy fingers) | |
+
+The source array sits in one n-well, tied by n+ tap rows between the unit
+rows and tap columns at both sides that close into a guard ring around it.
+The planted layout faults unit_on_wrong_bit (one bit-5 sink unit on the bit-4
+lines) and balance_drain_on_d0 (the balance-only source units' drains on the
+line of bit 0) are each caught by LVS in the same run.
 
 ## 4. Runs outside CI
 
 Six recorded runs cover the corners, cases and mismatch that CI does not run. Each
 is a make target that writes its committed record in doc/ or prints its
-figures, failures too. The next table gives their results.
+figures, failures too. The next table gives their results. make crossings,
+make peak-sweep and make cycle-sweep ran on both extracted arrays; make
+residual-mismatch ran on the extracted sink array with the source array
+schematic, and the two model runs on a model characterised from that same
+earlier netlist.
 
 | run | make target | record | result |
 |---|---|---|---|
-| the shortest bench of each block (fullscale, compliance, stability, settling, settling_low, window, level, quiescent, powerup, channel) at ss, 0 C, 3.6 V; ff, 70 C, 3.0 V; and rppd and cap_cmim at bcs with ss MOS and at wcs with ff MOS | `make crossings` | doc/crossings.md | all 40 runs ended well and every row was met (sink array extracted, other blocks schematic); worst against its limit: source phase margin 69.3 deg (ff, 70 C, 3.0 V), source peak at code 1 7.83 % (ss MOS, bcs passives), charge error 0.20 % (ff MOS, wcs passives) |
-| the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | all 50 seeds ran through at ngspice's default charge tolerance: worst 35.3 mV (seed 38), least 14.5 mV, mean 32.9 mV, sigma 3.4 mV, none above the 40 mV stretch goal; the run at 0.1 pC had lost seeds 11, 34, 49 and 50 (doc/failures.rst, notes 14 and 15) |
-| bench settling_low at every code from 1 to 63 at the three corners | `make peak-sweep` | doc/peak_sweep.md | largest sink peak 4.44 % (code 50, fast_hot), largest source peak 6.61 % (code 1, tt), against 20 % |
-| the residual bench over 18 cases: nine codes from 1 to 63, trim starts -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings, slow_cold and fast_hot | `make cycle-sweep` | doc/cycle_sweep.md | 17 of 18 cases ran through, all within the 40 mV stretch goal: 27.8 mV to 39.3 mV (code 63, trim start +3, fast_hot); ss_passives_bcs stopped at 9.605 ms with a time step too small at a clock edge, in the co-simulation (doc/failures.rst, note 16), and is listed as a miss on `signoff/pending` |
+| the shortest bench of each block (fullscale, compliance, stability, settling, settling_low, window, level, quiescent, powerup, channel) at ss, 0 C, 3.6 V; ff, 70 C, 3.0 V; and rppd and cap_cmim at bcs with ss MOS and at wcs with ff MOS | `make crossings` | doc/crossings.md | all 40 runs exited 0 and every row was met (both arrays extracted, other blocks schematic); worst against its limit: source phase margin 67.5 deg (ff, 70 C, 3.0 V), sink peak at code 50 4.41 %, source peak at code 1 1.46 % (ff, 70 C, 3.0 V), charge error 0.197 % (ff MOS, wcs passives) |
+| the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | run with the sink array extracted and the source array schematic, before the source array was drawn; not yet rerun on both arrays. All 50 seeds ran through at ngspice's default charge tolerance: worst 35.3 mV (seed 38), least 14.5 mV, mean 32.9 mV, sigma 3.4 mV, none above the 40 mV stretch goal; the run at 0.1 pC had lost seeds 11, 34, 49 and 50 (doc/failures.rst, notes 14 and 15) |
+| bench settling_low at every code from 1 to 63 at the three corners | `make peak-sweep` | doc/peak_sweep.md | all three corners exited 0 (both arrays extracted); largest sink peak 4.44 % (code 50, fast_hot), largest source peak 1.94 % (code 1, fast_hot), against 20 % |
+| the residual bench over 18 cases: nine codes from 1 to 63, trim starts -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings, slow_cold and fast_hot | `make cycle-sweep` | doc/cycle_sweep.md | on both extracted arrays, with the bridges' earlier 0.5 ns ramps: 15 of 18 cases ran through, all within the 40 mV stretch goal, 27.7 mV (ff_hot_low) to 35.3 mV (code 32, trim start -3, tt); fast_hot_code63_plus3 and fast_hot_code32_minus3 stopped at 2.72 ms and ff_passives_wcs at 6.12 ms with a time step too small at the clock edge that ends an anodic phase, in the co-simulation (doc/failures.rst, note 23), and are listed as misses on `signoff/pending`; not yet rerun with the 2 ns ramps now in the benches |
 | the Verilog-A model, characterised at tt, for 2000 cycles in 18 cases: eight seeded cases of codes, trim start, start residual and source gain error (sigma 1 %), and the cases of review findings R1, R2 (source 0.6 % weak at code 63) and S2 (code 63 to 3 and back, source 3.9 % weak, window at +-32.7 mV) | `make model-cycles` | doc/model_cycles.md | all 18 cases ran through and every one kept its residual within 50 mV once inside the window; worst 37.4 mV (S2), seeded cases 30.6 mV to 35.7 mV (model) |
 | the characterised model at tt from start residuals of -1.0 mV to +0.4 mV in 0.1 mV steps, for the agreement bench's start | `make model-starts` | doc/model.rst, section 4 | 0 mV leaves every decision at least 0.122 mV from its threshold, every other start 0.092 mV or less (model) |
 
@@ -152,10 +185,10 @@ extraction and LVS that `signoff` runs), the stock OpenROAD flow under
 
 | command | what it does |
 |---|---|
-| `make all` | builds the logic, the GDS of the sink array and the compiled model into build/ |
+| `make all` | builds the logic, the GDS of both DAC arrays and the compiled model into build/ |
 | `make channel` | runs the whole channel with its logic for two cycles at code 63 at the typical corner |
 | `make test` | passes the tests: the Python package's tests and the logic's self-checking testbench |
-| `make picture` | redraws doc/sink_array_layout.png from the GDS |
+| `make picture` | redraws doc/sink_array_layout.png and doc/source_array_layout.png from the GDS |
 | `make flow` | takes the balance logic through the stock OpenROAD flow into build/flow |
 | `make datasheet` | writes doc/datasheet.rst and its plots from the sign-off runs in build/signoff |
 | `make crossings`, `make residual-mismatch`, `make peak-sweep`, `make cycle-sweep`, `make model-cycles`, `make model-starts` | the recorded runs of section 4 |
@@ -183,7 +216,7 @@ The folders of the project are listed in the next table.
 | `rtl/` | balance logic (SystemVerilog) and its d_cosim shell |
 | `model/` | Verilog-A model of the channel, one module a block, and its subcircuit with the channel's pins |
 | `flow/` | the script, settings and constraints of the logic's pass through the stock OpenROAD flow |
-| `layout/` | the KLayout script of the sink array and the script of its picture |
+| `layout/` | the KLayout scripts of the sink and source arrays, their shared unit grid, and the script of their pictures |
 | `benches/` | ngspice testbenches, one a figure group |
 | `stimdriver/` | Python measurement code run after the benches, the model's characterisation and runs, and the datasheet generator |
 | `signoff/` | sign-off configurations, the locked limits, and the pending list |
