@@ -550,9 +550,10 @@ found the upper trip point at 27.244 mV above mid-supply at slow_cold.
 On both extracted arrays a 60-cycle run takes about 40 minutes of one core
 (doc/cycle_sweep.md), against about 22 with only the sink array drawn. In the
 run of .ci/run on a clean clone of commit bad1dc3 the channel's twelve
-workers shared eight cores, so the runs of residual, residual_top and
-residual_low reached the sign-off's default time-out of 60 minutes at about
-41 minutes of CPU each, and were stopped with no figure. No run had
-reported an error before it was stopped. signoff/stimdriver.toml now sets
+workers shared eight cores, so the three runs of residual, started first
+beside the 50 linearity samples, reached the sign-off's default time-out of
+60 minutes at about 41 minutes of CPU each, and were stopped with no figure.
+No run had reported an error before it was stopped. The runs of
+residual_top and residual_low, started later, ended just inside it. signoff/stimdriver.toml now sets
 patience = 2, which doubles every tool's time-out. The CPU of these runs is
 the matter of the CI time on signoff/pending.

@@ -57,8 +57,10 @@ signoff/stimdriver.toml` did not. In the run of commit 12a3902 mismatch
 sample 33 of the linearity bench found no operating point, and the run was
 then ended by hand. In the run of commit bad1dc3 the model and agreement benches
 lost their logic in a folder named with capitals, the model bench found no
-window trip points at slow_cold, and the nine 60-cycle runs reached the
-sign-off's 60-minute time-out (doc/failures.rst, notes 24 to 27). Each of
+window trip points at slow_cold, and the three runs of the residual row
+reached the sign-off's 60-minute time-out (doc/failures.rst, notes 24 to 27).
+With the model row failing, the planted fault ladder_tap_early, which the
+model row is to catch, had nothing to catch and failed too. Each of
 these is mended in the commits after it. The model bench at all three
 corners and the agreement bench were then run alone with `signoff sim`, as
 the next table states, but the whole of `.ci/run` has not run again since.
@@ -74,6 +76,7 @@ schematics in every one.
 | pulse charge error at code 63, whole channel with its logic | 3 % | 0.136 % (tt), 0.073 % (slow_cold), 0.301 % (fast_hot) | .ci/run, bad1dc3 |
 | residual over 60 cycles, code 62, trim start +1 | 50 mV (stretch 40 mV) | 31.15 mV at tt; 27.7 to 33.1 mV at three range crossings; no figure at slow_cold and fast_hot (time-out in .ci/run) | the transistor run of the agreement bench alone; `make cycle-sweep` (doc/cycle_sweep.md) |
 | the same row run on the Verilog-A model, characterised at each corner | 50 mV | 31.18 mV (tt), 27.68 mV (slow_cold), 33.43 mV (fast_hot) | `signoff sim ... model`, alone, clones of 1556d76 and c624fac (model) |
+| residual_top (code 63) and residual_low (trim start -3), 60 cycles | 50 mV | 27.7 to 33.5 mV and 32.3 to 36.0 mV over the three corners | .ci/run, bad1dc3 |
 | model against transistors over the same 60 cycles, tt | 5 mV | 0.058 mV, no decision closer than the model's error | `signoff sim ... agreement`, alone, clone of 1556d76 (model and both arrays extracted) |
 | full-scale error at code 63, sink and source | 3 % | 0.070 % and 0.300 % at worst (fast_hot) | .ci/run, bad1dc3 |
 | anodic minus cathodic at code 60, sigma of 50 samples | 1 % | 0.53 % | .ci/run, bad1dc3 |
@@ -112,10 +115,9 @@ timed.
 | settling_low (codes 50 and 1) | 94 | logic (Icarus) | 19 |
 | quiescent | 10 | | |
 
-The run of `.ci/run` on a clean clone of bad1dc3, with an empty HOME,
-started at 01:26 on 2026-12-25 and had run for more than 110 minutes, and was
-still rerunning the channel's planted faults, when this section was written.
-Three single runs of the cycle sweep at the lowest priority and single bench
+The run of `.ci/run` on a clean clone of bad1dc3, with an empty HOME, took
+117.7 minutes and 716 minutes of CPU time (timed with `/usr/bin/time`) and
+ended SIGNOFF FAIL for the channel, as stated above. Three single runs of the cycle sweep at the lowest priority and single bench
 runs shared the machine for part of that time. With only the sink array drawn,
 a run on a clean clone of 464bfeb with nothing else on the machine took 37.5
 minutes and 266 minutes of CPU time, against the 30 minutes aimed at. The CI
