@@ -44,7 +44,7 @@ alogic [clk d_rst_n d_stim_en d_cath5 d_cath4 d_cath3 d_cath2 d_cath1 d_cath0 d_
 * The bridges ramp in 2 ns. With 0.5 ns and 1 ns ramps, the 60-cycle runs at
 * fast_hot on both extracted arrays stopped with a time step too small at the
 * instant the logic outputs reached their bridges (doc/failures.rst, note 23).
-* Both edges of a phase move alike, so the phase charge does not change.
+* Both edges of a phase move alike, so the phase charge should not move.
 
 aoutputs [d_sink0 d_sink1 d_sink2 d_sink3 d_sink4 d_sink5 d_sink_on
 + d_src0 d_src1 d_src2 d_src3 d_src4 d_src5 d_ext0 d_ext1 d_ext2 d_source_on
