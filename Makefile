@@ -58,7 +58,8 @@ build/model/%.osdi: model/%.va
 
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) tests/logic/run_bench.py
+	$(PYTHON) tests/logic/run_bench.py --gate
+	$(PYTHON) tests/logic/run_reset.py --gate
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

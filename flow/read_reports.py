@@ -90,11 +90,11 @@ def main():
         return 1
 
     # The smaller of the late and early derates is the one the row can rely on.
-    # Arrivals carry float rounding, so the percentage is kept to 0.01.
+    # It is printed unrounded, so a derate just short of the row cannot pass.
     derate_pct = min(derates["max"] - 1.0, 1.0 - derates["min"]) * 100.0
 
     print(f"route_violations = {violations}")
-    print(f"derate_pct = {derate_pct:.2f}")
+    print(f"derate_pct = {derate_pct!r}")
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {slacks[('setup', corner)]:.4f}")
         print(f"hold_slack_{corner}_ns = {slacks[('hold', corner)]:.4f}")

@@ -36,6 +36,8 @@ module balance_ctrl (
   localparam logic signed [7:0] CODE_TOP       = 8'sd66;
   localparam logic signed [2:0] TRIM_MAX       = 3'sd3;
   localparam logic signed [2:0] TRIM_MIN       = -3'sd3;
+  localparam logic signed [3:0] BACK_MAX       = 4'sd3;
+  localparam logic signed [3:0] BACK_MIN       = -4'sd3;
 
   // ----------------------------------------------------------------------------
   // Comparator synchronisers
@@ -102,7 +104,7 @@ module balance_ctrl (
   logic              trim_loaded;
   logic signed [3:0] excursion;   // net steps since the residual left the window
 
-  logic signed [2:0] trim_reset;
+  logic signed [2:0] trim_read;
   logic signed [2:0] trim;
   logic signed [3:0] trim_wide;
   logic signed [3:0] trim_back;
@@ -114,8 +116,10 @@ module balance_ctrl (
 
   // Until the first clock after reset the trim reads straight from trim_start,
   // which keeps every flop a plain asynchronous-clear flop.
-  assign trim_reset  = (trim_start == 3'b100) ? TRIM_MIN : $signed(trim_start);
-  assign trim        = trim_loaded ? trim_held : trim_reset;
+  // A trim of -4 (trim_start, or an upset of the register) reads as -3, so no
+  // step can wrap round the 3-bit range.
+  assign trim_read   = trim_loaded ? trim_held : $signed(trim_start);
+  assign trim        = (trim_read < TRIM_MIN) ? TRIM_MIN : trim_read;
   assign anodic_sum  = $signed({2'b00, cathodic}) + trim;
 
   // Cathodic 63 with trim +3 gives 66 at most, so only the floor is clamped.
@@ -125,16 +129,17 @@ module balance_ctrl (
   assign take_back   = (excursion + $signed({3'b000, excursion[3]})) >>> 1;
   assign trim_wide   = trim;
   assign trim_back   = trim_wide - take_back;
-  assign trim_damped = trim_back[2:0];
+  assign trim_damped = (trim_back > BACK_MAX) ? TRIM_MAX
+                     : (trim_back < BACK_MIN) ? TRIM_MIN : trim_back[2:0];
 
   always_comb begin
     next_trim      = trim;
     next_excursion = excursion;
     if (cycle_end && cathodic != 6'd0) begin
-      if (window_low && trim != TRIM_MAX && anodic_sum < CODE_TOP) begin
+      if (window_low && trim < TRIM_MAX && anodic_sum < CODE_TOP) begin
         next_trim      = trim + 3'sd1;
         next_excursion = excursion + 4'sd1;
-      end else if (window_high && trim != TRIM_MIN && anodic_sum > 8'sd0) begin
+      end else if (window_high && trim > TRIM_MIN && anodic_sum > 8'sd0) begin
         next_trim      = trim - 3'sd1;
         next_excursion = excursion - 4'sd1;
       end else if (window_clear) begin

@@ -689,6 +689,28 @@ module balance_ctrl_tb;
     end_case("anodic code 27 at cathodic 30");
   endtask
 
+  // The register is forced to -4 in the middle of a clock, as an upset would
+  // leave it, and hi then asks for a step down at every cycle end.
+  task automatic held_trim_floor();
+    begin_case("held_trim_-4_reads_-3");
+    electrode(0.0, 0.0, 0.0, 30.0, 0.0, 0.0);
+    start(30, 0, 0.0);
+    run_cycles(1);
+    at_clock(5);
+    force dut.trim_held = -3'sd4;
+    #1;
+    release dut.trim_held;
+    ref_trim = -3;
+    residual = 45.0;
+    #1;
+    `CHECK(int'(anod_code) == 27, $sformatf("anodic code %0d with the trim held at -4", anod_code));
+    run_cycles(3);
+    `CHECK(hi === 1'b1, "hi not asserted with the residual above the window");
+    `CHECK(int'(anod_code) == 27, $sformatf("anodic code %0d after three steps down", anod_code));
+    stim_en = 1'b0;
+    end_case("anodic code 27 at cathodic 30");
+  endtask
+
   // ----------------------------------------------------------------------------
   // Random sequences against the reference model
   // ----------------------------------------------------------------------------
@@ -762,6 +784,7 @@ module balance_ctrl_tb;
     clamp_low();
     clamp_top();
     start_limit();
+    held_trim_floor();
 
     random_run(40000);
 
