@@ -3,18 +3,20 @@
 # ==============================================================================
 
 import json
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 from PIL import Image
 
-from stimdriver.datasheet import (DatasheetError, cases_result, crossings_result,
-                                  dnl_inl_curves, main, mark, markdown_table,
-                                  mismatch_result, peak_sweep_result, read_agreement,
-                                  read_cells, read_report, read_values, report_figure,
-                                  settled_cases_result, worst)
+from stimdriver.datasheet import (PROSE, DatasheetError, Prose, cases_result,
+                                  crossings_result, dnl_inl_curves, main, mark,
+                                  markdown_table, mismatch_result, peak_sweep_result,
+                                  read_agreement, read_cells, read_report, read_values,
+                                  report_figure, settled_cases_result, table, worst)
 from stimdriver.measure import dnl_inl
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -23,10 +25,20 @@ ROOT = CASES / "root"
 DAMAGED = CASES / "damaged"
 
 
+def git(root, *arguments):
+    return subprocess.run(["git", "-C", str(root), "-c", "user.name=datasheet tests",
+                           "-c", "user.email=datasheet@localhost", "-c", "commit.gpgsign=false",
+                           *arguments], check=True, capture_output=True, text=True).stdout
+
+
 @pytest.fixture
 def copy(tmp_path):
+    """The hand-made runs, and a root that is a clean git work tree of one commit."""
     shutil.copytree(RUN, tmp_path / "run")
     shutil.copytree(ROOT, tmp_path / "root")
+    git(tmp_path / "root", "init", "-q")
+    git(tmp_path / "root", "add", "-A")
+    git(tmp_path / "root", "commit", "-q", "-m", "test root")
     return tmp_path
 
 
@@ -35,28 +47,92 @@ def generate(base, *extra):
                  "--out", str(base / "out"), *extra])
 
 
+def rendered(base):
+    return (base / "out" / "datasheet.rst").read_text()
+
+
+def tables(text):
+    """Every rst simple table of a text, as (header, rows of cells) in order."""
+    lines, found, index = text.splitlines(), [], 0
+    while index < len(lines) - 2:
+        rule = lines[index]
+        if not (rule.startswith("=") and " " in rule and set(rule) <= {"=", " "}
+                and lines[index + 2] == rule):
+            index += 1
+            continue
+        spans, start = [], 0
+        for width in map(len, rule.split(" ")):
+            spans.append((start, start + width))
+            start += width + 1
+        spans[-1] = (spans[-1][0], None)
+
+        def cells(line):
+            return [line[begin:end].strip() for begin, end in spans]
+
+        end = lines.index(rule, index + 3)
+        found.append((cells(lines[index + 1]), [cells(line) for line in lines[index + 3:end]]))
+        index = end + 1
+    return found
+
+
+def section(text, number):
+    """Text of a numbered section, up to the next one."""
+    start = re.search(rf"^{number}\. .*\n=+\n", text, re.M).start()
+    following = re.search(rf"^{number + 1}\. .*\n=+\n", text[start:], re.M)
+    return text[start:start + following.start()] if following else text[start:]
+
+
+def cell(text, first_header, row, column):
+    """One cell of the table whose first header is first_header, by its first cell."""
+    for header, rows in tables(text):
+        if header[0] == first_header and any(line[0] == row for line in rows):
+            return next(line for line in rows if line[0] == row)[header.index(column)]
+    raise AssertionError(f"no table {first_header} with a row {row!r}")
+
+
+def summary_rows(base):
+    """Rows of the summary table by their sentence, each a dict by header."""
+    header, rows = tables(rendered(base).split("\n2. Summary\n", 1)[1])[0]
+    return {line[0]: dict(zip(header, line)) for line in rows}
+
+
 def summary_marks(base):
     """Netlist column of the summary table, by the row's sentence."""
-    text = (base / "out" / "datasheet.rst").read_text()
-    lines = text.split("\n2. Summary\n", 1)[1].splitlines()
-    rules = [index for index, line in enumerate(lines) if line.startswith("=") and " " in line]
-    spans, start = [], 0
-    for width in map(len, lines[rules[0]].split(" ")):
-        spans.append((start, start + width))
-        start += width + 1
-    header = [lines[rules[0] + 1][begin:end].strip() for begin, end in spans]
-    about, netlist = header.index("Row"), header.index("Netlist")
-    marks = {}
-    for line in lines[rules[1] + 1:rules[2]]:
-        cells = [line[begin:end].strip() for begin, end in spans]
-        marks[cells[about]] = cells[netlist]
-    return marks
+    return {row: cells["Netlist"] for row, cells in summary_rows(base).items()}
+
+
+def set_row(base, name, values, status, text="", config="stimdriver"):
+    """A row's values in spec/values.csv, its figure and its item in the report."""
+    run = base / "run" / config
+    lines = (run / "spec" / "values.csv").read_text().splitlines(keepends=True)
+    kept, fields = [], None
+    for line in lines:
+        if line.startswith(f"{name},"):
+            fields = line.rstrip("\n").split(",")
+            continue
+        kept.append(line)
+    kept += [f"{name},{where},{value},{fields[3]},{fields[4]}\n" for where, value in values.items()]
+    (run / "spec" / "values.csv").write_text("".join(kept))
+
+    report = json.loads((run / "report.json").read_text())
+    report["figures"][f"spec.{name}"] = max(values.values())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == name:
+            item["status"], item["text"] = status, text or item["text"]
+    (run / "report.json").write_text(json.dumps(report))
 
 
 def edit(path, old, new):
     text = path.read_text()
     assert old in text
     path.write_text(text.replace(old, new))
+
+
+def drop_lines(path, start):
+    lines = path.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(start)]
+    assert len(kept) < len(lines)
+    path.write_text("".join(kept))
 
 
 def sink_only(base):
@@ -76,8 +152,8 @@ def sink_only(base):
 def test_figure_from_report():
     report = read_report(RUN / "stimdriver")
     assert report["verdict"] == "PASS"
-    assert report_figure(report, "residual") == pytest.approx(15.0)
-    assert report_figure(report, "phase_margin_anodic") == pytest.approx(78.0)
+    assert report_figure(report, "residual") == pytest.approx(14.45)
+    assert report_figure(report, "phase_margin_anodic") == pytest.approx(88.62)
     assert report_figure(report, "no_such_row") is None
 
 
@@ -126,7 +202,7 @@ def test_cells_of_a_run():
 
 def test_values_by_row():
     values, netlists = read_values(RUN / "stimdriver")
-    assert values["phase_peak_cathodic_worst"]["fast_hot code=50"] == pytest.approx(6.0)
+    assert values["phase_peak_cathodic_worst"]["fast_hot code=50"] == pytest.approx(11.62)
     assert list(values["mismatch_code60"]) == ["tt, sigma of 2 samples"]
     assert netlists["residual"] == {"schematic"} and netlists["flow_route"] == {"configured"}
 
@@ -146,6 +222,7 @@ def test_tables_from_records():
     mismatch = mismatch_result((ROOT / "doc" / "residual_mismatch.md").read_text(), "mismatch")
     assert (mismatch["worst"], mismatch["worst_seed"], mismatch["ran"]) == (35.0, "3", 3)
     assert mismatch["mean"] == pytest.approx(97.0 / 3)
+    assert mismatch["sigma"] == 2.055
 
     model = settled_cases_result((ROOT / "doc" / "model_cycles.md").read_text(), "model")
     assert (model["worst"], model["worst_case"], model["ran"]) == (44.25, "amplitude_steps", 3)
@@ -196,7 +273,7 @@ def test_datasheet_from_whole_runs(copy, capsys):
 
 @pytest.mark.parametrize("damage, message", [
     ("no_report",         "no report"),
-    ("no_figure",         "row model_residual (model.residual_mv) has no figure"),
+    ("no_figure",         "the report passes row model_residual, but gives it no figure"),
     ("no_section",        "no section checks"),
     ("cut_report",        "not JSON"),
     ("garbled_agreement", "not a finite number"),
@@ -242,6 +319,9 @@ def test_draft_marks_missing_runs(copy, capsys):
     report = json.loads((stim / "report.json").read_text())
     for row in ("model_residual", "model_agreement", "flow_route"):
         del report["figures"][f"spec.{row}"]
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] in ("model_residual", "model_agreement", "flow_route"):
+            item["status"], item["text"] = "error", "1 of 1 runs gave no value"
     (stim / "report.json").write_text(json.dumps(report))
     for bench in ("model", "agreement", "flow"):
         shutil.rmtree(stim / "spec" / bench)
@@ -363,3 +443,313 @@ def test_layout_without_source_picture_fails(copy, capsys):
     (copy / "root" / "doc" / "source_array_layout.png").unlink()
     assert generate(copy) == 1
     assert "source_array_layout.png: no such picture" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Rendered cells
+# ------------------------------------------------------------------------------
+
+def test_whole_summary_row(copy, capsys):
+    assert generate(copy) == 0
+    rows = summary_rows(copy)
+    assert rows["test row residual"] == {
+        "Row": "test row residual", "Limit": "at most 50 mV", "Worst": "14.4 mV",
+        "Range": "11.3 to 14.4 mV", "Corners or samples": "all, worst at slow_cold",
+        "Bench": "residual", "Netlist": "both arrays extracted", "Run": "stimdriver",
+        "Status": "met"}
+    assert rows["test row phase_margin_anodic"]["Worst"] == "88.6 deg"
+    assert rows["test row residual_stretch"]["Worst"] == "12.2 mV"
+    assert rows["test row fullscale_anodic_drawn"]["Worst"] == "0.130 %"
+    assert rows["test row fullscale_anodic_drawn"]["Run"] == "source_array"
+
+    # The flow rows carry a sentence like every other row, from the prose where the
+    # limits give none
+    flow = [row["Row"] for row in rows.values() if row["Bench"] == "flow"]
+    assert flow == ["test row flow_route", "test row flow_derate",
+                    "setup slack of the balance logic at the flow's slow corner",
+                    "hold slack of the balance logic at the flow's slow corner",
+                    "setup slack of the balance logic at the flow's fast corner",
+                    "hold slack of the balance logic at the flow's fast corner"]
+    assert rows["setup slack of the balance logic at the flow's slow corner"]["Worst"] == "120 ns"
+
+
+def test_one_cell_of_each_table(copy, capsys):
+    assert generate(copy) == 0
+    text = rendered(copy)
+    assert len(tables(text)) == 15
+
+    assert cell(section(text, 1), "Pin", "clk", "Function") == "200 kHz clock"
+    assert cell(section(text, 1), "Corner", "slow_cold", "dvdd (V)") == "1.09"
+    assert cell(section(text, 2), "Row", "test row powerup_charge",
+                "Corners or samples") == "fast_hot, slow_cold, worst at fast_hot"
+
+    dacs = section(text, 3)
+    assert cell(dacs, "Row", "test row fullscale_cathodic", "slow_cold") == "0.876"
+    assert cell(dacs, "Row", "test row fullscale_anodic", "slow_cold") == "1.02"
+    assert cell(dacs, "Row", "test row compliance_anodic", "fast_hot") == "0.374"
+    assert cell(dacs, "Row", "test row inl_cathodic", "Least") == "0.0881"
+    assert cell(dacs, "Row", "test row mismatch_code60", "Worst or sigma") == "sigma 0.135 %"
+
+    loops = section(text, 4)
+    assert cell(loops, "Row", "test row phase_margin_cathodic", "slow_cold") == "89.9"
+    assert cell(loops, "Row", "test row phase_peak_anodic_worst", "fast_hot") == "12.6"
+    assert ("the sink loop crosses unity gain at 1.60 MHz and the source loop at 2.25 MHz"
+            in " ".join(loops.split()))
+
+    window = section(text, 5)
+    assert cell(window, "Corner", "fast_hot", "Design half width (mV)") == "+-32.7"
+    assert cell(window, "Corner", "slow_cold", "Upper threshold, model bench (mV)") == "+27.03"
+    assert cell(window, "Corner", "tt", "Lower threshold, model bench (mV)") == "-30.12"
+    assert cell(window, "Row", "test row residual_top", "slow_cold") == "30.1"
+    assert cell(window, "Row", "test row quiescent", "slow_cold") == "n/a"
+    assert cell(window, "Figure", "cathodic end, peak (uA)", "tt") == "230.4"
+    assert cell(window, "Figure", "anodic end, peak (uA)", "fast_hot") == "269.7"
+    assert cell(window, "Figure", "anodic end, charge beyond a clean stop (pC)",
+                "slow_cold") == "0.2719"
+    assert cell(window, "Figure", "cathodic phase charge (nC)", "fast_hot") == "6.307"
+
+    model = section(text, 6)
+    assert cell(model, "Row", "test row model_residual", "slow_cold") == "37.5"
+    assert cell(model, "Parameter", "source_lsb_ua", "fast_hot") == "2.022"
+    assert cell(model, "Case", "amplitude_steps", "Largest from entering the window (mV)") \
+        == "44.25"
+
+    logic = section(text, 7)
+    assert cell(logic, "Figure", "test row logic_reset", "Result") == "1"
+    assert cell(logic, "Figure", "standard cells of the balance logic placed by the kit's "
+                "stock flow", "Result") == "412"
+
+    layout = section(text, 8)
+    assert cell(layout, "Figure", "area", "Sink array") == "25,000 um2"
+    assert cell(layout, "Figure", "wiring capacitance, extracted", "Source array") == "2,455 fF"
+    assert cell(layout, "Figure", "current error at code 63, extracted", "Sink array") \
+        == "0.0400 % (tt), 0.0300 % (slow_cold), 0.0700 % (fast_hot)"
+
+    recorded = section(text, 9)
+    assert cell(recorded, "Run", "residual at fast_hot over mismatch seeds", "Result") \
+        == "3 of 4 seeds ran through, worst 35 mV (seed 3), mean 32.3 mV, sigma 2.06 mV"
+    assert cell(recorded, "Run", "residual over codes, trims, electrodes and corners",
+                "Result") == "2 of 3 cases ran through, worst 39.3 mV (code63); stopped: stop"
+    assert cell(recorded, "Run", "phase-start peak at every code", "Result") \
+        == ("largest sink peak 4.50 % (code 50, fast_hot), largest source peak 6.60 % "
+            "(code 1, tt)")
+    assert cell(recorded, "Run", "long runs of the model", "Result") \
+        == "3 of 3 cases ran through 2,000 cycles, worst 44.2 mV (amplitude_steps)"
+    assert cell(recorded, "Run", "range crossings of the shortest benches", "Target") \
+        == "``make crossings``"
+    assert "Each of the 5 runs" in " ".join(recorded.split())
+
+
+def test_blank_cell_fails_outside_draft():
+    with pytest.raises(DatasheetError, match="row 'b' has a blank Value cell"):
+        table(["Name", "Value"], [["a", "1"], ["b", " "]])
+    assert "not run" in table(["Name", "Value"], [["b", ""]], draft=True)
+
+
+# ------------------------------------------------------------------------------
+# Status of each row
+# ------------------------------------------------------------------------------
+
+def test_row_over_its_limit(copy, capsys):
+    over = {"tt": 52.5, "slow_cold": 48.25, "fast_hot": 47.75}
+    set_row(copy, "residual_top", over, "fail", "52.5 mV (at most 50) at tt")
+    assert generate(copy) != 0
+    error = capsys.readouterr().err
+    assert "row residual_top has the status fail in the report (52.5 mV" in error
+    assert not (copy / "out" / "datasheet.rst").exists()
+
+    assert generate(copy, "--draft") == 0
+    row = summary_rows(copy)["test row residual_top"]
+    assert (row["Worst"], row["Status"]) == ("52.5 mV", "not met")
+    assert cell(section(rendered(copy), 5), "Row", "test row residual_top", "tt") == "52.5"
+    assert "This is a draft." in rendered(copy)
+
+
+def test_row_over_its_limit_that_the_report_passes(copy, capsys):
+    set_row(copy, "residual_top", {"tt": 52.5, "slow_cold": 48.25, "fast_hot": 47.75}, "pass")
+    for extra in ((), ("--draft",)):
+        assert generate(copy, *extra) != 0
+        assert ("the report passes row residual_top, but gives it 52.5 against at most 50 mV"
+                in capsys.readouterr().err)
+    assert not (copy / "out" / "datasheet.rst").exists()
+
+
+def test_row_that_the_report_fails_within_its_limit(copy, capsys):
+    set_row(copy, "residual_top", {"tt": 33.25, "slow_cold": 30.125, "fast_hot": 31.625},
+            "fail")
+    for extra in ((), ("--draft",)):
+        assert generate(copy, *extra) != 0
+        assert ("the report fails row residual_top, but its worst figure 33.25 meets at most "
+                "50 mV" in capsys.readouterr().err)
+
+
+def test_limit_of_the_report_and_of_the_configuration(copy, capsys):
+    edit(copy / "root" / "signoff" / "stimdriver.limits.toml",
+         'figure = "residual_top.max_abs_mv"\nmax = 50\n',
+         'figure = "residual_top.max_abs_mv"\nmax = 45\n')
+    assert generate(copy, "--draft") != 0
+    assert ("the report judges row residual_top against at most 50, the configuration "
+            "against at most 45 mV") in capsys.readouterr().err
+
+
+def test_failed_run_fails_outside_draft(copy, capsys):
+    path = copy / "run" / "sink_array" / "report.json"
+    report = json.loads(path.read_text())
+    report["verdict"] = "FAIL"
+    report["checks"]["faults"]["status"] = "fail"
+    report["checks"]["faults"]["items"][0]["status"] = "fail"
+    path.write_text(json.dumps(report))
+    assert generate(copy) != 0
+    assert ("sink_array: the run ended SIGNOFF FAIL, checks faults (fail) did not pass"
+            in capsys.readouterr().err)
+    assert generate(copy, "--draft") == 0
+    assert "which ended SIGNOFF FAIL" in rendered(copy)
+
+
+def test_stretch_row_status_from_its_note(copy, capsys):
+    path = copy / "run" / "stimdriver" / "report.json"
+    report = json.loads(path.read_text())
+    notes = report["checks"]["spec"]["notes"]
+    notes[0] = notes[0].replace(", met on", ", not met on")
+    path.write_text(json.dumps(report))
+    assert generate(copy) != 0
+    assert "the report fails row residual_stretch, but its worst figure 12.24" in \
+        capsys.readouterr().err
+
+    notes[0] = "stretch row residual_stretch, half met"
+    path.write_text(json.dumps(report))
+    assert generate(copy, "--draft") != 0
+    assert "gives no status the datasheet can read" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Missing and doubled figures
+# ------------------------------------------------------------------------------
+
+def test_doubled_corner_value(copy, capsys):
+    values = copy / "run" / "stimdriver" / "spec" / "values.csv"
+    values.write_text(values.read_text()
+                      + "phase_peak_cathodic_worst,tt code=1,4.125,%,schematic\n")
+    assert generate(copy) != 0
+    assert ("row phase_peak_cathodic_worst has 2 values (tt code=50, tt code=1) at tt"
+            in capsys.readouterr().err)
+    assert generate(copy, "--draft") == 0
+    loops = section(rendered(copy), 4)
+    assert cell(loops, "Row", "test row phase_peak_cathodic_worst", "tt") == "not run"
+    assert cell(loops, "Row", "test row phase_peak_cathodic_worst", "slow_cold") == "11.0"
+
+
+def test_missing_corner_value(copy, capsys):
+    values = copy / "run" / "stimdriver" / "spec" / "values.csv"
+    drop_lines(values, "residual_top,slow_cold,")
+    assert generate(copy) != 0
+    assert "row residual_top has no value at slow_cold" in capsys.readouterr().err
+    assert generate(copy, "--draft") == 0
+    window = section(rendered(copy), 5)
+    assert cell(window, "Row", "test row residual_top", "slow_cold") == "not run"
+    assert cell(window, "Row", "test row residual_top", "tt") == "33.1"
+
+
+def test_missing_sample(copy, capsys):
+    values = copy / "run" / "stimdriver" / "spec" / "values.csv"
+    drop_lines(values, "dnl_anodic,tt sample 1,")
+    assert generate(copy) != 0
+    assert "row dnl_anodic has 1 of its 2 samples at tt" in capsys.readouterr().err
+
+
+def test_model_parameter_missing_at_one_corner(copy, capsys):
+    log = copy / "run" / "stimdriver" / "spec" / "model" / "slow_cold" / "run.log"
+    log.write_text(log.read_text().replace("source_lsb_ua = 1.9764\n", ""))
+    assert generate(copy) != 0
+    assert ("bench model printed source_lsb_ua at tt, fast_hot but not at slow_cold"
+            in capsys.readouterr().err)
+    assert not (copy / "out" / "datasheet.rst").exists()
+
+    assert generate(copy, "--draft") == 0
+    model = section(rendered(copy), 6)
+    assert cell(model, "Parameter", "source_lsb_ua", "slow_cold") == "not run"
+    assert cell(model, "Parameter", "source_lsb_ua", "tt") == "1.999"
+    assert cell(model, "Parameter", "sink_lsb_ua", "slow_cold") == "1.987"
+
+
+def test_window_thresholds_missing(copy, capsys):
+    log = copy / "run" / "stimdriver" / "spec" / "model" / "fast_hot" / "run.log"
+    log.write_text(log.read_text().replace("threshold_low_mv = -32.96\n", ""))
+    assert generate(copy) != 0
+    assert "printed threshold_low_mv at tt, slow_cold but not at fast_hot" in \
+        capsys.readouterr().err
+    assert generate(copy, "--draft") == 0
+    window = section(rendered(copy), 5)
+    assert cell(window, "Corner", "fast_hot", "Lower threshold, model bench (mV)") == "not run"
+
+
+@pytest.mark.parametrize("key", ["crossings", "residual_mismatch", "peak_sweep",
+                                 "cycle_sweep", "model_cycles"])
+def test_missing_record(copy, capsys, key):
+    name = f"{key}.md"
+    (copy / "root" / "doc" / name).unlink()
+    assert generate(copy) != 0
+    assert f"{name}: no such record; pass --draft" in capsys.readouterr().err
+    assert generate(copy, "--draft") == 0
+    header, rows = tables(section(rendered(copy), 9))[0]
+    assert len(rows) == 5
+    row = next(line for line in rows if line[2] == name)
+    assert row[1] == row[3] == "not run"
+
+
+def test_mismatch_sigma_is_the_records(copy, capsys):
+    record = copy / "root" / "doc" / "residual_mismatch.md"
+    record.write_text(record.read_text().replace("sigma: 2.055 mV", "sigma: 2.125 mV"))
+    assert generate(copy) == 0
+    assert "sigma 2.12 mV" in section(rendered(copy), 9)
+
+    record.write_text(record.read_text().replace("mean: 32.333 mV", "mean: 31.333 mV"))
+    assert generate(copy, "--draft") != 0
+    assert "the summary gives the mean as 31.333 mV" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# The run's commit
+# ------------------------------------------------------------------------------
+
+def test_header_names_the_commit(copy, capsys):
+    commit = git(copy / "root", "rev-parse", "HEAD").strip()
+    assert generate(copy) == 0
+    header = " ".join(rendered(copy).split("\n1. Design\n")[0].split())
+    assert f"the sign-off runs of commit {commit}, clean tree." in header
+    assert "The run folder records no commit" in header
+    assert "Each of the 4 input files that the reports list matches its copy" in header
+
+    (copy / "root" / "doc" / "crossings.md").write_text(
+        (copy / "root" / "doc" / "crossings.md").read_text() + "\n")
+    assert generate(copy) == 0
+    header = " ".join(rendered(copy).split("\n1. Design\n")[0].split())
+    assert f"the sign-off runs of commit {commit}, with local changes." in header
+
+
+def test_root_without_git(copy, capsys):
+    shutil.rmtree(copy / "root" / ".git")
+    assert generate(copy) != 0
+    assert "the run folder records no commit, so the datasheet cannot name its run" in \
+        capsys.readouterr().err
+    assert generate(copy, "--draft") == 0
+    assert "sign-off runs of an unknown commit" in " ".join(rendered(copy).split())
+
+
+def test_input_that_differs_from_the_run(copy, capsys):
+    path = copy / "root" / "design" / "source_array.sp"
+    path.write_text(path.read_text() + "* changed after the run\n")
+    assert generate(copy) != 0
+    error = capsys.readouterr().err
+    assert "2 input files of the runs differ from their copies" in error
+    assert "stimdriver: design/source_array.sp, source_array: design/source_array.sp" in error
+
+
+def test_prose_is_hand_written():
+    lines = PROSE.read_text().splitlines()
+    assert lines[0] == lines[2] == ".. " + "=" * 78
+    assert lines[1].startswith(".. datasheet_text.rst  ")
+    prose = Prose()
+    assert prose("title").strip().splitlines()[1] == "Stimulator channel datasheet"
+    with pytest.raises(DatasheetError, match="asks for 'commit'"):
+        prose("run")

@@ -1,0 +1,3 @@
+* Test netlist of the datasheet generator, an input of its runs
+.subckt sink_array b0 b1 b2 b3 b4 b5 on dumpon vbn vcn xn dump vss
+.ends

@@ -2,6 +2,8 @@
 
 # Model over 2000 cycles
 
+The model ran for 2000 cycles in each case below.
+
 | Case | Corner | Largest residual (mV) | Largest from entering the window (mV) | Status |
 |---|---|---|---|---|
 | source_gain_minus_0p6 | tt | 41.5 | 41.5 | met |
