@@ -60,7 +60,8 @@ print()
 values = list(figures.values())
 if values:
     mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / len(values))
+    # sample standard deviation, as signoff prints it in the log below
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1)) if len(values) > 1 else math.nan
     worst = max(figures, key=figures.get)
     print(f"Seeds with a figure: {len(values)} of 50; failed: {len(failures)}.")
     print(f"Worst: {figures[worst]:.3f} mV (seed {worst}); least: {min(values):.3f} mV; "
