@@ -108,11 +108,9 @@ after 330 us. Both must be zero apart from leakage.
 ==========
 
 Every figure in this section comes from the sign-off run of ``.ci/run``
-(``signoff run signoff/stimdriver.toml``) on a clean clone of commit bad1dc3
-(2026-12-25), on both extracted arrays and the schematic of every other
-block, at the corners that each row names. That run did not end SIGNOFF PASS
-for the channel (doc/failures.rst, notes 25 to 27), but each bench of this
-section gave its figures. The
+(``signoff run signoff/stimdriver.toml``) on a clean clone of commit 1dc1b27
+(2026-12-25), which ended SIGNOFF PASS, on both extracted arrays and the
+schematic of every other block, at the corners that each row names. The
 figures that no row judges are read from the same runs' logs.
 
 5.1 Quiescent current

@@ -35,9 +35,8 @@ and ``end_peak_anod_ua`` are the largest current within 0.5 us of the point
 where the phase current last falls through half its settled level, and
 ``end_excess_cath_pc`` and ``end_excess_anod_pc`` the charge in that 1 us
 window beyond what a clean stop would carry there. In the run of .ci/run on
-a clean clone of commit bad1dc3 (2026-12-25), which did not end SIGNOFF PASS
-for the channel (doc/failures.rst, notes 25 to 27), on both extracted
-arrays with 2 ns bridge ramps, they were 232.0 and 240.5 uA and 0.27 and
+a clean clone of commit 1dc1b27 (2026-12-25), which ended SIGNOFF PASS, on
+both extracted arrays with 2 ns bridge ramps, they were 232.0 and 240.5 uA and 0.27 and
 0.23 pC at tt, and 205.2 to 250.3 uA and 0.19 to 0.29 pC over its three
 corners. The four range crossings of ``make crossings`` (doc/crossings.md),
 on both extracted arrays with the earlier 0.5 ns ramps, gave 207.8 to
@@ -107,19 +106,16 @@ circuit (doc/failures.rst, note 16).
 start, electrode and corner: codes 1, 2, 8, 31, 32, 40, 47, 62 and 63, trim
 starts of -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings of
 runs/crossings.toml, and slow_cold and fast_hot. Its record is
-doc/cycle_sweep.md. It ran on both extracted arrays on 2026-12-24 and 25,
-nine cases at once, at the settings above but with the bridges' earlier
-0.5 ns ramps. Fifteen cases ran through, every one within 40 mV, from
-27.7 mV (ff_hot_low) to 35.3 mV (code 32, trim start -3, tt), in 1785 to
-2901 s of CPU each. Three stopped with a time step too small at the clock
-edge that ends an anodic phase, and gave no figure: fast_hot_code63_plus3 and
-fast_hot_code32_minus3 at 2.72 ms and ff_passives_wcs at 6.12 ms
-(doc/failures.rst, note 23). The case ss_passives_bcs, which had stopped at
-9.605 ms with only the sink array extracted (note 16), ran through with
-27.9 mV. The bridges now ramp in 2 ns, which ran the residual row at
-fast_hot through a cut deck where the 0.5 ns ramps stopped, but the sweep has
-not been rerun with them; the three stops stand as listed misses in the
-record and on signoff/pending.
+doc/cycle_sweep.md. It ran on both extracted arrays on 2026-12-25 at commit
+82d5fcb, nine cases at once, at the settings above with the bridges' 2 ns
+ramps. Seventeen cases ran through, every one within 40 mV, from 27.7 mV
+(ff_hot_low) to 39.3 mV (fast_hot, code 63, trim start +3), in 1669 to
+2520 s of CPU each. The case elec10k_code8_plus2 stopped with a time step too
+small at 8.605 ms, 1 ns after the clock edge that sets the sink bits of
+cycle 44, and gave no figure (doc/failures.rst, note 23). It stands as a
+listed miss in the record and on signoff/pending. With the earlier 0.5 ns
+ramps the same sweep had lost three other cases at clock edges, and that case
+had run through with 32.2 mV.
 
 ``make residual-mismatch`` ran the residual bench at fast_hot over its 50
 fixed mismatch seeds on 2026-12-24, eight runs at once, before the source

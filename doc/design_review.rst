@@ -352,10 +352,10 @@ following table.
        10 fC, at about 1.5 times the CPU time of 0.1 pC. The thresholds and
        the circuit are unchanged. A rarer stop at a clock edge, in the
        co-simulation, remains (note 16).
-     - make cycle-sweep (doc/cycle_sweep.md): 17 of 18 cases ran
-       through, all within 40 mV, worst 39.3 mV; ss_passives_bcs stopped at
-       a clock edge in the co-simulation (note 16) and stands on
-       signoff/pending. make residual-mismatch: all 50 seeds ran through,
+     - make cycle-sweep (doc/cycle_sweep.md), on both extracted arrays: 17
+       of 18 cases ran through, all within 40 mV, worst 39.3 mV;
+       elec10k_code8_plus2 stopped at a clock edge in the co-simulation
+       (notes 16 and 23) and stands on signoff/pending. make residual-mismatch: all 50 seeds ran through,
        worst 35.3 mV. The nine 60-cycle runs of .ci/run are in the README.
 
 7. Review of the whole specification
@@ -390,11 +390,11 @@ signoff/pending.
        note 20).
      - ``signoff run signoff/source_array.toml``, row
        fullscale_anodic_drawn on the extracted array, in the run of .ci/run
-       on a clean clone of commit 12a3902: 0.130 % (tt), 0.068 %
-       (slow_cold) and 0.300 % (fast_hot) against 3 %,
-       DRC clean, LVS match, and the layout fault balance_drain_on_d0 caught
-       by LVS. The channel's rows on both extracted arrays are in the
-       datasheet.
+       on a clean clone of commit 1dc1b27, which ended SIGNOFF PASS for
+       every configuration: 0.130 % (tt), 0.068 % (slow_cold) and 0.300 %
+       (fast_hot) against 3 %, DRC clean, LVS match, and the layout fault
+       balance_drain_on_d0 caught by LVS. The channel's rows on both
+       extracted arrays, from the same run, are in the datasheet.
    * - W2
      - The datasheet guessed each figure's mark from its name, which turns
        false once the source array is extracted.
@@ -416,20 +416,31 @@ signoff/pending.
        result shown as the worst) passed its tests, and a row that the
        report failed printed as met.
      - serious
-     - Open.
-     - signoff/pending, datasheet_checks.
+     - The generator prints each row's status from the report and fails where
+       it disagrees with the worst figure against its limit, fails on a blank
+       cell, a missing or doubled corner, a parameter missing at one corner or
+       a missing record outside a draft, and names its run by commit and the
+       state of the tree. Its fixed prose is in stimdriver/datasheet_text.rst.
+     - tests/test_datasheet.py, 66 tests. Each of the seven changes, and a
+       doubled value shown blank, a parameter missing at one corner shown as
+       not run and a missing record dropped, was applied to a copy of the
+       generator and failed at least one test.
    * - W5
      - The trim limits of the logic are equality tests on a 3-bit signed
        register, so a held trim of -4 steps to -5 and wraps to +3.
      - serious
-     - Open.
-     - signoff/pending, trim_saturation.
+     - The trim is read through a clamp to -3 and stepped by ordered
+       comparisons, and the take-back is clamped to -3 to +3.
+     - Logic testbench case held_trim_-4_reads_-3, which forces the register
+       to -4. It passes, and failed 176 checks on the logic before the fix.
    * - W6
      - ``make test`` cannot fail on the logic, since its runners exit 0 on
        failures, and it does not run the reset test.
      - serious
-     - Open.
-     - signoff/pending, logic_test_exit.
+     - Both runners exit 1 on a failure with ``--gate``, and ``make test``
+       runs both so.
+     - ``make test`` on a copy with the hi_lo_crossed patch applied exited
+       with an error after 1,164,143 failed checks.
    * - W7
      - stim_en, cath_code, trim_start and the release of rst_n enter the
        logic with no synchroniser.
@@ -439,5 +450,5 @@ signoff/pending.
    * - W8
      - The flow's derate figure passes only by rounding (0.9500007).
      - minor
-     - Open.
-     - signoff/pending, flow_derate_raw.
+     - The figure is printed unrounded, and the derate is set to 5.1 %.
+     - ``bash flow/run_flow.sh`` printed 5.0999 %.

@@ -492,8 +492,14 @@ edges of a phase move alike, so the phase charge should not move. In the
 runs of .ci/run on 12a3902 and bad1dc3 the channel bench gave a charge error
 of 0.136 % (tt), 0.073 % (slow_cold) and 0.301 % (fast_hot) with the 2 ns
 ramps, against 0.11 % to 0.20 % at the four range crossings with the 0.5 ns
-ramps (doc/crossings.md). The cycle sweep of
-doc/cycle_sweep.md ran with the 0.5 ns ramps, before this change.
+ramps (doc/crossings.md).
+
+The cycle sweep, run again with the 2 ns ramps at commit 82d5fcb, ran 17 of
+its 18 cases through, the three that had stopped among them, and lost
+elec10k_code8_plus2 at tt at 8.605 ms, 1 ns after the clock edge that sets
+the sink bits of cycle 44 (doc/cycle_sweep.md). That case had run through
+with the 0.5 ns ramps. The stop is of the same kind, so the slower ramp made
+it rarer and moved it, and did not remove its cause.
 
 24. A linearity sample with no operating point
 ==============================================
@@ -557,3 +563,74 @@ No run had reported an error before it was stopped. The runs of
 residual_top and residual_low, started later, ended just inside it. signoff/stimdriver.toml now sets
 patience = 2, which doubles every tool's time-out. The CPU of these runs is
 the matter of the CI time on signoff/pending.
+
+28. Where a 60-cycle run spends its time points
+===============================================
+
+The residual_top run at tt of .ci/run on a clean clone of commit bad1dc3 (both
+arrays extracted) took 72,287 time points in 55 minutes of wall time on shared
+cores. The tt cases of the cycle sweep on both arrays took 30 to 44 minutes of
+one core each (doc/cycle_sweep.md), and with only the sink array drawn a run
+took 73,229 points in 20 minutes (note 19). The number of points hardly
+moved, and the CPU of each point about doubled. The two
+extracted arrays hold 827 devices, 234 of them dummies with every terminal on
+one net, against 169 device lines in the two schematics. ngspice evaluates a
+dummy as it evaluates any other device.
+
+The points of cycles 6 to 59 fall as in the following table. A phase edge is
+the clock edge at which a bit or an ``on`` line changes, six in a cycle.
+
+================================================ ================
+Where                                            Points a cycle
+================================================ ================
+0 to 3 ns after a phase edge (d_cosim and ramps)  136
+3 ns to 20 ns after a phase edge                  479
+20 ns to 1 us after a phase edge                  310
+Rest of the six clocks that hold a phase edge      95
+The 34 other clocks, window decisions included     184
+Total                                             1,205
+================================================ ================
+
+About three quarters of the points therefore resolve the first microsecond
+after the six phase edges, where the level shifters and switches settle after
+the bridges' 2 ns ramps and the steps fall to about 10 ps. The 1 us step cap
+can account for at most the last two rows, 23 %. This profile was read from
+the time vector that the run wrote, and no setting was changed to make it.
+
+29. The clock-edge stop of the cycle sweep on trimmed decks
+===========================================================
+
+The case elec10k_code8_plus2 of ``make cycle-sweep`` (tt, cathodic code 8,
+trim start +2, 10 kOhm and 47 nF) stopped at 8.605 ms, 1 ns after the clock
+edge that sets the sink bits of cycle 44 (note 23). Its deck, copied from the
+sweep's run folder and cut to end at 8.62 ms, stopped at the same instant in
+1640 s of CPU, so the stop is fixed by the deck. Decks that start at cycle 43
+instead, from the residual and the anodic code that the run had there
+(residual 26.84 or 26.87 mV, anodic code 8 or 7, three or five cycles, 94 to
+151 s of CPU each), all ran through the edge at which the whole run stopped.
+A deck trimmed at its start therefore does not bring the stop with it, and
+each try had to run the 8.6 ms before the edge.
+
+The tries on the deck cut at 8.62 ms, each a copy with one change, gave the
+results in the following table.
+
+============================================ ================================
+Change                                       Result
+============================================ ================================
+none                                         stopped at 8.605 ms (1640 s)
+d_cosim output delay 0.2 ns (from 1 ns)      ran through 8.62 ms (1664 s)
+bridge ramps of 5 ns (from 2 ns)             ran through 8.62 ms (1696 s)
+100 fF at each level_up input, after its     ran through 8.62 ms (1694 s)
+1 kOhm (a 100 ps RC, as a logic output has)
+============================================ ================================
+
+The same three copies, run over the whole 12 ms, each ran all 60 cycles
+through in 2472 to 2534 s of CPU, with a largest residual of 32.230 mV and
+anodic code 8 at the end, as the case gave with the 0.5 ns ramps
+(``python3 -m stimdriver.post residual`` on each run's residual.txt). Each
+change moves every time step, and in note 23 such changes moved a stop from
+one edge to another, so one case that runs through shows only that its stop
+is gone. None of the three has run over the whole sweep, the 50 mismatch
+seeds or the sign-off benches. ngspice's XSPICE settings were not varied
+again, since note 23 records the tries of xtrtol. No change has been adopted,
+and the case stays in the sweep and on signoff/pending.

@@ -103,6 +103,10 @@ The sum is the cathodic code plus the trim before clamping, so the trim is not
 stepped further once ``anod_code`` is clamped at 0 or at 66. At cathodic code 0
 no bit or ``on`` line is set in any clock, pre-phases included.
 
+The trim is read through a clamp, so a register holding -4 (after an upset)
+reads as -3, and the steps and the take-back are bounded by ordered
+comparisons. No step can then wrap round the 3-bit range.
+
 The excursion count is the net number of steps made since the residual last
 left the window. Taking back half of it when the residual re-enters damps the
 overshoot that the plain one-bit integrator shows after an amplitude change.
@@ -159,15 +163,17 @@ offset and ``lo`` below minus the window less its low offset, 1.234 us after
 the edge that begins clock 30, and every clock while the counter idles. Random
 choices use a fixed seed.
 ``tests/logic/run_bench.py`` builds and runs the testbench and prints
-``failures = N``.
+``failures = N``. With ``--gate``, as ``make test`` runs it, it also exits 1
+when any check fails.
 
 6.2 Results
 ~~~~~~~~~~~
 
-The results in the following table come from ``signoff sim
-signoff/stimdriver.toml logic`` on the RTL with the behavioural electrode model,
-not from transistors. The run made 8,297,298 checks with 0 failures and took
-about 16 s of CPU.
+The results in the following table come from ``python3
+tests/logic/run_bench.py``, the command of the logic bench, on the RTL with the
+behavioural electrode model, not from transistors. The run made 8,298,833
+checks in 89 cases with 0 failures. The same testbench run on the logic before
+its trim was clamped failed 176 checks of the forced case.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +223,10 @@ about 16 s of CPU.
    * - ``trim_start`` of -4
      - 1
      - Pass, loads as -3
+   * - Trim register forced to -4 mid-cycle at cathodic 30, then ``hi`` for
+       three cycle ends
+     - 1
+     - Pass, ``anod_code`` reads 27 throughout and never wraps
    * - Random codes, enables, resets, gains and comparator states, 40,000 clocks
      - 1
      - Pass
@@ -263,7 +273,8 @@ together. The round is repeated six times with a fixed seed. The outputs are
 sampled at every falling clock edge from the first random clock on, and every
 output bit that is ever unknown or floating (x or z) is counted.
 ``tests/logic/run_reset.py`` builds and runs the testbench and prints
-``unknown_outputs = N``.
+``unknown_outputs = N``. With ``--gate``, as ``make test`` runs it, it also
+exits 1 when any output bit is unknown.
 
 The run of ``signoff sim signoff/stimdriver.toml logic_reset --corner tt`` on
 the RTL sampled the 24 output bits 1,938 times and found 0 unknown.
@@ -306,7 +317,7 @@ Item                                       Constraint
 ========================================== ==============================================
 ``clk``                                    5000 ns (200 kHz), uncertainty 0.2 ns setup
                                            and 0.05 ns hold
-On-chip variation                          Derate 0.95 early and 1.05 late, cells and nets
+On-chip variation                          Derate 0.949 early and 1.051 late, cells and nets
 ``rst_n``, ``stim_en``, ``cath_code``,     Input delay 0 to 1000 ns, driven by
 ``trim_start``                             ``sg13g2_buf_4``
 ``hi``, ``lo``                             Maximum delay 10 ns without clock latency, no
@@ -317,32 +328,35 @@ Outputs                                    Output delay 0 to 1000 ns, 10 fF load
 7.3 Results
 ~~~~~~~~~~~
 
-The figures in the following table were printed by ``signoff sim
-signoff/stimdriver.toml flow --corner tt``. They come from the routed layout,
+The figures in the following table were printed by ``bash flow/run_flow.sh``,
+the command of the flow bench, on the logic with its saturating trim.
+The next run of .ci/run repeats them. They come from the routed layout,
 timed with the parasitics that the flow extracts with OpenRCX. The flow's own
 reports give only the worst corner of each check, so ``flow/read_back.tcl``
 times the final database again at each corner. It finds the derate as the ratio
 of a register-to-register arrival with and without it, late and early, and the
-smaller of the two is given.
+smaller of the two is given, unrounded. The derate is set a tenth of a
+percent above 5 %, because the arrivals carry single-precision rounding and
+the 5 % derate first used was read as 4.99993 %.
 
 ====================== ========== ============== ==========================================
 Figure                 Value      Limit          Meaning
 ====================== ========== ============== ==========================================
 route_violations       0          at most 0      Detailed-route violations
-derate_pct             5.00       at least 5     On-chip variation derate as applied
-setup_slack_slow_ns    9.7151     at least 0     Worst setup slack, slow corner
-hold_slack_slow_ns     0.3826     at least 0     Worst hold slack, slow corner
-setup_slack_fast_ns    9.8856     at least 0     Worst setup slack, fast corner
-hold_slack_fast_ns     0.1165     at least 0     Worst hold slack, fast corner
-cell_count             369                       Standard cells, fillers excluded
-area_um2               5198.3                    Area of those cells in um²
+derate_pct             5.0999     at least 5     On-chip variation derate as applied
+setup_slack_slow_ns    9.7184     at least 0     Worst setup slack, slow corner
+hold_slack_slow_ns     0.3262     at least 0     Worst hold slack, slow corner
+setup_slack_fast_ns    9.8866     at least 0     Worst setup slack, fast corner
+hold_slack_fast_ns     0.1005     at least 0     Worst hold slack, fast corner
+cell_count             420                       Standard cells, fillers excluded
+area_um2               5688.1                    Area of those cells in um²
 ====================== ========== ============== ==========================================
 
 The worst setup slack at both corners is on ``hi`` and ``lo`` against their
 10 ns bound, and every other path has microseconds to spare. The worst hold
 slack at both corners is from ``trim_start`` to its register, after the flow's
 hold repair, because the inputs take no credit at hold.
-The 369 cells are 42 flip-flops, 227 logic gates, 17 inverters, 15 clock-tree
-cells and 68 buffers of the flow's own repair. The die is 25,426 um². The run
-took 141 s of CPU (123 s user, 18 s system) and 135 s of wall time, measured
-with ``/usr/bin/time``.
+The 420 cells are 42 flip-flops, 263 logic gates, 16 inverters, 15 clock-tree
+cells and 84 buffers of the flow's own repair. The die is 26,839 um². The run
+took 185 s of CPU (173 s user, 12 s system) and 228 s of wall time, measured
+with the shell's ``time`` while simulations shared the cores.

@@ -45,7 +45,7 @@ phase.
 
 The model bench (``python3 -m stimdriver.model bench``) characterises every
 parameter at its own corner. It runs the transistor decks through that
-corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the sink array extracted
+corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with both arrays extracted
 and every other block as schematic, exactly as the sign-off runs do. Nothing is
 kept from one bench to the next. The parameters and their sources are listed
 in the following table.
@@ -78,47 +78,42 @@ this. The bench prints both charges side by side (design review, R7).
 3. Results at the corners
 =========================
 
-The following table gives the model bench at each corner, run on 2026-12-24
-with ``signoff sim signoff/stimdriver.toml model --corner CORNER``, before the
-source array was drawn. The characterised figures come from the sink array
-extracted and every other block as schematic. On both extracted arrays the
-same command, run alone on 2026-12-25 in a clone of commit 1556d76 (tt and
-fast_hot) and of c624fac (slow_cold, with the window trip fix of
-doc/failures.rst, note 26), gave a model residual of 31.18 mV (tt),
-27.68 mV (slow_cold) and 33.43 mV (fast_hot), with source currents at code
-63 of 126.16, 126.08 and 126.38 uA. The rest of the table has not been
-restated from those runs. The residual is the model's own (60 cycles, cathodic 62, trim
+The following table gives the model bench at each corner in the sign-off run
+of .ci/run on a clean clone of commit 1dc1b27 (2026-12-25), which ended
+SIGNOFF PASS (``signoff run signoff/stimdriver.toml``, bench model). The
+characterised figures come from both arrays extracted and every other block as
+schematic. The residual is the model's own (60 cycles, cathodic 62, trim
 start +1, start at 0 mV).
 
 ========================================== =========== =========== ===========
 Figure                                     tt          slow_cold   fast_hot
 ========================================== =========== =========== ===========
-Sink LSB current (uA)                      1.9991      1.9993      1.9987
+Sink LSB current (uA)                      1.9990      1.9992      1.9986
 Sink current at code 63 (uA)               125.94      125.96      125.91
-Source LSB current (uA)                    2.0026      2.0014      2.0062
+Source LSB current (uA)                    2.0027      2.0011      2.0063
 Source current at code 63 (uA)             126.16      126.09      126.38
-Sink compliance (ppm/V)                    70.1        8.3         363.1
-Source compliance (ppm/V)                  0.40        0.13        5.05
-Sink t_ramp (ns)                           5.99        6.27        5.89
-Source t_ramp (ns)                         6.59        6.92        6.45
-Sink t_delay (ns)                          -9.10       -5.76       -19.04
-Source t_delay (ns)                        -2.95       -1.71       -3.38
-Upper threshold (mV from vdd/2)            +29.987     +27.260     +32.713
+Sink compliance (ppm/V)                    70.1        7.9         363.1
+Source compliance (ppm/V)                  0.72        0.13        5.05
+Sink t_ramp (ns)                           6.01        6.30        5.88
+Source t_ramp (ns)                         6.56        6.73        6.55
+Sink t_delay (ns)                          -7.62       -5.27       -18.55
+Source t_delay (ns)                        -5.08       -3.64       -2.33
+Upper threshold (mV from vdd/2)            +29.987     +27.244     +32.713
 Lower threshold (mV from vdd/2)            -29.995     -27.268     -32.723
-Cathodic charge, transistors (nC)          6.1980      6.1986      6.1964
-Cathodic charge, model minus transistors   -0.011 pC   -0.016 pC   +0.020 pC
-Anodic charge, transistors (nC)            6.3085      6.3045      6.3193
-Anodic charge, model minus transistors     -0.004 pC   -0.000 pC   -0.002 pC
-Model residual, largest (mV)               31.08       27.61       33.43
-Model residual after 60 cycles (mV)        2.28        7.53        9.59
+Cathodic charge, transistors (nC)          6.1978      6.1984      6.1964
+Cathodic charge, model minus transistors   -0.012 pC   -0.001 pC   -0.001 pC
+Anodic charge, transistors (nC)            6.3088      6.3047      6.3192
+Anodic charge, model minus transistors     -0.051 pC   -0.033 pC   -0.002 pC
+Model residual, largest (mV)               31.18       27.68       33.43
+Model residual after 60 cycles (mV)        2.50        5.70        9.57
 ========================================== =========== =========== ===========
 
 At each corner the calibrated model carries the transistors' phase charge to
-within 0.02 pC, against about 100 pC an LSB. Both delays are negative, so
+within 0.06 pC, against about 100 pC an LSB. Both delays are negative, so
 each phase carries a little more charge than its DC current for 50 us, mostly
 from the phase-start overshoot. The model's largest residual lies within
-0.05 mV of the transistors' residual row at each corner (31.07, 27.6 and
-33.4 mV in the sign-off run of 2026-12-24).
+0.03 mV of the transistors' residual row at each corner (31.15, 27.68 and
+33.40 mV in the same run).
 
 4. Agreement with the transistors
 =================================
@@ -143,35 +138,31 @@ least distance from a threshold is 0.122 mV (cycle 27). Every other start gave
 drifts through a threshold at 0.1 mV a cycle. Both runs therefore start from
 0 mV, which is also the start of the residual row.
 
-The agreement bench at tt, run on 2026-12-24 with ``signoff sim
-signoff/stimdriver.toml agreement --corner tt`` (sink array extracted, other
-blocks schematic), gave the figures in the following table.
+The agreement bench at tt, in the same sign-off run of 1dc1b27 (both arrays
+extracted, other blocks schematic), gave the figures in the following table.
 
 ================================================ ============
 Figure                                           Value
 ================================================ ============
 Largest residual difference, model minus
-transistors, over the 60 cycle ends              0.0084 mV
-Largest residual, transistors                    31.069 mV
-Largest residual, model                          31.075 mV
+transistors, over the 60 cycle ends              0.058 mV
+Largest residual, transistors                    31.154 mV
+Largest residual, model                          31.180 mV
 Least distance of a transistor residual from
-either threshold                                 0.128 mV
+either threshold                                 0.049 mV
 Decisions with a model error not below it        0
-CPU time of the bench (user)                     1313 s
 ================================================ ============
 
-On both extracted arrays, the same command run alone on 2026-12-25 in a
-clone of commit 1556d76 gave a largest difference of 0.058 mV, a largest
-transistor residual of 31.154 mV against 31.18 mV for the model, a least
-distance from a threshold of 0.049 mV and no unclear decision, in 3066 s of
-CPU. The table above and the rest of this section come from the earlier run.
+The bench's CPU time was not taken in that run. Run alone on 2026-12-25 in a
+clone of commit 1556d76 it gave the same figures in 3066 s of CPU.
 
-In that earlier run the model's error stayed below 8.4 uV over the 60 cycles. At the closest
-decision (cycle 27) it was 5.6 uV, some 20 times smaller than the decision's
-margin. The
-same model follows the transistor residual bench of the sign-off run to within
-0.012 mV at every cycle end at slow_cold and 0.006 mV at fast_hot, although
-the row asks for agreement at tt only.
+With only the sink array drawn (the run of 2026-12-24), the model's error
+stayed below 8.4 uV over the 60 cycles, and 5.6 uV at the closest decision
+(cycle 27), some 20 times smaller than its margin. That model also followed
+the transistor residual bench to within 0.012 mV at every cycle end at
+slow_cold and 0.006 mV at fast_hot, although the row asks for agreement at tt
+only. These cycle-by-cycle comparisons have not been repeated on both
+extracted arrays.
 
 5. Long runs
 ============

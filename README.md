@@ -43,85 +43,75 @@ run and mark. `make datasheet` writes it and its plots from the sign-off runs
 in build/signoff and the records in doc/, and takes each row's mark from the
 netlists that its run used: both arrays extracted, sink extracted or source
 extracted, schematic, model, RTL or flow layout. The committed datasheet
-still comes from the sign-off runs of `.ci/run` on a clean clone of commit
-0ebe832 (2026-12-24), made before the source array was drawn, so its channel
-figures are from the extracted sink array and the schematic source array.
-It has not been regenerated on both extracted arrays, because no run of
-`.ci/run` on both arrays has yet ended SIGNOFF PASS (`signoff/pending`,
-datasheet_both_arrays).
+comes from the sign-off runs of `.ci/run` on a clean clone of commit 1dc1b27
+(2026-12-25) with an empty HOME. In that run `signoff run
+signoff/stimdriver.toml`, `signoff run signoff/sink_array.toml` and `signoff
+run signoff/source_array.toml` each ended SIGNOFF PASS, with every row met at
+every corner and every planted fault caught. Every channel bench simulated
+both arrays as extracted from their layouts (capacitance only). The only
+verdict that is signed off is SIGNOFF PASS.
 
-Two runs of `.ci/run` on clean clones on 2026-12-25 simulated every channel
-bench on both extracted arrays. In both, `signoff run signoff/sink_array.toml`
-and `signoff run signoff/source_array.toml` ended SIGNOFF PASS. `signoff run
-signoff/stimdriver.toml` did not. In the run of commit 12a3902 mismatch
-sample 33 of the linearity bench found no operating point, and the run was
-then ended by hand. In the run of commit bad1dc3 the model and agreement benches
-lost their logic in a folder named with capitals, the model bench found no
-window trip points at slow_cold, and the three runs of the residual row
-reached the sign-off's 60-minute time-out (doc/failures.rst, notes 24 to 27).
-With the model row failing, the planted fault ladder_tap_early, which the
-model row is to catch, had nothing to catch and failed too. Each of
-these is mended in the commits after it. The model bench at all three
-corners and the agreement bench were then run alone with `signoff sim`, as
-the next table states, but the whole of `.ci/run` has not run again since.
-The only verdict that is signed off is SIGNOFF PASS.
-
-The main figures on both extracted arrays are the following, from the
-benches of the run of bad1dc3 that gave a figure unless a row names another
-run. The window, the amplifiers, the bias and the level shifters are
-schematics in every one.
+The main figures are the following, from that run unless a row names another.
+The window, the amplifiers, the bias and the level shifters are schematics in
+every one.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| pulse charge error at code 63, whole channel with its logic | 3 % | 0.136 % (tt), 0.073 % (slow_cold), 0.301 % (fast_hot) | .ci/run, bad1dc3 |
-| residual over 60 cycles, code 62, trim start +1 | 50 mV (stretch 40 mV) | 31.15 mV at tt; 27.7 to 33.1 mV at three range crossings; no figure at slow_cold and fast_hot (time-out in .ci/run) | the transistor run of the agreement bench alone; `make cycle-sweep` (doc/cycle_sweep.md) |
-| the same row run on the Verilog-A model, characterised at each corner | 50 mV | 31.18 mV (tt), 27.68 mV (slow_cold), 33.43 mV (fast_hot) | `signoff sim ... model`, alone, clones of 1556d76 and c624fac (model) |
-| residual_top (code 63) and residual_low (trim start -3), 60 cycles | 50 mV | 27.7 to 33.5 mV and 32.3 to 36.0 mV over the three corners | .ci/run, bad1dc3 |
-| model against transistors over the same 60 cycles, tt | 5 mV | 0.058 mV, no decision closer than the model's error | `signoff sim ... agreement`, alone, clone of 1556d76 (model and both arrays extracted) |
-| full-scale error at code 63, sink and source | 3 % | 0.070 % and 0.300 % at worst (fast_hot) | .ci/run, bad1dc3 |
-| anodic minus cathodic at code 60, sigma of 50 samples | 1 % | 0.53 % | .ci/run, bad1dc3 |
-| DNL and INL, worst of 50 samples, sink | 0.5 LSB and 1 LSB | 0.170 LSB and 0.106 LSB | .ci/run, bad1dc3 |
-| DNL and INL, worst of 50 samples, source | 0.5 LSB and 1 LSB | 0.153 LSB and 0.084 LSB | .ci/run, bad1dc3 |
-| phase margin of either regulated cascode | 60 deg | 79.1 deg (sink) and 67.4 deg (source) at worst, both at fast_hot | .ci/run, bad1dc3 |
-| quiescent current, tt | 120 uA | 75.4 uA | .ci/run, bad1dc3 |
-| logic bench failures, unknown outputs after reset | 0 | 0 and 0 (RTL) | .ci/run, bad1dc3 |
-| route violations and worst slack of the logic in the stock flow, 5 % derate | 0 and 0 ns | 0, setup 9.72 ns, hold 0.12 ns (flow layout) | .ci/run, bad1dc3 |
+| pulse charge error at code 63, whole channel with its logic | 3 % | 0.136 % (tt), 0.073 % (slow_cold), 0.301 % (fast_hot) | .ci/run, 1dc1b27 |
+| residual over 60 cycles, code 62, trim start +1 | 50 mV (stretch 40 mV) | 31.15 mV (tt), 27.68 mV (slow_cold), 33.40 mV (fast_hot) | .ci/run, 1dc1b27 |
+| the same row run on the Verilog-A model, characterised at each corner | 50 mV | 31.18 mV (tt), 27.68 mV (slow_cold), 33.43 mV (fast_hot) | .ci/run, 1dc1b27 (model) |
+| residual_top (code 63) and residual_low (trim start -3), 60 cycles | 50 mV | 27.7 to 33.5 mV and 32.3 to 36.0 mV over the three corners | .ci/run, 1dc1b27 |
+| model against transistors over the same 60 cycles, tt | 5 mV | 0.058 mV | .ci/run, 1dc1b27 (model and both arrays extracted) |
+| full-scale error at code 63, sink and source | 3 % | 0.070 % and 0.300 % at worst (fast_hot) | .ci/run, 1dc1b27 |
+| anodic minus cathodic at code 60, sigma of 50 samples | 1 % | 0.53 % | .ci/run, 1dc1b27 |
+| DNL and INL, worst of 50 samples, sink | 0.5 LSB and 1 LSB | 0.170 LSB and 0.106 LSB | .ci/run, 1dc1b27 |
+| DNL and INL, worst of 50 samples, source | 0.5 LSB and 1 LSB | 0.153 LSB and 0.084 LSB | .ci/run, 1dc1b27 |
+| phase margin of either regulated cascode | 60 deg | 79.1 deg (sink) and 67.4 deg (source) at worst, both at fast_hot | .ci/run, 1dc1b27 |
+| quiescent current, tt | 120 uA | 75.4 uA | .ci/run, 1dc1b27 |
+| logic bench failures, unknown outputs after reset | 0 | 0 and 0 (RTL) | .ci/run, 1dc1b27 |
+| route violations of the logic in the stock flow, and its derate | 0, at least 5 % | 0 and 5.10 % (flow layout) | .ci/run, 1dc1b27 |
+| worst setup and hold slack of the logic in the stock flow | 0 ns | setup 9.72 ns, hold 0.10 ns (flow layout) | .ci/run, 1dc1b27 |
+
+The setup slack is that of ``hi`` and ``lo`` against the project's own 10 ns
+bound on their wire, not against the 5 us clock (doc/logic.rst, section 7).
+Every analog figure that both this run and the earlier run of bad1dc3 gave
+is the same to the printed digits.
 
 The sigma of the code-60 figure is the sample standard deviation of the 50
 values that the bench printed. The linearity and code-60 figures are read
 from the bench's own logs of that run.
 
 The CPU time of one run of each bench at tt is given in the next table. Each
-bench was run alone on 2026-12-24 with `signoff sim signoff/stimdriver.toml
-BENCH --corner tt`, before the source array was drawn (sink array extracted,
-source array schematic), with other runs sharing the eight cores, and timed
-with `/usr/bin/time` (user time). The table has not been measured again on
-both extracted arrays. There a 60-cycle run takes longer: the tt cases of
-`make cycle-sweep` took 1785 to 2626 s of CPU each with nine cases at once
-(doc/cycle_sweep.md), and the linearity bench, a transient again
-(doc/failures.rst, note 22), took 201 to 232 s of CPU a sample in three
-single runs on 2026-12-25 beside a run of `.ci/run`. logic_reset was not
-timed.
+bench was run on 2026-12-25 at commit 47eccd9, whose benches and circuits are
+those of 1dc1b27, with `signoff sim signoff/stimdriver.toml BENCH --corner tt
+-j 1` in a folder of its own, on both extracted arrays, and timed with
+`/usr/bin/time` (user and system time of signoff and every process it
+started). Up to eleven such runs and trial runs shared the eight cores, so
+each figure may read a little high. The linearity bench ran one sample
+without mismatch (`--samples 0`). The model and agreement benches run their
+characterisation decks side by side, so their CPU exceeds their wall time.
 
 | bench | CPU (s) | bench | CPU (s) |
 |---|---|---|---|
-| residual | 1401 | stability | 89 |
-| residual_top | 1424 | linearity (one sample) | 37 |
-| residual_low | 1350 | settling | 54 |
-| agreement | 1313 | compliance | 41 |
-| model (372 s at slow_cold, 152 s at fast_hot) | 175 | abort | 58 |
-| powerup (its rows run at slow_cold and fast_hot) | 142 | fullscale | 27 |
-| flow (user and system) | 141 | channel | 51 |
-| settling_low (codes 50 and 1) | 94 | logic (Icarus) | 19 |
-| quiescent | 10 | | |
+| residual | 2832 | stability | 600 |
+| residual_top | 2881 | linearity (one sample) | 229 |
+| residual_low | 2738 | settling | 127 |
+| agreement | 3427 | compliance | 88 |
+| model | 626 | abort | 125 |
+| powerup (its rows run at slow_cold and fast_hot) | 243 | fullscale | 60 |
+| flow | 167 | channel | 152 |
+| settling_low (codes 50 and 1) | 279 | logic (Icarus) | 24 |
+| quiescent | 45 | logic_reset (Icarus) | 1 |
 
-The run of `.ci/run` on a clean clone of bad1dc3, with an empty HOME, took
-117.7 minutes and 716 minutes of CPU time (timed with `/usr/bin/time`) and
-ended SIGNOFF FAIL for the channel, as stated above. Three single runs of the cycle sweep at the lowest priority and single bench
-runs shared the machine for part of that time. With only the sink array drawn,
-a run on a clean clone of 464bfeb with nothing else on the machine took 37.5
-minutes and 266 minutes of CPU time, against the 30 minutes aimed at. The CI
-time stands on `signoff/pending` (doc/failures.rst, notes 19 and 27).
+The run of `.ci/run` on a clean clone of 1dc1b27, with an empty HOME, took
+92.9 minutes of wall time and 619 minutes of CPU time (timed with
+`/usr/bin/time`), against the 30 minutes aimed at. Four short ngspice runs of
+three to five cycles, about 8 minutes of CPU in all, shared the machine in
+its last hour, and four longer ones its last ten minutes, on cores that the
+run left idle. The earlier run of bad1dc3 took 117.7 minutes and 716 CPU
+minutes while sharing the machine and ended SIGNOFF FAIL. With only the sink
+array drawn, a run of 464bfeb took 37.5 minutes and 266 CPU minutes. The CI
+time stands on `signoff/pending` (doc/failures.rst, notes 19, 27 and 28).
 
 ## 3. Layout
 
@@ -158,8 +148,9 @@ line of bit 0) are each caught by LVS in the same run.
 ## 4. Runs outside CI
 
 Six recorded runs cover the corners, cases and mismatch that CI does not run. Each
-is a make target that writes its committed record in doc/ or prints its
-figures, failures too. The next table gives their results. make crossings,
+is a make target. Five write a generated record in doc/, failures too, and
+the datasheet lists those five. make model-starts prints its figures, which
+doc/model.rst gives in its section 4. The next table gives their results. make crossings,
 make peak-sweep and make cycle-sweep ran on both extracted arrays; make
 residual-mismatch ran on the extracted sink array with the source array
 schematic, and the two model runs on a model characterised from that same
@@ -170,7 +161,7 @@ earlier netlist.
 | the shortest bench of each block (fullscale, compliance, stability, settling, settling_low, window, level, quiescent, powerup, channel) at ss, 0 C, 3.6 V; ff, 70 C, 3.0 V; and rppd and cap_cmim at bcs with ss MOS and at wcs with ff MOS | `make crossings` | doc/crossings.md | all 40 runs exited 0 and every row was met (both arrays extracted, other blocks schematic); worst against its limit: source phase margin 67.5 deg (ff, 70 C, 3.0 V), sink peak at code 50 4.41 %, source peak at code 1 1.46 % (ff, 70 C, 3.0 V), charge error 0.197 % (ff MOS, wcs passives) |
 | the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | run with the sink array extracted and the source array schematic, before the source array was drawn; not yet rerun on both arrays. All 50 seeds ran through at ngspice's default charge tolerance: worst 35.3 mV (seed 38), least 14.5 mV, mean 32.9 mV, sigma 3.4 mV, none above the 40 mV stretch goal; the run at 0.1 pC had lost seeds 11, 34, 49 and 50 (doc/failures.rst, notes 14 and 15) |
 | bench settling_low at every code from 1 to 63 at the three corners | `make peak-sweep` | doc/peak_sweep.md | all three corners exited 0 (both arrays extracted); largest sink peak 4.44 % (code 50, fast_hot), largest source peak 1.94 % (code 1, fast_hot), against 20 % |
-| the residual bench over 18 cases: nine codes from 1 to 63, trim starts -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings, slow_cold and fast_hot | `make cycle-sweep` | doc/cycle_sweep.md | on both extracted arrays, with the bridges' earlier 0.5 ns ramps: 15 of 18 cases ran through, all within the 40 mV stretch goal, 27.7 mV (ff_hot_low) to 35.3 mV (code 32, trim start -3, tt); fast_hot_code63_plus3 and fast_hot_code32_minus3 stopped at 2.72 ms and ff_passives_wcs at 6.12 ms with a time step too small at the clock edge that ends an anodic phase, in the co-simulation (doc/failures.rst, note 23), and are listed as misses on `signoff/pending`; not yet rerun with the 2 ns ramps now in the benches |
+| the residual bench over 18 cases: nine codes from 1 to 63, trim starts -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings, slow_cold and fast_hot | `make cycle-sweep` | doc/cycle_sweep.md | on both extracted arrays with the bridges' 2 ns ramps (run of 82d5fcb, 2026-12-25): 17 of 18 cases ran through, all within the 40 mV stretch goal, 27.7 mV (ff_hot_low) to 39.3 mV (fast_hot, code 63, trim start +3); elec10k_code8_plus2 stopped at 8.605 ms, 1 ns after a clock edge, in the co-simulation (doc/failures.rst, note 23), and is listed as a miss on `signoff/pending` |
 | the Verilog-A model, characterised at tt, for 2000 cycles in 18 cases: eight seeded cases of codes, trim start, start residual and source gain error (sigma 1 %), and the cases of review findings R1, R2 (source 0.6 % weak at code 63) and S2 (code 63 to 3 and back, source 3.9 % weak, window at +-32.7 mV) | `make model-cycles` | doc/model_cycles.md | all 18 cases ran through and every one kept its residual within 50 mV once inside the window; worst 37.4 mV (S2), seeded cases 30.6 mV to 35.7 mV (model) |
 | the characterised model at tt from start residuals of -1.0 mV to +0.4 mV in 0.1 mV steps, for the agreement bench's start | `make model-starts` | doc/model.rst, section 4 | 0 mV leaves every decision at least 0.122 mV from its threshold, every other start 0.092 mV or less (model) |
 
