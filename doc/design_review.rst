@@ -420,7 +420,8 @@ signoff/pending.
        it disagrees with the worst figure against its limit, fails on a blank
        cell, a missing or doubled corner, a parameter missing at one corner or
        a missing record outside a draft, and names its run by commit and the
-       state of the tree. Its fixed prose is in stimdriver/datasheet_text.rst.
+       state of the tree, which outside a draft must be clean. Its fixed prose
+       is in stimdriver/datasheet_text.rst.
      - tests/test_datasheet.py, 66 tests. Each of the seven changes, and a
        doubled value shown blank, a parameter missing at one corner shown as
        not run and a missing record dropped, was applied to a copy of the

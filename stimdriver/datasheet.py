@@ -1131,6 +1131,11 @@ class Datasheet:
                                      "datasheet cannot name its run") from None
             text.append(self.prose("run:unknown", reason=error))
         else:
+            # Raised once the rest is built, so a fault in a file shows first.
+            if not clean and not self.draft:
+                self.tree_error = (f"{self.root}: the work tree has local changes, so its "
+                                   f"commit {commit} does not name the files the datasheet "
+                                   "reads; commit them, or make a draft")
             differ = {config: differing_inputs(self.root, self.runs[config]["report"], config)
                       for config in CONFIGS}
             count = sum(len(self.runs[config]["report"]["inputs"]) for config in CONFIGS)
@@ -1517,8 +1522,11 @@ class Datasheet:
         return "\n".join(text)
 
     def text(self):
+        self.tree_error = None
         parts = [self.header(), self.design(), self.summary(), self.dacs(), self.loops(),
                  self.window(), self.model(), self.logic(), self.layout(), self.recorded()]
+        if self.tree_error:
+            raise DatasheetError(self.tree_error)
         return "\n".join(parts)
 
 

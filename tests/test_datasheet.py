@@ -42,6 +42,11 @@ def copy(tmp_path):
     return tmp_path
 
 
+def commit_root(base, message):
+    """Commit an edit of the root, which outside a draft must be a clean tree."""
+    git(base / "root", "commit", "-q", "-a", "-m", message)
+
+
 def generate(base, *extra):
     return main([str(base / "run"), "--root", str(base / "root"),
                  "--out", str(base / "out"), *extra])
@@ -143,6 +148,7 @@ def sink_only(base):
     for path in (base / "run" / "stimdriver" / "spec").glob("*/*/cells.spice"):
         path.write_text(path.read_text().replace("* source_array, extracted by Magic",
                                                  "* source_array"))
+    commit_root(base, "sink array only")
 
 
 # ------------------------------------------------------------------------------
@@ -700,6 +706,7 @@ def test_missing_record(copy, capsys, key):
 def test_mismatch_sigma_is_the_records(copy, capsys):
     record = copy / "root" / "doc" / "residual_mismatch.md"
     record.write_text(record.read_text().replace("sigma: 2.055 mV", "sigma: 2.125 mV"))
+    commit_root(copy, "another sigma")
     assert generate(copy) == 0
     assert "sigma 2.12 mV" in section(rendered(copy), 9)
 
@@ -722,7 +729,10 @@ def test_header_names_the_commit(copy, capsys):
 
     (copy / "root" / "doc" / "crossings.md").write_text(
         (copy / "root" / "doc" / "crossings.md").read_text() + "\n")
-    assert generate(copy) == 0
+    assert generate(copy) != 0
+    assert f"the work tree has local changes, so its commit {commit} does not name" in \
+        capsys.readouterr().err
+    assert generate(copy, "--draft") == 0
     header = " ".join(rendered(copy).split("\n1. Design\n")[0].split())
     assert f"the sign-off runs of commit {commit}, with local changes." in header
 

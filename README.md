@@ -42,7 +42,9 @@ reviews with its limit, worst figure, range over corners or samples, bench,
 run and mark. `make datasheet` writes it and its plots from the sign-off runs
 in build/signoff and the records in doc/, and takes each row's mark from the
 netlists that its run used: both arrays extracted, sink extracted or source
-extracted, schematic, model, RTL or flow layout. The committed datasheet
+extracted, schematic, model, RTL or flow layout. Outside a draft
+(`--draft`) it fails on a work tree with local changes, a blank or doubled
+cell, or a missing record. The committed datasheet
 comes from the sign-off runs of `.ci/run` on a clean clone of commit 1dc1b27
 (2026-12-25) with an empty HOME. In that run `signoff run
 signoff/stimdriver.toml`, `signoff run signoff/sink_array.toml` and `signoff
