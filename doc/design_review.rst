@@ -422,10 +422,11 @@ signoff/pending.
        a missing record outside a draft, and names its run by commit and the
        state of the tree, which outside a draft must be clean. Its fixed prose
        is in stimdriver/datasheet_text.rst.
-     - tests/test_datasheet.py, 66 tests. Each of the seven changes, and a
+     - tests/test_datasheet.py, 68 tests. Each of the seven changes, and a
        doubled value shown blank, a parameter missing at one corner shown as
        not run and a missing record dropped, was applied to a copy of the
-       generator and failed at least one test.
+       generator and failed at least one test, as did the sink and source
+       labels swapped on the plots and the cathodic end charge alone zeroed.
    * - W5
      - The trim limits of the logic are equality tests on a 3-bit signed
        register, so a held trim of -4 steps to -5 and wraps to +3.

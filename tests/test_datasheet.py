@@ -17,6 +17,7 @@ from stimdriver.datasheet import (PROSE, DatasheetError, Prose, cases_result,
                                   markdown_table, mismatch_result, peak_sweep_result,
                                   read_agreement, read_cells, read_report, read_values,
                                   report_figure, settled_cases_result, table, worst)
+from stimdriver import datasheet
 from stimdriver.measure import dnl_inl
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -512,6 +513,8 @@ def test_one_cell_of_each_table(copy, capsys):
     assert cell(window, "Figure", "anodic end, peak (uA)", "fast_hot") == "269.7"
     assert cell(window, "Figure", "anodic end, charge beyond a clean stop (pC)",
                 "slow_cold") == "0.2719"
+    assert cell(window, "Figure", "cathodic end, charge beyond a clean stop (pC)",
+                "fast_hot") == "0.2976"
     assert cell(window, "Figure", "cathodic phase charge (nC)", "fast_hot") == "6.307"
 
     model = section(text, 6)
@@ -763,3 +766,42 @@ def test_prose_is_hand_written():
     assert prose("title").strip().splitlines()[1] == "Stimulator channel datasheet"
     with pytest.raises(DatasheetError, match="asks for 'commit'"):
         prose("run")
+
+
+# ------------------------------------------------------------------------------
+# Plot labels
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def drawn(monkeypatch):
+    """The figure that a plot function would save, kept for its axes."""
+    figures = []
+    monkeypatch.setattr(datasheet, "_save", lambda pyplot, figure, path: figures.append(figure))
+    return figures
+
+
+def test_loop_plot_labels_each_side(drawn, tmp_path):
+    frequency = np.logspace(3, 8, 6)
+    wave = {"frequency": frequency,
+            "gain_n": np.full(6, 11.0), "phase_n": np.full(6, -91.0),
+            "gain_p": np.full(6, 22.0), "phase_p": np.full(6, -92.0)}
+    datasheet.plot_loop(wave, tmp_path / "loop.png")
+    gain, phase = drawn[0].axes
+    assert {line.get_label(): line.get_ydata()[0] for line in gain.get_lines()
+            if not line.get_label().startswith("_")} == {"sink": 11.0, "source": 22.0}
+    assert {line.get_label(): line.get_ydata()[0] for line in phase.get_lines()} == \
+        {"sink": -91.0, "source": -92.0}
+
+
+def test_linearity_plot_titles_each_side(drawn, tmp_path):
+    sink = -2e-6 * np.arange(64)
+    sink[32] -= 1e-6
+    source = 2e-6 * np.arange(64)
+    datasheet.plot_linearity([{"i_cath": sink, "i_anod": source}], tmp_path / "linearity.png")
+    largest = {axis.get_title(): max(abs(line.get_ydata()).max() for line in axis.get_lines())
+               for axis in drawn[0].axes}
+    assert largest["sink DNL (LSB)"] > 0.4
+    assert largest["source DNL (LSB)"] < 0.1
+    assert largest["sink INL (LSB)"] > 0.4
+    assert largest["source INL (LSB)"] < 0.1
+
