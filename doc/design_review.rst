@@ -447,7 +447,10 @@ signoff/pending.
      - stim_en, cath_code, trim_start and the release of rst_n enter the
        logic with no synchroniser.
      - minor
-     - Open.
+     - The port table states that ``stim_en``, ``cath_code`` and the release of
+       ``rst_n`` must be synchronous to ``clk``, ``trim_start`` steady from before
+       the release, and ``anod_code`` read on ``clk``. The synchronisers of
+       ``stim_en`` and the reset release are open.
      - signoff/pending, input_synchronisers.
    * - W8
      - The flow's derate figure passes only by rounding (0.9500007).

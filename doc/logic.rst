@@ -24,10 +24,13 @@ The ports are listed in the following table.
 Port                         Dir   Function
 ============================ ===== ==========================================================
 ``clk``                      in    200 kHz clock (5 us)
-``rst_n``                    in    Asynchronous reset, active low
-``stim_en``                  in    Stimulation enable, looked at only between cycles
-``cath_code[5:0]``           in    Cathodic amplitude, taken at the start of each cycle
-``trim_start[2:0]``          in    Signed trim loaded at reset, -3 to +3 (-4 loads as -3)
+``rst_n``                    in    Asynchronous reset, active low, released synchronous to ``clk``
+``stim_en``                  in    Stimulation enable, looked at only between cycles, synchronous
+                                   to ``clk``
+``cath_code[5:0]``           in    Cathodic amplitude, taken at the start of each cycle, synchronous
+                                   to ``clk``
+``trim_start[2:0]``          in    Signed trim loaded at reset, -3 to +3 (-4 loads as -3), held
+                                   steady from before the release of ``rst_n``
 ``hi``, ``lo``               in    Window comparator outputs, asynchronous
 ``sink_bits[5:0]``           out   Cathodic code in the sink pre-phase and the cathodic phase, else 0
 ``sink_on``                  out   High during the cathodic phase
@@ -36,7 +39,9 @@ Port                         Dir   Function
 ``source_extra[2:0]``        out   Balance-only units with ``source_bits``: 001, 011 and 111 for
                                    codes 64, 65 and 66
 ``source_on``                out   High during the anodic phase
-``anod_code[6:0]``           out   Present anodic code, cathodic code plus trim, 0 to 66
+``anod_code[6:0]``           out   Present anodic code, cathodic code plus trim, 0 to 66. Several
+                                   bits can change at once on the edge that ends a cycle, so it
+                                   must be read on ``clk``
 ============================ ===== ==========================================================
 
 3. Sequence
@@ -79,6 +84,11 @@ idle and clears the synchronisers. The trim then reads ``trim_start``, which
 must be held steady until the first rising clock edge after ``rst_n`` is
 released, when it is stored. ``anod_code`` reads the clamped start trim until
 the first cycle registers a cathodic code.
+
+The logic has no synchroniser of its own on ``stim_en`` or on the release of
+``rst_n``, so both must come from flops on ``clk`` in the host's logic, as must
+``cath_code``. A change of one of them within the setup or hold window of a
+clock edge can start a cycle or leave reset in some flops and not in others.
 
 4. Balance trim
 ---------------
