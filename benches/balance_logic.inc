@@ -80,4 +80,26 @@ ranod4    a_anod4     anod4      1k
 ranod5    a_anod5     anod5      1k
 ranod6    a_anod6     anod6      1k
 
+* The wire from the logic to each level shifter of the channel, about 100 fF
+* behind the output's 1 kOhm, as a logic output drives it. Without it the
+* cycle-sweep case elec10k_code8_plus2 stopped with a time step too small
+* 1 ns after a clock edge (doc/failures.rst, notes 23 and 29).
+csink0    sink_b0    0 100f
+csink1    sink_b1    0 100f
+csink2    sink_b2    0 100f
+csink3    sink_b3    0 100f
+csink4    sink_b4    0 100f
+csink5    sink_b5    0 100f
+csinkon   sink_on    0 100f
+csrc0     src_b0     0 100f
+csrc1     src_b1     0 100f
+csrc2     src_b2     0 100f
+csrc3     src_b3     0 100f
+csrc4     src_b4     0 100f
+csrc5     src_b5     0 100f
+cext0     src_e0     0 100f
+cext1     src_e1     0 100f
+cext2     src_e2     0 100f
+csourceon source_on  0 100f
+
 .ends balance_logic

@@ -13,8 +13,8 @@ set num_threads=1
 set xtrtol=7
 * The charge tolerance stays at ngspice's default of 10 fC. Looser ones let
 * runs stop at window decisions and at clock edges (doc/failures.rst, notes
-* 15 and 16). A rare stop at a clock edge, in the co-simulation, remains at
-* the default (note 16).
+* 15 and 16). The last stop at a clock edge, in the co-simulation, went with
+* the 100 fF wire load of each logic output (note 29).
 save v(elec) v(mid) v(anod_code)
 tran 1u 12006u 0 1u
 

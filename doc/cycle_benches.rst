@@ -38,9 +38,9 @@ window beyond what a clean stop would carry there. In the run of .ci/run on
 a clean clone of commit 1dc1b27 (2026-12-25), which ended SIGNOFF PASS, on
 both extracted arrays with 2 ns bridge ramps, they were 232.0 and 240.5 uA and 0.27 and
 0.23 pC at tt, and 205.2 to 250.3 uA and 0.19 to 0.29 pC over its three
-corners. The four range crossings of ``make crossings`` (doc/crossings.md),
-on both extracted arrays with the earlier 0.5 ns ramps, gave 207.8 to
-258.7 uA and 0.19 to 0.31 pC. The other blocks were schematics in all of
+corners. The four range crossings of ``make crossings`` (doc/crossings.md,
+run on 2026-12-25), on both extracted arrays with the 2 ns ramps and the
+100 fF logic output loads, gave 207.8 to 258.7 uA and 0.19 to 0.31 pC. The other blocks were schematics in all of
 these runs. Against the 100 pC of one LSB of the
 balance step, the net of both ends is small.
 
@@ -89,15 +89,20 @@ step pacing            vpace     a breakpoint at and 0.1 us before each clock
 bridge ramps           2 ns      with 0.5 ns ramps the runs at fast_hot on both
                                  extracted arrays stopped at clock edges
                                  (doc/failures.rst, note 23)
+logic output load      100 fF    the wire to each level shifter, behind the
+                                 1 kOhm; without it one case of the sweep
+                                 stopped at a clock edge (doc/failures.rst,
+                                 note 29)
 ====================== ========= ==============================================
 
 At 0.1 pC the step control did not follow a window decision into its level
 shifter, and 2 of 7 residual runs outside CI and 4 of 50 mismatch seeds
 stopped with a time step too small. At 50 fC, below the swing of a comparator
 output, three runs stopped at a clock edge instead. At the default a 60-cycle
-run takes about 1.5 times as long as at 0.1 pC, and one case of the sweep
-below still stopped at a clock edge, in the co-simulation and not in the
-circuit (doc/failures.rst, note 16).
+run takes about 1.5 times as long as at 0.1 pC. One case of the sweep below
+still stopped at a clock edge, in the co-simulation and not in the circuit,
+until the logic outputs carried the 100 fF of their wires (doc/failures.rst,
+notes 16 and 29).
 
 4. Results
 ==========
@@ -106,16 +111,14 @@ circuit (doc/failures.rst, note 16).
 start, electrode and corner: codes 1, 2, 8, 31, 32, 40, 47, 62 and 63, trim
 starts of -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings of
 runs/crossings.toml, and slow_cold and fast_hot. Its record is
-doc/cycle_sweep.md. It ran on both extracted arrays on 2026-12-25 at commit
-82d5fcb, nine cases at once, at the settings above with the bridges' 2 ns
-ramps. Seventeen cases ran through, every one within 40 mV, from 27.7 mV
-(ff_hot_low) to 39.3 mV (fast_hot, code 63, trim start +3), in 1669 to
-2520 s of CPU each. The case elec10k_code8_plus2 stopped with a time step too
-small at 8.605 ms, 1 ns after the clock edge that sets the sink bits of
-cycle 44, and gave no figure (doc/failures.rst, note 23). It stands as a
-listed miss in the record and on signoff/pending. With the earlier 0.5 ns
-ramps the same sweep had lost three other cases at clock edges, and that case
-had run through with 32.2 mV.
+doc/cycle_sweep.md. It ran on both extracted arrays on 2026-12-25, nine
+cases at once, at the settings above with the bridges' 2 ns ramps and the
+100 fF logic output loads. Every case ran through, every one within 40 mV,
+from 27.7 mV (ff_hot_low) to 39.3 mV (fast_hot, code 63, trim start +3), in
+2029 to 3123 s of CPU each. The case elec10k_code8_plus2, which had stopped at
+a clock edge without the loads (doc/failures.rst, notes 23 and 29), gave
+32.2 mV. Every case gave the same largest residual, to 0.001 mV, as in the
+sweep of 82d5fcb without the loads.
 
 ``make residual-mismatch`` ran the residual bench at fast_hot over its 50
 fixed mismatch seeds on 2026-12-24, eight runs at once, before the source

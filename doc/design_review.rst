@@ -351,12 +351,12 @@ following table.
        edges (note 16). Every cycle bench now runs at ngspice's default of
        10 fC, at about 1.5 times the CPU time of 0.1 pC. The thresholds and
        the circuit are unchanged. A rarer stop at a clock edge, in the
-       co-simulation, remains (note 16).
-     - make cycle-sweep (doc/cycle_sweep.md), on both extracted arrays: 17
-       of 18 cases ran through, all within 40 mV, worst 39.3 mV;
-       elec10k_code8_plus2 stopped at a clock edge in the co-simulation
-       (notes 16 and 23) and stands on signoff/pending. make residual-mismatch: all 50 seeds ran through,
-       worst 35.3 mV. The nine 60-cycle runs of .ci/run are in the README.
+       co-simulation (note 16), went once the logic outputs carried the
+       100 fF of their wires (note 29).
+     - make cycle-sweep (doc/cycle_sweep.md), on both extracted arrays with
+       the 100 fF loads: all 18 cases ran through, all within 40 mV, worst
+       39.3 mV. make residual-mismatch, before the source array was drawn
+       and without the loads: all 50 seeds ran through, worst 35.3 mV. The nine 60-cycle runs of .ci/run are in the README.
 
 7. Review of the whole specification
 ====================================

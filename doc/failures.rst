@@ -632,5 +632,17 @@ change moves every time step, and in note 23 such changes moved a stop from
 one edge to another, so one case that runs through shows only that its stop
 is gone. None of the three has run over the whole sweep, the 50 mismatch
 seeds or the sign-off benches. ngspice's XSPICE settings were not varied
-again, since note 23 records the tries of xtrtol. No change has been adopted,
-and the case stays in the sweep and on signoff/pending.
+again, since note 23 records the tries of xtrtol.
+
+Of the three, the 100 fF load was adopted, because a logic output drives such
+a wire to each level shifter and the bench had none. It sits in
+benches/balance_logic.inc on the 17 outputs that reach the channel, so every
+bench that runs the logic has it. With it, ``make cycle-sweep`` ran all 18
+cases through on 2026-12-25, nine at once, elec10k_code8_plus2 with
+32.230 mV, and every case gave the same largest residual to 0.001 mV as the
+sweep without it. Its CPU per case was 18 to 29 % above that sweep's. The
+channel bench, run with and without the load side by side on an otherwise
+idle machine, took 99.9 and 100.3 s of CPU, so the load did not show a cost
+there, and the cause of the difference was not found. ``make crossings``
+ran its 40 runs with the load, each with exit 0 and every row met.
+``make residual-mismatch`` has not been rerun with it.

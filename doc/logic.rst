@@ -150,7 +150,8 @@ ports are all analog nodes in this order:
 * ``anod0 .. anod6`` (read-back of ``anod_code``)
 
 The inputs pass an ``adc_bridge`` with thresholds at 0.3 and 0.7 of dvdd. Each
-output leaves a ``dac_bridge`` (0 to dvdd, 2 ns edges) through 1 kOhm. The
+output leaves a ``dac_bridge`` (0 to dvdd, 2 ns edges) through 1 kOhm, and each
+of the 17 that reach the channel carries 100 fF for its wire. The
 clock is a ``d_osc`` inside the subcircuit, in the event domain with its
 control input on ground, whose first rising edge falls at 5 us.
 

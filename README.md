@@ -160,10 +160,10 @@ earlier netlist.
 
 | run | make target | record | result |
 |---|---|---|---|
-| the shortest bench of each block (fullscale, compliance, stability, settling, settling_low, window, level, quiescent, powerup, channel) at ss, 0 C, 3.6 V; ff, 70 C, 3.0 V; and rppd and cap_cmim at bcs with ss MOS and at wcs with ff MOS | `make crossings` | doc/crossings.md | all 40 runs exited 0 and every row was met (both arrays extracted, other blocks schematic); worst against its limit: source phase margin 67.5 deg (ff, 70 C, 3.0 V), sink peak at code 50 4.41 %, source peak at code 1 1.46 % (ff, 70 C, 3.0 V), charge error 0.197 % (ff MOS, wcs passives) |
+| the shortest bench of each block (fullscale, compliance, stability, settling, settling_low, window, level, quiescent, powerup, channel) at ss, 0 C, 3.6 V; ff, 70 C, 3.0 V; and rppd and cap_cmim at bcs with ss MOS and at wcs with ff MOS | `make crossings` | doc/crossings.md | run of 2026-12-25 with the 100 fF logic output loads: all 40 runs exited 0 and every row was met (both arrays extracted, other blocks schematic); worst against its limit: source phase margin 67.5 deg (ff, 70 C, 3.0 V), sink peak at code 50 4.41 %, source peak at code 1 1.46 % (ff, 70 C, 3.0 V), charge error 0.197 % (ff MOS, wcs passives) |
 | the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | run with the sink array extracted and the source array schematic, before the source array was drawn; not yet rerun on both arrays. All 50 seeds ran through at ngspice's default charge tolerance: worst 35.3 mV (seed 38), least 14.5 mV, mean 32.9 mV, sigma 3.4 mV, none above the 40 mV stretch goal; the run at 0.1 pC had lost seeds 11, 34, 49 and 50 (doc/failures.rst, notes 14 and 15) |
 | bench settling_low at every code from 1 to 63 at the three corners | `make peak-sweep` | doc/peak_sweep.md | all three corners exited 0 (both arrays extracted); largest sink peak 4.44 % (code 50, fast_hot), largest source peak 1.94 % (code 1, fast_hot), against 20 % |
-| the residual bench over 18 cases: nine codes from 1 to 63, trim starts -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings, slow_cold and fast_hot | `make cycle-sweep` | doc/cycle_sweep.md | on both extracted arrays with the bridges' 2 ns ramps (run of 82d5fcb, 2026-12-25): 17 of 18 cases ran through, all within the 40 mV stretch goal, 27.7 mV (ff_hot_low) to 39.3 mV (fast_hot, code 63, trim start +3); elec10k_code8_plus2 stopped at 8.605 ms, 1 ns after a clock edge, in the co-simulation (doc/failures.rst, note 23), and is listed as a miss on `signoff/pending` |
+| the residual bench over 18 cases: nine codes from 1 to 63, trim starts -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings, slow_cold and fast_hot | `make cycle-sweep` | doc/cycle_sweep.md | on both extracted arrays with the bridges' 2 ns ramps and the 100 fF logic output loads (run of 2026-12-25): all 18 cases ran through, all within the 40 mV stretch goal, 27.7 mV (ff_hot_low) to 39.3 mV (fast_hot, code 63, trim start +3), elec10k_code8_plus2, which had stopped at a clock edge without the loads, with 32.2 mV (doc/failures.rst, note 29) |
 | the Verilog-A model, characterised at tt, for 2000 cycles in 18 cases: eight seeded cases of codes, trim start, start residual and source gain error (sigma 1 %), and the cases of review findings R1, R2 (source 0.6 % weak at code 63) and S2 (code 63 to 3 and back, source 3.9 % weak, window at +-32.7 mV) | `make model-cycles` | doc/model_cycles.md | all 18 cases ran through and every one kept its residual within 50 mV once inside the window; worst 37.4 mV (S2), seeded cases 30.6 mV to 35.7 mV (model) |
 | the characterised model at tt from start residuals of -1.0 mV to +0.4 mV in 0.1 mV steps, for the agreement bench's start | `make model-starts` | doc/model.rst, section 4 | 0 mV leaves every decision at least 0.122 mV from its threshold, every other start 0.092 mV or less (model) |
 

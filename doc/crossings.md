@@ -271,7 +271,7 @@ exit 0
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.3598 | % | ss_cold_high code=50 | 4.3598 | 4.3598 | met on the schematic |
-| as phase_peak_anodic at code 1, where the source peak was largest at every corner (make peak-sweep) | at most 20 | 0.3974 | % | ss_cold_high code=1 | 0.3974 | 0.3974 | met on the schematic |
+| as phase_peak_anodic at code 1, where the source peak was largest over the codes and corners (make peak-sweep) | at most 20 | 0.3974 | % | ss_cold_high code=1 | 0.3974 | 0.3974 | met on the schematic |
 | as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 2.2754 | % | ss_cold_high code=1 | 2.2754 | 2.2754 | met on the schematic |
 
 ## settling_low at ff_hot_low
@@ -285,7 +285,7 @@ exit 0
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.077 | % | ff_hot_low code=50 | 4.077 | 4.077 | met on the schematic |
-| as phase_peak_anodic at code 1, where the source peak was largest at every corner (make peak-sweep) | at most 20 | 1.4559 | % | ff_hot_low code=1 | 1.4559 | 1.4559 | met on the schematic |
+| as phase_peak_anodic at code 1, where the source peak was largest over the codes and corners (make peak-sweep) | at most 20 | 1.4559 | % | ff_hot_low code=1 | 1.4559 | 1.4559 | met on the schematic |
 | as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 0.45839 | % | ff_hot_low code=1 | 0.45839 | 0.45839 | met on the schematic |
 
 ## settling_low at ss_passives_bcs
@@ -299,7 +299,7 @@ exit 0
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 3.5231 | % | ss_passives_bcs code=50 | 3.5231 | 3.5231 | met on the schematic |
-| as phase_peak_anodic at code 1, where the source peak was largest at every corner (make peak-sweep) | at most 20 | 0.99203 | % | ss_passives_bcs code=1 | 0.99203 | 0.99203 | met on the schematic |
+| as phase_peak_anodic at code 1, where the source peak was largest over the codes and corners (make peak-sweep) | at most 20 | 0.99203 | % | ss_passives_bcs code=1 | 0.99203 | 0.99203 | met on the schematic |
 | as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 1.5829 | % | ss_passives_bcs code=1 | 1.5829 | 1.5829 | met on the schematic |
 
 ## settling_low at ff_passives_wcs
@@ -313,7 +313,7 @@ exit 0
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.4056 | % | ff_passives_wcs code=50 | 4.4056 | 4.4056 | met on the schematic |
-| as phase_peak_anodic at code 1, where the source peak was largest at every corner (make peak-sweep) | at most 20 | 0.049485 | % | ff_passives_wcs code=1 | 0.049485 | 0.049485 | met on the schematic |
+| as phase_peak_anodic at code 1, where the source peak was largest over the codes and corners (make peak-sweep) | at most 20 | 0.049485 | % | ff_passives_wcs code=1 | 0.049485 | 0.049485 | met on the schematic |
 | as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 0.63126 | % | ff_passives_wcs code=1 | 0.63126 | 0.63126 | met on the schematic |
 
 ## window at ss_cold_high
@@ -399,7 +399,7 @@ exit 0
 ## quiescent at ss_cold_high
 
 ```
-quiescent ss_cold_high: ivdd=-7.5337e-05, idvdd=-1.3612e-10, ivdd_late=-7.5337e-05, sink_peak=4.5851e-16, idd_ua=75.337, dvdd_na=0.13612, drift_na=-0.002209, sink_on_seen=0
+quiescent ss_cold_high: ivdd=-7.5337e-05, idvdd=-1.3612e-10, ivdd_late=-7.5337e-05, sink_peak=3.1697e-16, idd_ua=75.337, dvdd_na=0.13612, drift_na=-0.002218, sink_on_seen=0
 exit 0
 ```
 
@@ -410,7 +410,7 @@ exit 0
 ## quiescent at ff_hot_low
 
 ```
-quiescent ff_hot_low: ivdd=-7.5508e-05, idvdd=-1.7832e-10, ivdd_late=-7.5508e-05, sink_peak=1.1816e-15, idd_ua=75.508, dvdd_na=0.17832, drift_na=2.1722e-05, sink_on_seen=0
+quiescent ff_hot_low: ivdd=-7.5508e-05, idvdd=-1.7832e-10, ivdd_late=-7.5508e-05, sink_peak=7.3653e-16, idd_ua=75.508, dvdd_na=0.17832, drift_na=-3.1628e-05, sink_on_seen=0
 exit 0
 ```
 
@@ -421,7 +421,7 @@ exit 0
 ## quiescent at ss_passives_bcs
 
 ```
-quiescent ss_passives_bcs: ivdd=-7.5173e-05, idvdd=-1.3612e-10, ivdd_late=-7.5173e-05, sink_peak=3.5953e-16, idd_ua=75.173, dvdd_na=0.13612, drift_na=-0.0023117, sink_on_seen=0
+quiescent ss_passives_bcs: ivdd=-7.5173e-05, idvdd=-1.3612e-10, ivdd_late=-7.5173e-05, sink_peak=2.9473e-16, idd_ua=75.173, dvdd_na=0.13612, drift_na=-0.0024115, sink_on_seen=0
 exit 0
 ```
 
@@ -432,7 +432,7 @@ exit 0
 ## quiescent at ff_passives_wcs
 
 ```
-quiescent ff_passives_wcs: ivdd=-7.5647e-05, idvdd=-1.4945e-10, ivdd_late=-7.5647e-05, sink_peak=4.9175e-16, idd_ua=75.647, dvdd_na=0.14945, drift_na=2.4335e-05, sink_on_seen=0
+quiescent ff_passives_wcs: ivdd=-7.5647e-05, idvdd=-1.4945e-10, ivdd_late=-7.5647e-05, sink_peak=9.1813e-16, idd_ua=75.647, dvdd_na=0.14945, drift_na=-6.0673e-05, sink_on_seen=0
 exit 0
 ```
 
@@ -491,47 +491,47 @@ exit 0
 ## channel at ss_cold_high
 
 ```
-channel ss_cold_high: charge_error_pct=0.13637, q_cath_nc=6.2984, q_anod_nc=6.3086, end_peak_cath_ua=250.3, end_peak_anod_ua=258.68, end_excess_cath_pc=0.28574, end_excess_anod_pc=0.2695
+channel ss_cold_high: charge_error_pct=0.13629, q_cath_nc=6.2984, q_anod_nc=6.3086, end_peak_cath_ua=250.29, end_peak_anod_ua=258.67, end_excess_cath_pc=0.28616, end_excess_anod_pc=0.26949
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13637 | % | ss_cold_high | 0.13637 | 0.13637 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13637 | % | ss_cold_high | 0.13637 | 0.13637 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13629 | % | ss_cold_high | 0.13629 | 0.13629 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13629 | % | ss_cold_high | 0.13629 | 0.13629 | met on the schematic |
 
 ## channel at ff_hot_low
 
 ```
-channel ff_hot_low: charge_error_pct=0.17479, q_cath_nc=6.296, q_anod_nc=6.311, end_peak_cath_ua=211.03, end_peak_anod_ua=219.96, end_excess_cath_pc=0.24754, end_excess_anod_pc=0.19477
+channel ff_hot_low: charge_error_pct=0.17478, q_cath_nc=6.296, q_anod_nc=6.311, end_peak_cath_ua=211.09, end_peak_anod_ua=219.95, end_excess_cath_pc=0.24858, end_excess_anod_pc=0.19471
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17479 | % | ff_hot_low | 0.17479 | 0.17479 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17479 | % | ff_hot_low | 0.17479 | 0.17479 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17478 | % | ff_hot_low | 0.17478 | 0.17478 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17478 | % | ff_hot_low | 0.17478 | 0.17478 | met on the schematic |
 
 ## channel at ss_passives_bcs
 
 ```
-channel ss_passives_bcs: charge_error_pct=0.1119, q_cath_nc=6.2957, q_anod_nc=6.3071, end_peak_cath_ua=207.78, end_peak_anod_ua=218.16, end_excess_cath_pc=0.21595, end_excess_anod_pc=0.20076
+channel ss_passives_bcs: charge_error_pct=0.11186, q_cath_nc=6.2957, q_anod_nc=6.3071, end_peak_cath_ua=207.82, end_peak_anod_ua=218.16, end_excess_cath_pc=0.2166, end_excess_anod_pc=0.20082
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.1119 | % | ss_passives_bcs | 0.1119 | 0.1119 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.1119 | % | ss_passives_bcs | 0.1119 | 0.1119 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.11186 | % | ss_passives_bcs | 0.11186 | 0.11186 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.11186 | % | ss_passives_bcs | 0.11186 | 0.11186 | met on the schematic |
 
 ## channel at ff_passives_wcs
 
 ```
-channel ff_passives_wcs: charge_error_pct=0.19664, q_cath_nc=6.2991, q_anod_nc=6.3124, end_peak_cath_ua=250.68, end_peak_anod_ua=251.54, end_excess_cath_pc=0.30836, end_excess_anod_pc=0.23999
+channel ff_passives_wcs: charge_error_pct=0.19657, q_cath_nc=6.299, q_anod_nc=6.3124, end_peak_cath_ua=250.72, end_peak_anod_ua=251.54, end_excess_cath_pc=0.30952, end_excess_anod_pc=0.24005
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19664 | % | ff_passives_wcs | 0.19664 | 0.19664 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19664 | % | ff_passives_wcs | 0.19664 | 0.19664 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19657 | % | ff_passives_wcs | 0.19657 | 0.19657 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19657 | % | ff_passives_wcs | 0.19657 | 0.19657 | met on the schematic |

@@ -22,25 +22,25 @@ every case are given in the next table.
 
 | Case | Corner | Code | Trim start | Electrode | Largest residual (mV) | Final anodic code | CPU (s) | Status |
 |---|---|---|---|---|---|---|---|---|
-| code1_minus3 | tt | 1 | -3 | 5 kOhm, 100 nF | 33.010 | 1 | 1812 | met |
-| code2_plus2 | tt | 2 | +2 | 5 kOhm, 100 nF | 31.105 | 2 | 1956 | met |
-| code8_minus1 | tt | 8 | -1 | 5 kOhm, 100 nF | 30.588 | 8 | 2243 | met |
-| code31_plus3 | tt | 31 | +3 | 5 kOhm, 100 nF | 33.738 | 30 | 2420 | met |
-| code32_minus3 | tt | 32 | -3 | 5 kOhm, 100 nF | 35.314 | 32 | 2261 | met |
-| code47_minus2 | tt | 47 | -2 | 5 kOhm, 100 nF | 31.657 | 47 | 2338 | met |
-| code63_plus3 | tt | 63 | +3 | 5 kOhm, 100 nF | 34.463 | 62 | 2520 | met |
-| code63_minus3 | tt | 63 | -3 | 5 kOhm, 100 nF | 34.632 | 63 | 2372 | met |
-| elec10k_code40_minus2 | tt | 40 | -2 | 10 kOhm, 47 nF | 34.883 | 40 | 2323 | met |
-| elec10k_code8_plus2 | tt | 8 | +2 | 10 kOhm, 47 nF | none | none | 1539 | stopped: at 8.605 ms (cycle 44), doAnalyses: TRAN: Timestep too small; time = 0.008605, timestep = 1.25e-18: cause unrecorded. |
-| ss_cold_high | ss_cold_high | 62 | +1 | 5 kOhm, 100 nF | 33.148 | 61 | 2274 | met |
-| ff_hot_low | ff_hot_low | 62 | +1 | 5 kOhm, 100 nF | 27.733 | 61 | 2300 | met |
-| ss_passives_bcs | ss_passives_bcs | 62 | +1 | 5 kOhm, 100 nF | 27.916 | 61 | 2176 | met |
-| ff_passives_wcs | ff_passives_wcs | 62 | +1 | 5 kOhm, 100 nF | 32.987 | 61 | 2239 | met |
-| slow_cold_code1_minus3 | slow_cold | 1 | -3 | 5 kOhm, 100 nF | 30.003 | 1 | 1669 | met |
-| slow_cold_elec10k_code40_minus2 | slow_cold | 40 | -2 | 10 kOhm, 47 nF | 31.257 | 40 | 2082 | met |
-| fast_hot_code63_plus3 | fast_hot | 63 | +3 | 5 kOhm, 100 nF | 39.317 | 62 | 2270 | met |
-| fast_hot_code32_minus3 | fast_hot | 32 | -3 | 5 kOhm, 100 nF | 37.472 | 32 | 2056 | met |
+| code1_minus3 | tt | 1 | -3 | 5 kOhm, 100 nF | 33.010 | 1 | 2240 | met |
+| code2_plus2 | tt | 2 | +2 | 5 kOhm, 100 nF | 31.104 | 2 | 2373 | met |
+| code8_minus1 | tt | 8 | -1 | 5 kOhm, 100 nF | 30.588 | 8 | 2814 | met |
+| code31_plus3 | tt | 31 | +3 | 5 kOhm, 100 nF | 33.738 | 30 | 3002 | met |
+| code32_minus3 | tt | 32 | -3 | 5 kOhm, 100 nF | 35.314 | 32 | 2831 | met |
+| code47_minus2 | tt | 47 | -2 | 5 kOhm, 100 nF | 31.657 | 47 | 2902 | met |
+| code63_plus3 | tt | 63 | +3 | 5 kOhm, 100 nF | 34.463 | 62 | 3123 | met |
+| code63_minus3 | tt | 63 | -3 | 5 kOhm, 100 nF | 34.632 | 63 | 2970 | met |
+| elec10k_code40_minus2 | tt | 40 | -2 | 10 kOhm, 47 nF | 34.883 | 40 | 2918 | met |
+| elec10k_code8_plus2 | tt | 8 | +2 | 10 kOhm, 47 nF | 32.230 | 8 | 2715 | met |
+| ss_cold_high | ss_cold_high | 62 | +1 | 5 kOhm, 100 nF | 33.148 | 61 | 2938 | met |
+| ff_hot_low | ff_hot_low | 62 | +1 | 5 kOhm, 100 nF | 27.733 | 61 | 2712 | met |
+| ss_passives_bcs | ss_passives_bcs | 62 | +1 | 5 kOhm, 100 nF | 27.916 | 61 | 2692 | met |
+| ff_passives_wcs | ff_passives_wcs | 62 | +1 | 5 kOhm, 100 nF | 32.987 | 61 | 2736 | met |
+| slow_cold_code1_minus3 | slow_cold | 1 | -3 | 5 kOhm, 100 nF | 30.003 | 1 | 2029 | met |
+| slow_cold_elec10k_code40_minus2 | slow_cold | 40 | -2 | 10 kOhm, 47 nF | 31.257 | 40 | 2661 | met |
+| fast_hot_code63_plus3 | fast_hot | 63 | +3 | 5 kOhm, 100 nF | 39.317 | 62 | 2727 | met |
+| fast_hot_code32_minus3 | fast_hot | 32 | -3 | 5 kOhm, 100 nF | 37.472 | 32 | 2513 | met |
 
-Of 18 cases, 17 ran through, 17 are within 50 mV and 17 within 40 mV. The
-worst is fast_hot_code63_plus3 at fast_hot, with 39.317 mV. Cases that
-failed: elec10k_code8_plus2.
+Of 18 cases, 18 ran through, 18 are within 50 mV and 18 within 40 mV. The
+worst is fast_hot_code63_plus3 at fast_hot, with 39.317 mV. Every case was
+met.
