@@ -8,8 +8,8 @@ import hashlib
 import io
 import json
 import math
-import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -1466,9 +1466,12 @@ class Datasheet:
             picture = self.root / "doc" / f"{config}_layout.png"
             if not picture.is_file():
                 raise DatasheetError(f"{picture}: no such picture (make picture draws it)")
-            relative = os.path.relpath(picture.resolve(), self.out.resolve())
+            # The datasheet links its pictures beside itself, as in doc/
+            beside = self.out / picture.name
+            if beside.resolve() != picture.resolve():
+                shutil.copyfile(picture, beside)
             text.append(f"\nThe {name.lower()} array is drawn in the next picture.\n")
-            text.append(f".. figure:: {relative}\n   :width: 280px\n\n   {name} DAC array, "
+            text.append(f".. figure:: {picture.name}\n   :width: 280px\n\n   {name} DAC array, "
                         "drawn from the GDS of ``make layout``.\n")
         return "\n".join(text)
 

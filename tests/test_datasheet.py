@@ -805,3 +805,12 @@ def test_linearity_plot_titles_each_side(drawn, tmp_path):
     assert largest["sink INL (LSB)"] > 0.4
     assert largest["source INL (LSB)"] < 0.1
 
+
+
+def test_layout_pictures_beside_the_datasheet(copy):
+    assert generate(copy) == 0
+    text = rendered(copy)
+    for config in ("sink_array", "source_array"):
+        assert f".. figure:: {config}_layout.png\n" in text
+        assert (copy / "out" / f"{config}_layout.png").read_bytes() == \
+            (copy / "root" / "doc" / f"{config}_layout.png").read_bytes()
