@@ -108,7 +108,7 @@ after 330 us. Both must be zero apart from leakage.
 ==========
 
 Every figure in this section comes from the sign-off run of ``.ci/run``
-(``signoff run signoff/stimdriver.toml``) on a clean clone of commit 1dc1b27
+(``signoff run signoff/stimdriver.toml``) on a clean clone of commit 3e40a0b
 (2026-12-25), which ended SIGNOFF PASS, on both extracted arrays and the
 schematic of every other block, at the corners that each row names. The
 figures that no row judges are read from the same runs' logs.

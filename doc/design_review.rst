@@ -390,7 +390,7 @@ signoff/pending.
        note 20).
      - ``signoff run signoff/source_array.toml``, row
        fullscale_anodic_drawn on the extracted array, in the run of .ci/run
-       on a clean clone of commit 1dc1b27, which ended SIGNOFF PASS for
+       on a clean clone of commit 3e40a0b, which ended SIGNOFF PASS for
        every configuration: 0.130 % (tt), 0.068 % (slow_cold) and 0.300 %
        (fast_hot) against 3 %, DRC clean, LVS match, and the layout fault
        balance_drain_on_d0 caught by LVS. The channel's rows on both

@@ -79,7 +79,7 @@ this. The bench prints both charges side by side (design review, R7).
 =========================
 
 The following table gives the model bench at each corner in the sign-off run
-of .ci/run on a clean clone of commit 1dc1b27 (2026-12-25), which ended
+of .ci/run on a clean clone of commit 3e40a0b (2026-12-25), which ended
 SIGNOFF PASS (``signoff run signoff/stimdriver.toml``, bench model). The
 characterised figures come from both arrays extracted and every other block as
 schematic. The residual is the model's own (60 cycles, cathodic 62, trim
@@ -94,22 +94,22 @@ Source LSB current (uA)                    2.0027      2.0011      2.0063
 Source current at code 63 (uA)             126.16      126.09      126.38
 Sink compliance (ppm/V)                    70.1        7.9         363.1
 Source compliance (ppm/V)                  0.72        0.13        5.05
-Sink t_ramp (ns)                           6.01        6.30        5.88
-Source t_ramp (ns)                         6.56        6.73        6.55
-Sink t_delay (ns)                          -7.62       -5.27       -18.55
-Source t_delay (ns)                        -5.08       -3.64       -2.33
+Sink t_ramp (ns)                           6.01        6.28        5.86
+Source t_ramp (ns)                         6.56        6.73        6.56
+Sink t_delay (ns)                          -7.81       -5.37       -19.68
+Source t_delay (ns)                        -5.17       -3.80       -2.43
 Upper threshold (mV from vdd/2)            +29.987     +27.244     +32.713
 Lower threshold (mV from vdd/2)            -29.995     -27.268     -32.723
 Cathodic charge, transistors (nC)          6.1978      6.1984      6.1964
-Cathodic charge, model minus transistors   -0.012 pC   -0.001 pC   -0.001 pC
+Cathodic charge, model minus transistors   +0.077 pC   -0.012 pC   -0.296 pC
 Anodic charge, transistors (nC)            6.3088      6.3047      6.3192
-Anodic charge, model minus transistors     -0.051 pC   -0.033 pC   -0.002 pC
-Model residual, largest (mV)               31.18       27.68       33.43
-Model residual after 60 cycles (mV)        2.50        5.70        9.57
+Anodic charge, model minus transistors     -0.029 pC   -0.049 pC   +0.002 pC
+Model residual, largest (mV)               31.18       27.69       33.42
+Model residual after 60 cycles (mV)        2.48        5.71        9.59
 ========================================== =========== =========== ===========
 
 At each corner the calibrated model carries the transistors' phase charge to
-within 0.06 pC, against about 100 pC an LSB. Both delays are negative, so
+within 0.3 pC, against about 100 pC an LSB. Both delays are negative, so
 each phase carries a little more charge than its DC current for 50 us, mostly
 from the phase-start overshoot. The model's largest residual lies within
 0.03 mV of the transistors' residual row at each corner (31.15, 27.68 and
@@ -138,23 +138,24 @@ least distance from a threshold is 0.122 mV (cycle 27). Every other start gave
 drifts through a threshold at 0.1 mV a cycle. Both runs therefore start from
 0 mV, which is also the start of the residual row.
 
-The agreement bench at tt, in the same sign-off run of 1dc1b27 (both arrays
+The agreement bench at tt, in the same sign-off run of 3e40a0b (both arrays
 extracted, other blocks schematic), gave the figures in the following table.
 
 ================================================ ============
 Figure                                           Value
 ================================================ ============
 Largest residual difference, model minus
-transistors, over the 60 cycle ends              0.058 mV
+transistors, over the 60 cycle ends              0.041 mV
 Largest residual, transistors                    31.154 mV
-Largest residual, model                          31.180 mV
+Largest residual, model                          31.182 mV
 Least distance of a transistor residual from
 either threshold                                 0.049 mV
 Decisions with a model error not below it        0
 ================================================ ============
 
 The bench's CPU time was not taken in that run. Run alone on 2026-12-25 in a
-clone of commit 1556d76 it gave the same figures in 3066 s of CPU.
+clone of commit 1556d76, before the logic outputs carried 100 fF each, it
+took 3066 s of CPU.
 
 With only the sink array drawn (the run of 2026-12-24), the model's error
 stayed below 8.4 uV over the 60 cycles, and 5.6 uV at the closest decision
