@@ -642,9 +642,11 @@ cases through on 2026-12-25, nine at once, elec10k_code8_plus2 with
 32.230 mV, and every case gave the same largest residual to 0.001 mV as the
 sweep without it. Its CPU per case was 18 to 29 % above that sweep's. The
 channel bench, run with and without the load side by side on an otherwise
-idle machine, took 99.9 and 100.3 s of CPU, so the load did not show a cost
-in two cycles. The clean-clone run of .ci/run with the load took 690 CPU
-minutes, against 619 without it earlier that day, so over 60 cycles the load
-appears to cost CPU, and where that goes has not been profiled. ``make crossings``
+idle machine, took 99.9 and 100.3 s of CPU, and the residual bench cut to
+ten cycles, run the same way, took 357 and 350 s with 12219 and 11859 time
+points. The load therefore costs about 2 % of a cycle run. The clean-clone
+run of .ci/run with the load took 690 CPU minutes, against 619 without it
+earlier that day, and the rest of that difference, like the rest of the
+sweep's, was not traced. ``make crossings``
 ran its 40 runs with the load, each with exit 0 and every row met.
 ``make residual-mismatch`` has not been rerun with it.

@@ -110,8 +110,10 @@ The run of `.ci/run` on a clean clone of 3e40a0b, with an empty HOME and
 nothing else running, took 103.6 minutes of wall time and 690 minutes of CPU
 time (timed with `/usr/bin/time`), against the 30 minutes aimed at. The same
 circuits without the 100 fF logic output loads had taken 92.9 minutes and
-619 CPU minutes earlier that day, and the cycle sweep's runs took 18 to 29 %
-more CPU with the loads than without them (doc/failures.rst, note 29). The
+619 CPU minutes earlier that day. Ten cycles of the residual bench, run with
+and without the loads side by side on an idle machine, took 357 and 350 s of
+CPU, so the loads account for about 2 % and the rest was not traced
+(doc/failures.rst, note 29). The
 earlier run of bad1dc3 took 117.7 minutes and 716 CPU
 minutes while sharing the machine and ended SIGNOFF FAIL. With only the sink
 array drawn, a run of 464bfeb took 37.5 minutes and 266 CPU minutes. The CI
