@@ -422,7 +422,7 @@ signoff/pending.
        a missing record outside a draft, and names its run by commit and the
        state of the tree, which outside a draft must be clean. Its fixed prose
        is in stimdriver/datasheet_text.rst.
-     - tests/test_datasheet.py, 69 tests. Each of the seven changes, and a
+     - tests/test_datasheet.py, 70 tests. Each of the seven changes, and a
        doubled value shown blank, a parameter missing at one corner shown as
        not run and a missing record dropped, was applied to a copy of the
        generator and failed at least one test, as did the sink and source

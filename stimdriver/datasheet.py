@@ -1469,6 +1469,10 @@ class Datasheet:
             # The datasheet links its pictures beside itself, as in doc/
             beside = self.out / picture.name
             if beside.resolve() != picture.resolve():
+                if beside.is_file() and beside.read_bytes() != picture.read_bytes():
+                    raise DatasheetError(f"{beside} differs from the run's {picture}; "
+                                         "it is left as it is, so write the datasheet "
+                                         "elsewhere or remove it")
                 shutil.copyfile(picture, beside)
             text.append(f"\nThe {name.lower()} array is drawn in the next picture.\n")
             text.append(f".. figure:: {picture.name}\n   :width: 280px\n\n   {name} DAC array, "

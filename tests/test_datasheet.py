@@ -814,3 +814,13 @@ def test_layout_pictures_beside_the_datasheet(copy):
         assert f".. figure:: {config}_layout.png\n" in text
         assert (copy / "out" / f"{config}_layout.png").read_bytes() == \
             (copy / "root" / "doc" / f"{config}_layout.png").read_bytes()
+
+
+def test_layout_picture_that_differs_is_kept(copy, capsys):
+    (copy / "out").mkdir()
+    kept = copy / "out" / "sink_array_layout.png"
+    kept.write_bytes(b"another picture")
+    assert generate(copy) != 0
+    assert "sink_array_layout.png differs from the run's" in capsys.readouterr().err
+    assert kept.read_bytes() == b"another picture"
+
