@@ -16,7 +16,7 @@ set xtrtol=7
 * 15 and 16). A rare stop at a clock edge, in the co-simulation, remains at
 * the default (note 16).
 save i(vmid)
-tran 1u 410u 0 1u
+tran 1u 420u 0 1u
 let i_elec = i(vmid)
 set wr_singlescale
 set wr_vecnames

@@ -90,9 +90,9 @@ banod  anod_code 0 v = (v(anod0) + 2*v(anod1) + 4*v(anod2) + 8*v(anod3)
 * d_cosim cannot roll Icarus back when ngspice rejects a step that has already
 * reached a clock event, and the run then fails. This source puts time-step
 * breakpoints 0.1 us before and exactly at each of the six clock edges of a
-* cycle at which the logic outputs switch (5, 10, 60, 65, 70 and 120 us in the
-* first cycle), so those edges are reached with short steps and never crossed
-* by one.
-vpace  pace 0 pwl 0 0 4.9u 0 5u 1 9.9u 0 10u 1 59.9u 0 60u 1 64.9u 0 65u 1
-+                 69.9u 0 70u 1 119.9u 0 120u 1 204.9u 0 r=4.9u
+* cycle at which the logic outputs switch (15, 20, 70, 75, 80 and 130 us in
+* the first cycle), so those edges are reached with short steps and never
+* crossed by one.
+vpace  pace 0 pwl 0 0 14.9u 0 15u 1 19.9u 0 20u 1 69.9u 0 70u 1 74.9u 0 75u 1
++                 79.9u 0 80u 1 129.9u 0 130u 1 214.9u 0 r=14.9u
 rpace  pace 0 1meg

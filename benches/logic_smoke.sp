@@ -16,9 +16,9 @@ Balance logic smoke test through d_cosim
 vlogic  logic_high 0 {dvdd}
 vrst    rst_drive  0 pwl(0 0 2u 0 2.01u {dvdd})
 vstim   stim_drive 0 pwl(0 0 3u 0 3.01u {dvdd})
-vhi     hi_drive   0 pwl(0 0 130u 0 130.01u {dvdd} 210u {dvdd} 210.01u 0)
-vlo     lo_drive   0 pwl(0 0 330u 0 330.01u {dvdd} 410u {dvdd} 410.01u 0)
-vcode   code_drive 0 pwl(0 0 300u 0 300.01u {dvdd})
+vhi     hi_drive   0 pwl(0 0 140u 0 140.01u {dvdd} 220u {dvdd} 220.01u 0)
+vlo     lo_drive   0 pwl(0 0 340u 0 340.01u {dvdd} 420u {dvdd} 420.01u 0)
+vcode   code_drive 0 pwl(0 0 310u 0 310.01u {dvdd})
 
 rrst    rst_drive  rst_n    1k
 rstim   stim_drive stim_en  1k
@@ -62,13 +62,13 @@ banod   anod_value  0 v = (v(anod0) + 2*v(anod1) + 4*v(anod2) + 8*v(anod3)
 .meas tran sink_rise2   when v(sink_on)='dvdd/2' rise=2
 .meas tran source_rise  when v(source_on)='dvdd/2' rise=1
 .meas tran source_fall  when v(source_on)='dvdd/2' fall=1
-.meas tran sink_read    find v(sink_code)   at=30u
-.meas tran source_read  find v(source_code) at=90u
-.meas tran anod_read    find v(anod_value)  at=100u
-.meas tran anod_hi_read find v(anod_value)  at=300u
-.meas tran top_read     find v(source_code) at=490u
-.meas tran extra_read   find v(extra_code)  at=490u
-.meas tran anod_lo_read find v(anod_value)  at=490u
+.meas tran sink_read    find v(sink_code)   at=40u
+.meas tran source_read  find v(source_code) at=100u
+.meas tran anod_read    find v(anod_value)  at=110u
+.meas tran anod_hi_read find v(anod_value)  at=310u
+.meas tran top_read     find v(source_code) at=500u
+.meas tran extra_read   find v(extra_code)  at=500u
+.meas tran anod_lo_read find v(anod_value)  at=500u
 
 .meas tran first_sink_on_us   param='sink_rise * 1e6'
 .meas tran cathodic_us        param='(sink_fall - sink_rise) * 1e6'
@@ -85,7 +85,7 @@ banod   anod_value  0 v = (v(anod0) + 2*v(anod1) + 4*v(anod2) + 8*v(anod3)
 
 .save v(sink_on) v(source_on) v(sink_code) v(source_code) v(extra_code) v(anod_value)
 
-.tran 100n 500u
+.tran 100n 510u
 
 .control
 set num_threads=1

@@ -5,17 +5,17 @@
 * The model bench runs this deck on the transistors and on the model, so it
 * probes no node inside the channel.
 
-.param code=62 trim=1 stim_stop=100u
+.param code=62 trim=1 stim_stop=110u
 .include channel_run.inc
 
 .control
 set num_threads=1
 set xtrtol=7
 save i(vmid) v(elec) v(mid)
-tran 1u 210u 0 1u
+tran 1u 220u 0 1u
 
 let reached = time[length(time) - 1]
-if reached < 210u - 1n
+if reached < 220u - 1n
   echo "Error: transient stopped at $&reached s"
   quit 1
 end

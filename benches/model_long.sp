@@ -12,10 +12,10 @@
 set num_threads=1
 set xtrtol=7
 save v(elec) v(mid) v(anod_code)
-tran 1u 400006u 0 1u
+tran 1u 400016u 0 1u
 
 let reached = time[length(time) - 1]
-if reached < 400006u - 1n
+if reached < 400016u - 1n
   echo "Error: transient stopped at $&reached s"
   quit 1
 end

@@ -16,13 +16,13 @@ set xtrtol=7
 * 15 and 16). The last stop at a clock edge, in the co-simulation, went with
 * the 100 fF wire load of each logic output (note 29).
 save v(elec) v(mid) v(anod_code)
-tran 1u 12006u 0 1u
+tran 1u 12016u 0 1u
 
 * Trim movement. hi and lo also toggle during every phase, when the electrode
 * sits 0.63 V away through its 5 kOhm, so only the code shows what the logic
 * took from them at the cycle ends.
-meas tran anod_code_start find v(anod_code) at=6u
-meas tran anod_code_end find v(anod_code) at=12004u
+meas tran anod_code_start find v(anod_code) at=16u
+meas tran anod_code_end find v(anod_code) at=12014u
 let trim_rise = anod_code_end - anod_code_start
 print trim_rise
 

@@ -32,9 +32,9 @@ abort       abort.sp           ``imbalance_pc``      under 100 pC        tt
 2. Quiescent current
 ====================
 
-The channel runs with its logic from a DC supply. The logic leaves reset at
+The channel runs with its logic from a DC supply. rst_n is released at
 2 us, and stim_en is pulsed from 3 us to 4 us, before the first clock edge at
-5 us, so no cycle ever starts. ``idd_ua`` is the vdd current averaged from
+5 us. No edge samples stim_en high, so no cycle ever starts. ``idd_ua`` is the vdd current averaged from
 100 us to 220 us of the transient, and it includes the 10 uA bench bias
 current because that source hangs from vdd. The current is taken from a
 transient and never from an operating point, since a failed operating point
@@ -91,11 +91,12 @@ at the instant when pok rises and every hold and clamp lets go.
 The channel runs with its logic at cathodic code 63 and trim start 0. Each
 cycle is 40 clocks of 5 us: clock 0 closes the sink bits, clocks 1 to 10 are
 the cathodic phase, clock 11 the interphase, clock 12 closes the source bits,
-clocks 13 to 22 are the anodic phase, and the rest is idle. The first clock
-edge is at 5 us. The second cycle starts at 205 us, and stim_en falls at
-256 us, in clock 10 of that cycle, the last cathodic clock. The logic must
-complete the cycle and then idle. The run lasts 610 us, which covers the
-slots where the third cycle's phases would run (410 us to 520 us).
+clocks 13 to 22 are the anodic phase, and the rest is idle. The first cycle
+starts at 15 us, the third clock edge after the release of rst_n. The second
+cycle starts at 215 us, and stim_en falls at 266 us, in clock 10 of that
+cycle, the last cathodic clock. The logic must complete the cycle and then
+idle. The run lasts 625 us and is read at 620 us, which covers the slots
+where the third cycle's phases would run (420 us to 530 us).
 
 ``imbalance_pc`` is the net charge into the electrode over the whole run,
 read from the change of the 100 nF capacitor voltage (1 mV is 100 pC). The

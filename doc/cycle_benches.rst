@@ -10,8 +10,10 @@ stimulation cycles of 200 us. Each deck includes benches/channel_run.inc,
 which places the channel on both extracted arrays and the schematic of
 every other block, the logic in d_cosim, the bench sources behind 1 kOhm, and
 the electrode (a resistor in series with a capacitor, returned to vdd/2). The
-logic's first clock edge is at 5 us, so cycle k starts at 5 us + 200 us (k - 1)
-and the window is taken at its end.
+bench releases rst_n at 2 us and raises stim_en at 3 us. Both pass two
+synchronising flops, so the first cycle starts at the third clock edge, at
+15 us, cycle k starts at 15 us + 200 us (k - 1), and the window is taken at
+its end.
 
 The benches that use it are listed in the next table.
 
@@ -19,11 +21,11 @@ The benches that use it are listed in the next table.
 Bench        Run                                                      Length
 ============ ======================================================== ==========
 channel      code 63, trim start 0, charge of the second cycle        2 cycles
-abort        code 63, stim_en falling at clock 10 of the second cycle 610 us
+abort        code 63, stim_en falling at clock 10 of the second cycle 625 us
 residual     code 62, trim start +1                                   60 cycles
 residual_top code 63, trim start +1                                   60 cycles
 residual_low code 62, trim start -3                                   60 cycles
-cycle_end    code 62, trim start +1, from start_mv, one decision      210 us
+cycle_end    code 62, trim start +1, from start_mv, one decision      220 us
 quiescent    stim_en low before the first clock                       220 us
 ============ ======================================================== ==========
 

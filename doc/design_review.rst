@@ -447,11 +447,14 @@ signoff/pending.
      - stim_en, cath_code, trim_start and the release of rst_n enter the
        logic with no synchroniser.
      - minor
-     - The port table states that ``stim_en``, ``cath_code`` and the release of
-       ``rst_n`` must be synchronous to ``clk``, ``trim_start`` steady from before
-       the release, and ``anod_code`` read on ``clk``. The synchronisers of
-       ``stim_en`` and the reset release are open.
-     - signoff/pending, input_synchronisers.
+     - Two-flop synchronisers on ``stim_en`` and on the release of ``rst_n``,
+       which still clears every flop at once. The first cycle starts at the
+       third clock edge after both, at 15 us in every bench that runs the
+       logic. The port table states that ``cath_code`` must be steady across
+       the edge that starts a cycle, ``trim_start`` steady from before the
+       release, and ``anod_code`` read on ``clk``.
+     - The logic bench's synchroniser cases, and every sign-off bench that runs
+       the logic.
    * - W8
      - The flow's derate figure passes only by rounding (0.9500007).
      - minor

@@ -7,8 +7,9 @@ Balance logic
 The balance logic (``rtl/balance_ctrl.sv``) sequences the biphasic cycle and
 holds the anodic code as the cathodic code plus a balance trim of at most
 ±3 LSB. It runs from the 200 kHz bench clock, and every flop has an
-asynchronous clear. Each output that reaches a level shifter is registered, so
-a phase decode cannot glitch.
+asynchronous clear. The release of the reset and the enable each pass a two-flop
+synchroniser. Each output that reaches a level shifter is registered, so a
+phase decode cannot glitch.
 
 At the end of each cycle the logic reads the window comparator through two-flop
 synchronisers and moves the trim one LSB against the residual. A take-back rule
@@ -24,11 +25,12 @@ The ports are listed in the following table.
 Port                         Dir   Function
 ============================ ===== ==========================================================
 ``clk``                      in    200 kHz clock (5 us)
-``rst_n``                    in    Asynchronous reset, active low, released synchronous to ``clk``
-``stim_en``                  in    Stimulation enable, looked at only between cycles, synchronous
-                                   to ``clk``
-``cath_code[5:0]``           in    Cathodic amplitude, taken at the start of each cycle, synchronous
-                                   to ``clk``
+``rst_n``                    in    Asynchronous reset, active low, acting at once when asserted.
+                                   Its release is synchronised by two flops
+``stim_en``                  in    Stimulation enable, asynchronous, synchronised by two flops and
+                                   looked at only between cycles
+``cath_code[5:0]``           in    Cathodic amplitude, taken without a synchroniser at the start of
+                                   each cycle, held steady across the clock edge that starts it
 ``trim_start[2:0]``          in    Signed trim loaded at reset, -3 to +3 (-4 loads as -3), held
                                    steady from before the release of ``rst_n``
 ``hi``, ``lo``               in    Window comparator outputs, asynchronous
@@ -70,25 +72,30 @@ collapses when the phase starts. No current reaches the electrode in clocks 11
 and 12, which makes the interphase 10 us. At the end of each phase the bits and
 the ``on`` line fall on the same edge.
 
-A cycle starts on a rising edge at which ``stim_en`` is high and the logic is
-idle or at the end of clock 39. ``cath_code`` is registered on that edge and
-holds for the whole cycle. A cycle that has started always completes with both
-phases, whatever ``stim_en`` does meanwhile. While ``stim_en`` is low between
-cycles the counter idles and the trim is frozen. The update at the end of the
-last completed cycle still applies. In idle every bit and ``on`` line is 0
-whatever ``cath_code`` holds, because units left dumping would draw up to
-126 uA from the supply.
+``stim_en`` passes two flops before the counter sees it, so each rising edge
+acts on the level that ``stim_en`` had at the rising edge two clocks earlier. A
+cycle starts on a rising edge at which this synchronised enable is high and the
+logic is idle or at the end of clock 39. ``cath_code`` is registered on that
+edge and holds for the whole cycle. A cycle that has started always completes
+with both phases, whatever ``stim_en`` does meanwhile. A low or high pulse of
+``stim_en`` that no rising edge samples is not seen, and a high pulse that one
+rising edge samples while the counter idles starts one cycle. While
+``stim_en`` is low between cycles the counter idles and the trim is frozen.
+The update at the end of the last completed cycle still applies. In idle every
+bit and ``on`` line is 0 whatever ``cath_code`` holds, because units left
+dumping would draw up to 126 uA from the supply.
 
-Asserting ``rst_n`` turns every phase output off at once, puts the counter in
-idle and clears the synchronisers. The trim then reads ``trim_start``, which
-must be held steady until the first rising clock edge after ``rst_n`` is
-released, when it is stored. ``anod_code`` reads the clamped start trim until
-the first cycle registers a cathodic code.
+Asserting ``rst_n`` turns every phase output off at once, without waiting for
+a clock edge, puts the counter in idle and clears all the synchronisers. Its
+release passes two flops, so the counter and the trim leave reset on the second
+rising edge after it and act from the third. The trim reads ``trim_start``
+until that third edge, when it is stored. ``anod_code`` reads the clamped start
+trim until the first cycle registers a cathodic code.
 
-The logic has no synchroniser of its own on ``stim_en`` or on the release of
-``rst_n``, so both must come from flops on ``clk`` in the host's logic, as must
-``cath_code``. A change of one of them within the setup or hold window of a
-clock edge can start a cycle or leave reset in some flops and not in others.
+The first cycle therefore starts, with its sink pre-phase, at the third rising
+edge after the release of ``rst_n`` and the rise of ``stim_en``, whichever
+comes later. After a pause in which the counter has gone idle, the next cycle
+likewise starts at the third rising edge after ``stim_en`` returns.
 
 4. Balance trim
 ---------------
@@ -182,8 +189,8 @@ when any check fails.
 
 The results in the following table come from ``python3
 tests/logic/run_bench.py``, the command of the logic bench, on the RTL with the
-behavioural electrode model, not from transistors. The run made 8,298,833
-checks in 89 cases with 0 failures. The same testbench run on the logic before
+behavioural electrode model, not from transistors. The run made 8,320,583
+checks in 104 cases with 0 failures. The same testbench run on the logic before
 its trim was clamped failed 176 checks of the forced case.
 
 .. list-table::
@@ -212,6 +219,28 @@ its trim was clamped failed 176 checks of the forced case.
    * - Idle after reset, cathodic code 63, ``stim_en`` low, 160 clocks
      - 1
      - Pass, no output bit set, also checked between clock edges
+   * - ``rst_n`` released 0.1, 1.2 and 4.9 us after a rising edge with
+       ``stim_en`` high
+     - 3
+     - Pass, sink pre-phase at the third rising edge and no output bit set
+       before, also checked between clock edges
+   * - ``stim_en`` rising 1, 2 and 80 clocks after the release of ``rst_n``
+     - 3
+     - Pass, sink pre-phase at the third rising edge and no output bit set
+       before, also checked between clock edges
+   * - ``stim_en`` low for 3.8 us inside clocks 0, 20, 37, 38 and 39
+     - 5
+     - Pass, next cycle 40 clocks after the one before, both phases complete
+   * - ``stim_en`` high from idle for one clock, and for 400 ns across a
+       rising edge
+     - 2
+     - Pass, one complete cycle from the third rising edge, then no phase for
+       120 clocks
+   * - ``rst_n`` at clocks 5 and 16 with ``stim_en`` held high, trim start -2
+       before the reset and +3 or -1 in it
+     - 2
+     - Pass, outputs off at once, sink pre-phase at the third rising edge after
+       the release, trim from ``trim_start``
    * - Locked, cathodic 62, trim start +1, 60 cycles
      - 1
      - Pass, worst residual 31.0 mV
@@ -258,7 +287,7 @@ equal at all three.
 ====================== ========= =========================================
 Figure                 Value     Meaning
 ====================== ========= =========================================
-first_sink_on_us       10.0017   First ``sink_on`` edge (clock edge at 10 us)
+first_sink_on_us       20.002    First ``sink_on`` edge (clock edge at 20 us)
 cathodic_us            50        Width of ``sink_on``
 interphase_us          10        ``sink_on`` fall to ``source_on`` rise
 anodic_us              50        Width of ``source_on``
@@ -320,8 +349,10 @@ Setting               Value                                          Reason
 ~~~~~~~~~~~~~~~
 
 ``flow/constraint.sdc`` holds the constraints in the following table. The
-codes, the enable and the reset release are quasi-static, and ``hi`` and
-``lo`` are asynchronous and enter only the first synchroniser stage.
+codes are quasi-static. ``stim_en`` and ``rst_n`` are asynchronous and reach
+only their synchroniser flops, and they keep the input delay of the codes,
+which bounds their wires. ``hi`` and ``lo`` are asynchronous too and enter
+only the first synchroniser stage.
 
 ========================================== ==============================================
 Item                                       Constraint
@@ -340,7 +371,8 @@ Outputs                                    Output delay 0 to 1000 ns, 10 fF load
 ~~~~~~~~~~~
 
 The figures in the following table were printed by ``bash flow/run_flow.sh``,
-the command of the flow bench, on the logic with its saturating trim.
+the command of the flow bench, on the logic with its saturating trim and its
+reset and enable synchronisers.
 The next run of .ci/run repeats them. They come from the routed layout,
 timed with the parasitics that the flow extracts with OpenRCX. The flow's own
 reports give only the worst corner of each check, so ``flow/read_back.tcl``
@@ -355,19 +387,20 @@ Figure                 Value      Limit          Meaning
 ====================== ========== ============== ==========================================
 route_violations       0          at most 0      Detailed-route violations
 derate_pct             5.0999     at least 5     On-chip variation derate as applied
-setup_slack_slow_ns    9.7184     at least 0     Worst setup slack, slow corner
-hold_slack_slow_ns     0.3262     at least 0     Worst hold slack, slow corner
-setup_slack_fast_ns    9.8866     at least 0     Worst setup slack, fast corner
-hold_slack_fast_ns     0.1005     at least 0     Worst hold slack, fast corner
-cell_count             420                       Standard cells, fillers excluded
-area_um2               5688.1                    Area of those cells in um²
+setup_slack_slow_ns    9.7163     at least 0     Worst setup slack, slow corner
+hold_slack_slow_ns     0.3755     at least 0     Worst hold slack, slow corner
+setup_slack_fast_ns    9.8861     at least 0     Worst setup slack, fast corner
+hold_slack_fast_ns     0.1076     at least 0     Worst hold slack, fast corner
+cell_count             392                       Standard cells, fillers excluded
+area_um2               5584.7                    Area of those cells in um²
 ====================== ========== ============== ==========================================
 
 The worst setup slack at both corners is on ``hi`` and ``lo`` against their
 10 ns bound, and every other path has microseconds to spare. The worst hold
 slack at both corners is from ``trim_start`` to its register, after the flow's
 hold repair, because the inputs take no credit at hold.
-The 420 cells are 42 flip-flops, 263 logic gates, 16 inverters, 15 clock-tree
-cells and 84 buffers of the flow's own repair. The die is 26,839 um². The run
-took 185 s of CPU (173 s user, 12 s system) and 228 s of wall time, measured
-with the shell's ``time`` while simulations shared the cores.
+The 392 cells are 46 flip-flops, 249 logic gates, 18 inverters, 11 clock-tree
+cells and 68 buffers of the flow's own repair. The die is 26,945 um² (164.15 um square). The run
+took 136 s of CPU (user) and 147 s of wall time in ``signoff sim
+signoff/stimdriver.toml flow``, measured with ``/usr/bin/time`` while
+simulations shared the cores.

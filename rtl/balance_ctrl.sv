@@ -40,14 +40,41 @@ module balance_ctrl (
   localparam logic signed [3:0] BACK_MIN       = -4'sd3;
 
   // ----------------------------------------------------------------------------
+  // Reset and enable synchronisers
+  // ----------------------------------------------------------------------------
+
+  // rst_n clears every flop at once, asynchronously, and its release reaches
+  // the state two clock edges later, on a clock edge, so no flop sees the
+  // release inside its recovery window. stim_en may come from another clock
+  // domain and passes two flops of its own. The first cycle therefore starts
+  // at the third rising edge after rst_n and stim_en have both risen.
+  logic [1:0] rst_sync;
+  logic       rst_core_n;         // rst_n, released on a clock edge
+  logic [1:0] stim_sync;
+  logic       stim_run;           // stim_en, synchronised
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_sync  <= 2'b00;
+      stim_sync <= 2'b00;
+    end else begin
+      rst_sync  <= {rst_sync[0], 1'b1};
+      stim_sync <= {stim_sync[0], stim_en};
+    end
+  end
+
+  assign rst_core_n = rst_sync[1];
+  assign stim_run   = stim_sync[1];
+
+  // ----------------------------------------------------------------------------
   // Comparator synchronisers
   // ----------------------------------------------------------------------------
 
   logic [1:0] hi_sync;
   logic [1:0] lo_sync;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
       hi_sync <= 2'b00;
       lo_sync <= 2'b00;
     end else begin
@@ -80,7 +107,7 @@ module balance_ctrl (
 
   // stim_en is looked at only between cycles, so a started cycle always completes
   assign cycle_end   = running && (count == CYCLE_LAST);
-  assign cycle_start = (!running || cycle_end) && stim_en;
+  assign cycle_start = (!running || cycle_end) && stim_run;
 
   always_comb begin
     next_running  = running;
@@ -114,8 +141,8 @@ module balance_ctrl (
   logic signed [2:0] next_trim;
   logic signed [3:0] next_excursion;
 
-  // Until the first clock after reset the trim reads straight from trim_start,
-  // which keeps every flop a plain asynchronous-clear flop.
+  // Until the first edge after the core leaves reset the trim reads straight
+  // from trim_start, which keeps every flop a plain asynchronous-clear flop.
   // A trim of -4 (trim_start, or an upset of the register) reads as -3, so no
   // step can wrap round the 3-bit range.
   assign trim_read   = trim_loaded ? trim_held : $signed(trim_start);
@@ -153,8 +180,8 @@ module balance_ctrl (
   // State registers
   // ----------------------------------------------------------------------------
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
       running     <= 1'b0;
       count       <= 6'd0;
       cathodic    <= 6'd0;
@@ -188,8 +215,8 @@ module balance_ctrl (
                             && (next_cathodic != 6'd0);
   assign anodic_next      = source_bits_next && (next_count >= ANODIC_FIRST);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
       sink_on      <= 1'b0;
       sink_bits    <= 6'd0;
       source_on    <= 1'b0;

@@ -134,7 +134,7 @@ cases = [line.split() for line in sys.argv[6:]]
 
 LIMIT_MV   = 50.0
 STRETCH_MV = 40.0
-FIRST_S    = 4.5e-6
+FIRST_S    = 14.5e-6
 PERIOD_S   = 200e-6
 CODE_TOP   = 66
 ERROR      = re.compile(r"Timestep too small|simulation\(s\) aborted|time reversal"

@@ -21,10 +21,10 @@ ROOT = Path.cwd()
 LOGIC = Path("build/rtl/balance_shell.vvp")
 
 PERIOD        = 200e-6
-CYCLE_START   = 5e-6
-FIRST_SAMPLE  = 4.5e-6
+CYCLE_START   = 15e-6
+FIRST_SAMPLE  = 14.5e-6
 PHASE         = 50e-6
-PHASE_SAMPLES = (8e-6, 64e-6, 124e-6)
+PHASE_SAMPLES = (18e-6, 74e-6, 134e-6)
 ELECTRODE_C   = 100e-9
 COMPLIANCE_V  = ("0.5", "1.1", "1.7", "vdd-0.7")
 KIT_OSDI      = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")

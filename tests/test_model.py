@@ -126,7 +126,7 @@ def test_compliance_slope_is_relative_to_the_nominal_current():
 
 
 def test_phase_steps_reads_the_electrode_between_phases():
-    t = np.array([0, 10, 60, 70, 120, 200]) * 1e-6
+    t = np.array([0, 20, 70, 80, 130, 210]) * 1e-6
     v_mid = np.full(t.size, 1.65)
     v_elec = 1.65 + np.array([0.0, 0.0, -0.062, -0.062, 0.001, 0.001])
     steps = phase_steps(t, v_elec, v_mid)
@@ -159,8 +159,8 @@ def test_long_figures_judge_from_the_first_cycle_inside():
 
 def test_schedule_steps_each_bit_at_its_cycle():
     lines = schedule_lines([(0, 63), (400, 3)])
-    assert lines[0] == "vcath0 cath0_drive 0 pwl(0 {1*dvdd} 0.079955 {1*dvdd} 0.0799550005 {1*dvdd})"
-    assert lines[2].endswith("0.079955 {1*dvdd} 0.0799550005 {0*dvdd})")
+    assert lines[0] == "vcath0 cath0_drive 0 pwl(0 {1*dvdd} 0.079965 {1*dvdd} 0.0799650005 {1*dvdd})"
+    assert lines[2].endswith("0.079965 {1*dvdd} 0.0799650005 {0*dvdd})")
     deck = "\n".join(["* t", *[f"vcath{bit} cath{bit}_drive 0 1" for bit in range(6)]])
     assert "pwl" in step_codes(deck, [(0, 63), (400, 3)])
     with pytest.raises(ModelError, match="found 5"):

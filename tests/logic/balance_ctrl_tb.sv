@@ -115,7 +115,10 @@ module balance_ctrl_tb;
   int       ref_count     = 0;
   int       ref_cath      = 0;
   int       ref_trim      = 0;
+  bit       ref_loaded    = 1'b0;
   int       ref_excursion = 0;
+  bit [1:0] ref_rst_sync  = 2'b00;
+  bit [1:0] ref_stim_sync = 2'b00;
   bit [1:0] ref_hi_sync   = 2'b00;
   bit [1:0] ref_lo_sync   = 2'b00;
 
@@ -134,17 +137,21 @@ module balance_ctrl_tb;
     ref_count     = 0;
     ref_cath      = 0;
     ref_excursion = 0;
+    ref_rst_sync  = 2'b00;
+    ref_stim_sync = 2'b00;
     ref_hi_sync   = 2'b00;
     ref_lo_sync   = 2'b00;
+    ref_loaded    = 1'b0;
     ref_trim      = start_trim(trim_start);
   end
 
-  always @(trim_start) if (!rst_n) ref_trim = start_trim(trim_start);
+  always @(trim_start) if (!ref_loaded) ref_trim = start_trim(trim_start);
 
-  always @(posedge clk) if (rst_n) begin
+  task automatic core_edge(input bit run);
     bit high, low;
     int sum;
 
+    ref_loaded  = 1'b1;
     high        = ref_hi_sync[1];
     low         = ref_lo_sync[1];
     ref_hi_sync = {ref_hi_sync[0], hi};
@@ -165,12 +172,24 @@ module balance_ctrl_tb;
     end
 
     if (!ref_running || ref_count == CYCLE - 1) begin
-      ref_running = stim_en;
+      ref_running = run;
       ref_count   = 0;
-      if (stim_en) ref_cath = cath_code;
+      if (run) ref_cath = cath_code;
     end else begin
       ref_count++;
     end
+  endtask
+
+  // The core leaves reset on the second edge after the release of rst_n, and
+  // each edge acts on stim_en as it was two edges before.
+  always @(posedge clk) if (rst_n) begin
+    bit released, run;
+
+    released      = ref_rst_sync[1];
+    run           = ref_stim_sync[1];
+    ref_rst_sync  = {ref_rst_sync[0], 1'b1};
+    ref_stim_sync = {ref_stim_sync[0], stim_en};
+    if (released) core_edge(run);
   end
 
   // ----------------------------------------------------------------------------
@@ -564,6 +583,187 @@ module balance_ctrl_tb;
   endtask
 
   // ----------------------------------------------------------------------------
+  // Reset and enable synchronisers
+  // ----------------------------------------------------------------------------
+
+  function automatic bit phase_outputs_off();
+    return {sink_on, sink_bits, source_on, source_bits, source_extra} === '0;
+  endfunction
+
+  // Called between two rising edges, just after the input change. The edges
+  // are counted here, not taken from the reference model, because the model's
+  // own timing is under test. An armed idle watch ends 1 ns before the third
+  // edge.
+  task automatic start_at_third_edge(input int code, input string cause);
+    for (int edge_index = 1; edge_index <= 2; edge_index++) begin
+      next_clock();
+      `CHECK(phase_outputs_off(), $sformatf("phase output set at rising edge %0d after %s", edge_index,
+                                            cause));
+    end
+    #(2.0 * HALF_PERIOD - INPUT_DELAY - 1.0);
+    idle_watch = 1'b0;
+
+    next_clock();
+    `CHECK(sink_bits === 6'(code) && sink_on === 1'b0 && source_bits === 6'd0 && source_on === 1'b0,
+          $sformatf("no sink pre-phase at the third rising edge after %s", cause));
+    `CHECK(ref_running && ref_count == 0, "reference model out of step with the third rising edge");
+    next_clock();
+    `CHECK(sink_bits === 6'(code) && sink_on === 1'b1, "cathodic phase did not follow the pre-phase");
+  endtask
+
+  task automatic release_with_enable(input realtime after_edge);
+    int sink_before;
+
+    begin_case($sformatf("release_%0.0fns_after_edge", after_edge));
+    electrode(0.0, 0.0, 0.0, 30.0, 0.0, 0.0);
+    @(posedge clk);
+    #(INPUT_DELAY);
+    rst_n      = 1'b0;
+    trim_start = 3'd0;
+    stim_en    = 1'b1;
+    cath_code  = 6'd40;
+    hi         = 1'b0;
+    lo         = 1'b0;
+    residual   = 0.0;
+    #1;
+    idle_watch = 1'b1;
+
+    @(posedge clk);
+    #(after_edge);
+    rst_n = 1'b1;
+    start_at_third_edge(40, "the release of rst_n");
+    sink_before = sink_clocks;
+    run_cycles(2);
+    `CHECK(sink_clocks - sink_before == 20, $sformatf("%0d cathodic clocks in two cycles",
+                                                    sink_clocks - sink_before));
+    stim_en = 1'b0;
+    end_case("sink pre-phase at the third rising edge");
+  endtask
+
+  task automatic enable_after_reset(input int idle_clocks);
+    begin_case($sformatf("stim_en_%0d_clocks_after_release", idle_clocks));
+    electrode(0.0, 0.0, 0.0, 30.0, 0.0, 0.0);
+    stim_en   = 1'b0;
+    cath_code = 6'd40;
+    residual  = 0.0;
+    apply_reset(0);
+    idle_watch = 1'b1;
+    repeat (idle_clocks) @(posedge clk);
+    #2000;
+    stim_en = 1'b1;
+    start_at_third_edge(40, "the rise of stim_en");
+    run_cycles(1);
+    stim_en = 1'b0;
+    end_case("sink pre-phase at the third rising edge");
+  endtask
+
+  // stim_en is low for 3.8 us inside clock k, so no edge samples it low.
+  task automatic stim_en_dip(input int k);
+    int edges;
+    int sink_before, source_before;
+
+    begin_case($sformatf("stim_en_dip_inside_clock_%0d", k));
+    electrode(0.0, 0.0, 0.0, 30.0, 0.0, 0.0);
+    start(40, 0, 0.0);
+    run_cycles(2);
+    at_clock(k);
+    stim_en = 1'b0;
+    #3800;
+    stim_en = 1'b1;
+
+    // next sink pre-phase, counted in rising edges
+    edges = 0;
+    do begin
+      next_clock();
+      edges++;
+    end while (!(sink_bits === 6'd40 && sink_on === 1'b0) && edges < 2 * CYCLE);
+    `CHECK(edges == CYCLE - k, $sformatf("next cycle %0d edges after clock %0d", edges, k));
+
+    sink_before   = sink_clocks;
+    source_before = source_clocks;
+    run_cycles(2);
+    `CHECK(sink_clocks - sink_before == 20 && source_clocks - source_before == 20,
+          $sformatf("%0d cathodic and %0d anodic clocks in two cycles", sink_clocks - sink_before,
+                    source_clocks - source_before));
+    stim_en = 1'b0;
+    end_case("train unchanged");
+  endtask
+
+  // stim_en rises lead ns before a rising edge and the pulse covers that edge
+  // only.
+  task automatic stim_en_pulse(input realtime lead, input realtime width);
+    int sink_before, source_before;
+
+    begin_case($sformatf("stim_en_pulse_%0.0fns", width));
+    electrode(0.0, 0.0, 0.0, 30.0, 0.0, 0.0);
+    stim_en   = 1'b0;
+    cath_code = 6'd40;
+    residual  = 0.0;
+    apply_reset(0);
+    repeat (2 * CYCLE) next_clock();
+    sink_before   = sink_clocks;
+    source_before = source_clocks;
+
+    idle_watch = 1'b1;
+    #(2.0 * HALF_PERIOD - INPUT_DELAY - lead);
+    stim_en = 1'b1;
+    fork
+      begin
+        #(width);
+        stim_en = 1'b0;
+      end
+    join_none
+    start_at_third_edge(40, "the rise of stim_en");
+
+    // the cycle runs out, then nothing for three cycles
+    repeat (CYCLE - 1) next_clock();
+    repeat (3 * CYCLE) begin
+      `CHECK(phase_outputs_off(), "a phase driven after the pulse cycle");
+      next_clock();
+    end
+    `CHECK(!ref_running, "counter still running after the pulse cycle");
+    `CHECK(sink_clocks - sink_before == 10 && source_clocks - source_before == 10,
+          $sformatf("%0d cathodic and %0d anodic clocks from one pulse", sink_clocks - sink_before,
+                    source_clocks - source_before));
+    end_case("one cycle");
+  endtask
+
+  // stim_en stays high through the reset, so the train restarts by itself.
+  task automatic reset_restart(input int k, input int trim_after);
+    int expect_anod;
+
+    begin_case($sformatf("reset_clock_%0d_restart_trim%+0d", k, trim_after));
+    electrode(0.0, 0.0, 0.0, 30.0, 0.0, 0.0);
+    start(40, -2, 0.0);
+    run_cycles(2);
+    at_clock(k);
+    `CHECK(sink_on === 1'b1 || source_on === 1'b1, $sformatf("no phase driven at clock %0d", k));
+    #317;
+    rst_n      = 1'b0;
+    trim_start = 3'(trim_after);
+    #1;
+    `CHECK(phase_outputs_off(), "outputs not off at once in reset");
+    `CHECK(int'(anod_code) == clamp_code(start_trim(3'(trim_after))),
+          $sformatf("anod_code %0d in reset", anod_code));
+    @(posedge clk);
+    #(INPUT_DELAY);
+    `CHECK(phase_outputs_off(), "a phase was driven in reset");
+
+    // release 2 us after a rising edge
+    @(posedge clk);
+    #2000;
+    rst_n = 1'b1;
+    start_at_third_edge(40, "the release of rst_n");
+    expect_anod = 40 + start_trim(3'(trim_after));
+    at_clock(ANODIC_PRE);
+    `CHECK(int'(anod_code) == expect_anod && source_bits === 6'(expect_anod),
+          $sformatf("anodic code %0d, source_bits %0d after reset", anod_code, source_bits));
+    run_cycles(2);
+    stim_en = 1'b0;
+    end_case($sformatf("anodic code %0d after reset", expect_anod));
+  endtask
+
+  // ----------------------------------------------------------------------------
   // Locked loop and lo assertion
   // ----------------------------------------------------------------------------
 
@@ -771,6 +971,21 @@ module balance_ctrl_tb;
     reset_in_phase(16, 3);
     reset_in_phase(3, -4);
     idle_after_reset();
+    release_with_enable(100.0);
+    release_with_enable(1200.0);
+    release_with_enable(4900.0);
+    enable_after_reset(1);
+    enable_after_reset(2);
+    enable_after_reset(80);
+    stim_en_dip(0);
+    stim_en_dip(20);
+    stim_en_dip(37);
+    stim_en_dip(38);
+    stim_en_dip(39);
+    stim_en_pulse(4000.0, 5000.0);
+    stim_en_pulse(200.0, 400.0);
+    reset_restart(5, 3);
+    reset_restart(16, -1);
 
     locked();
     low_start();
