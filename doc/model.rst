@@ -131,31 +131,41 @@ A decision that differs between model and transistors moves the residual by
 far more than the 5 mV allowed (design review, S4). The start residual was
 therefore chosen so that every decision clears its threshold by as much as the
 1.1 mV a cycle of the residual row allows. The model_starts bench of
-runs/model_runs.toml (``make model-starts``) ran the characterised model at tt
-from every start between -1.0 mV and +0.4 mV in 0.1 mV steps. At 0 mV the
-least distance from a threshold is 0.122 mV (cycle 27). Every other start gave
-0.092 mV or less, most of them below 0.03 mV, because their residual then
-drifts through a threshold at 0.1 mV a cycle. Both runs therefore start from
-0 mV, which is also the start of the residual row.
+runs/model_runs.toml (``make model-starts``) runs the characterised model at tt
+from every start between -1.0 mV and +0.4 mV in 0.1 mV steps. With only the
+sink array drawn (2026-12-24) it put the largest least distance from a
+threshold, 0.122 mV (cycle 27), at 0 mV, and the agreement bench starts its
+model and transistor runs there, as the residual row does.
 
-The agreement bench at tt, in the same sign-off run of 3e40a0b (both arrays
-extracted, other blocks schematic), gave the figures in the following table.
+On both extracted arrays with the input synchronisers (2026-12-25) the same
+bench gave 0.116 mV (cycle 27) from -0.1 mV, 0.109 mV (cycle 30) from
+-0.2 mV, 0.017 mV (cycle 27) from 0 mV and 0.052 mV or less from every other
+start. The agreement bench was then run at tt from 0 mV and from -0.1 mV, with
+the results in the following table. The transistors passed their closest
+decision, at cycle 27, 0.049 mV from a threshold from either start, so the
+model's margins no longer predict the transistors' there. The model's error at
+that decision was 0.032 mV from 0 mV and 0.072 mV from -0.1 mV, and the bench
+keeps its start of 0 mV.
 
-================================================ ============
-Figure                                           Value
-================================================ ============
+================================================ ============ ============
+Figure                                           From 0 mV    From -0.1 mV
+================================================ ============ ============
 Largest residual difference, model minus
-transistors, over the 60 cycle ends              0.041 mV
-Largest residual, transistors                    31.154 mV
-Largest residual, model                          31.182 mV
+transistors, over the 60 cycle ends              0.060 mV     0.098 mV
+Largest residual, transistors                    31.154 mV    31.154 mV
+Largest residual, model                          31.189 mV    31.084 mV
 Least distance of a transistor residual from
-either threshold                                 0.049 mV
-Decisions with a model error not below it        0
-================================================ ============
+either threshold                                 0.049 mV     0.049 mV
+Decisions with a model error not below it        0            1
+CPU time (user), other runs sharing the cores    2669 s       2728 s
+================================================ ============ ============
 
-The bench's CPU time was not taken in that run. Run alone on 2026-12-25 in a
-clone of commit 1556d76, before the logic outputs carried 100 fF each, it
-took 3066 s of CPU.
+Both runs were made with ``signoff sim signoff/stimdriver.toml agreement
+--corner tt`` on the same circuits, both arrays extracted and the other
+blocks schematic, the second with the bench's command set to
+``--start-mv -0.1`` for that run only. In the sign-off run of 3e40a0b, before the synchronisers, the bench
+gave a difference of 0.041 mV, the same least distance of 0.049 mV and no
+unclear decision.
 
 With only the sink array drawn (the run of 2026-12-24), the model's error
 stayed below 8.4 uV over the 60 cycles, and 5.6 uV at the closest decision
@@ -177,11 +187,14 @@ starts the residual at +63 mV and -63 mV. R2 runs code 63 with the source
 0.6 % weak. S2 steps the code from 63 to 3 and back with the source 3.9 % weak
 and the window at +-32.7 mV.
 
-The model ran through every case, and each kept its residual within 50 mV
-from the first cycle end inside +-30 mV on (doc/model_cycles.md). The worst
-was 37.4 mV, in the S2 case, and the seeded cases stayed within 35.7 mV. The
-two cases that start at +-63 mV entered the window by cycle 14. All 18 cases
-took 2682 s of CPU (user) with six runs at once, characterisation included.
+In the run of 2026-12-25, with the model characterised on both extracted
+arrays and the logic with its input synchronisers, the model ran through every
+case, and each kept its residual within 50 mV from the first cycle end inside
++-30 mV on (doc/model_cycles.md). The worst was 37.95 mV, in the S2 case, and
+the seeded cases stayed within 35.64 mV. The two cases that start at +-63 mV
+entered the window by cycle 14. All 18 cases took 2817 s of CPU (user) with six
+runs at once, characterisation included, while other simulations shared the
+cores.
 
 6. What the model leaves out
 ============================

@@ -34,6 +34,8 @@ FAILURES      = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\)
                            re.IGNORECASE | re.MULTILINE)
 PRINTED       = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\b",
                            re.MULTILINE)
+MAGIC_HEADER  = re.compile(r"^\* (\S+), extracted by Magic$", re.MULTILINE)
+SUBCIRCUIT    = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class ModelError(RuntimeError):
@@ -668,6 +670,24 @@ def bench_cycles(corner, record, seeds, jobs):
             "worst_settled_mv": max(settled) if settled else float("nan")}
 
 
+def netlist_words(netlist):
+    """Which cells of a run's netlist were extracted, in words."""
+    text = Path(netlist).read_text(errors="replace")
+    cells = SUBCIRCUIT.findall(text)
+    if not cells:
+        raise ModelError(f"{netlist}: no subcircuit")
+    extracted = [cell.replace("_", " ") for cell in MAGIC_HEADER.findall(text)]
+    if not extracted:
+        return "every block schematic"
+    if len(extracted) == len(cells):
+        return "every block extracted"
+    if len(extracted) == 2 and extracted[0].endswith(" array") and extracted[1].endswith(" array"):
+        named = "both arrays"
+    else:
+        named = " and ".join(extracted)
+    return f"{named} extracted, other blocks schematic"
+
+
 def write_cycles_record(path, corner, parameters, results):
     figures = figures_of(parameters)
     lines = [
@@ -680,8 +700,8 @@ def write_cycles_record(path, corner, parameters, results):
         f"for {LONG_CYCLES} cycles in each case below, on {date.today().isoformat()}, "
         "by `make model-cycles` (`signoff sim runs/model_runs.toml model_cycles "
         f"--corner {os.environ.get('SIGNOFF_CORNER', 'tt')}`). The model was "
-        "characterised at that corner by the model bench's own steps (sink array "
-        "extracted, other blocks schematic), and each case then changed only what "
+        "characterised at that corner by the model bench's own steps "
+        f"({netlist_words(corner.netlist)}), and each case then changed only what "
         "its row states. Every figure below comes from the model. The source gain "
         "error multiplies the characterised source currents. The window case sets "
         f"both thresholds to +-{WINDOW_WIDE} mV. A code step takes effect at the "

@@ -9,7 +9,7 @@ import pytest
 
 from stimdriver import model
 from stimdriver.model import (ModelError, bit_currents, build_deck, compliance_slope,
-                              decision_margins, drop_subckts, long_figures, phase_steps,
+                              decision_margins, drop_subckts, long_figures, netlist_words, phase_steps,
                               read_deck, rise_time, schedule_lines, set_params,
                               step_codes, swap_channel, write_params)
 
@@ -175,3 +175,19 @@ def test_write_params_needs_every_name(tmp_path):
     del values["offset_low"]
     with pytest.raises(ModelError, match="offset_low"):
         write_params(values, tmp_path / "other.param")
+
+
+def test_netlist_words_read_the_magic_headers(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    body = ["* The cells of bench model", "* sink_array, extracted by Magic",
+            ".subckt sink_array a b", ".ends", "* source_array, extracted by Magic",
+            ".subckt source_array a b", ".ends", ".subckt bias a b", ".ends"]
+    netlist.write_text("\n".join(body) + "\n")
+    assert netlist_words(netlist) == "both arrays extracted, other blocks schematic"
+    netlist.write_text("\n".join(body[:4] + body[7:]) + "\n")
+    assert netlist_words(netlist) == "sink array extracted, other blocks schematic"
+    netlist.write_text("\n".join(body[2:4] + body[7:]) + "\n")
+    assert netlist_words(netlist) == "every block schematic"
+    netlist.write_text("* nothing\n")
+    with pytest.raises(ModelError, match="no subcircuit"):
+        netlist_words(netlist)

@@ -156,20 +156,22 @@ line of bit 0) are each caught by LVS in the same run.
 Six recorded runs cover the corners, cases and mismatch that CI does not run. Each
 is a make target. Five write a generated record in doc/, failures too, and
 the datasheet lists those five. make model-starts prints its figures, which
-doc/model.rst gives in its section 4. The next table gives their results. make crossings,
-make peak-sweep and make cycle-sweep ran on both extracted arrays; make
-residual-mismatch ran on the extracted sink array with the source array
-schematic, and the two model runs on a model characterised from that same
-earlier netlist.
+doc/model.rst gives in its section 4. The next table gives their results.
+make crossings and the two model runs ran on both extracted arrays with the
+logic's input synchronisers. make peak-sweep runs no logic and ran on both
+extracted arrays. make cycle-sweep ran on both extracted arrays before the
+synchronisers moved the first cycle from 5 us to 15 us, and make
+residual-mismatch ran earlier still, on the extracted sink array with the
+source array schematic. Both are to be rerun.
 
 | run | make target | record | result |
 |---|---|---|---|
-| the shortest bench of each block (fullscale, compliance, stability, settling, settling_low, window, level, quiescent, powerup, channel) at ss, 0 C, 3.6 V; ff, 70 C, 3.0 V; and rppd and cap_cmim at bcs with ss MOS and at wcs with ff MOS | `make crossings` | doc/crossings.md | run of 2026-12-25 with the 100 fF logic output loads: all 40 runs exited 0 and every row was met (both arrays extracted, other blocks schematic); worst against its limit: source phase margin 67.5 deg (ff, 70 C, 3.0 V), sink peak at code 50 4.41 %, source peak at code 1 1.46 % (ff, 70 C, 3.0 V), charge error 0.197 % (ff MOS, wcs passives) |
+| the shortest bench of each block (fullscale, compliance, stability, settling, settling_low, window, level, quiescent, powerup, channel) at ss, 0 C, 3.6 V; ff, 70 C, 3.0 V; and rppd and cap_cmim at bcs with ss MOS and at wcs with ff MOS | `make crossings` | doc/crossings.md | run of 2026-12-25 with the 100 fF logic output loads and the input synchronisers: all 40 runs exited 0 and every row was met (both arrays extracted, other blocks schematic); worst against its limit: source phase margin 67.5 deg (ff, 70 C, 3.0 V), sink peak at code 50 4.41 %, source peak at code 1 1.46 % (ff, 70 C, 3.0 V), charge error 0.197 % (ff MOS, wcs passives) |
 | the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | run with the sink array extracted and the source array schematic, before the source array was drawn; not yet rerun on both arrays. All 50 seeds ran through at ngspice's default charge tolerance: worst 35.3 mV (seed 38), least 14.5 mV, mean 32.9 mV, sigma 3.4 mV, none above the 40 mV stretch goal; the run at 0.1 pC had lost seeds 11, 34, 49 and 50 (doc/failures.rst, notes 14 and 15) |
 | bench settling_low at every code from 1 to 63 at the three corners | `make peak-sweep` | doc/peak_sweep.md | all three corners exited 0 (both arrays extracted); largest sink peak 4.44 % (code 50, fast_hot), largest source peak 1.94 % (code 1, fast_hot), against 20 % |
 | the residual bench over 18 cases: nine codes from 1 to 63, trim starts -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings, slow_cold and fast_hot | `make cycle-sweep` | doc/cycle_sweep.md | on both extracted arrays with the bridges' 2 ns ramps and the 100 fF logic output loads (run of 2026-12-25): all 18 cases ran through, all within the 40 mV stretch goal, 27.7 mV (ff_hot_low) to 39.3 mV (fast_hot, code 63, trim start +3), elec10k_code8_plus2, which had stopped at a clock edge without the loads, with 32.2 mV (doc/failures.rst, note 29) |
-| the Verilog-A model, characterised at tt, for 2000 cycles in 18 cases: eight seeded cases of codes, trim start, start residual and source gain error (sigma 1 %), and the cases of review findings R1, R2 (source 0.6 % weak at code 63) and S2 (code 63 to 3 and back, source 3.9 % weak, window at +-32.7 mV) | `make model-cycles` | doc/model_cycles.md | all 18 cases ran through and every one kept its residual within 50 mV once inside the window; worst 37.4 mV (S2), seeded cases 30.6 mV to 35.7 mV (model) |
-| the characterised model at tt from start residuals of -1.0 mV to +0.4 mV in 0.1 mV steps, for the agreement bench's start | `make model-starts` | doc/model.rst, section 4 | 0 mV leaves every decision at least 0.122 mV from its threshold, every other start 0.092 mV or less (model) |
+| the Verilog-A model, characterised at tt, for 2000 cycles in 18 cases: eight seeded cases of codes, trim start, start residual and source gain error (sigma 1 %), and the cases of review findings R1, R2 (source 0.6 % weak at code 63) and S2 (code 63 to 3 and back, source 3.9 % weak, window at +-32.7 mV) | `make model-cycles` | doc/model_cycles.md | run of 2026-12-25, characterised on both extracted arrays, with the input synchronisers: all 18 cases ran through and every one kept its residual within 50 mV once inside the window; worst 37.95 mV (S2), seeded cases 30.53 mV to 35.64 mV (model) |
+| the characterised model at tt from start residuals of -1.0 mV to +0.4 mV in 0.1 mV steps, for the agreement bench's start | `make model-starts` | doc/model.rst, section 4 | run of 2026-12-25, characterised on both extracted arrays, with the input synchronisers: least distance of a decision from its threshold 0.116 mV from -0.1 mV, 0.109 mV from -0.2 mV, 0.017 mV from 0 mV, 0.052 mV or less from every other start (model); the transistors' least distance was 0.049 mV from both 0 mV and -0.1 mV, and the agreement bench keeps 0 mV |
 
 ## 5. Getting started
 

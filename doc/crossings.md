@@ -399,7 +399,7 @@ exit 0
 ## quiescent at ss_cold_high
 
 ```
-quiescent ss_cold_high: ivdd=-7.5337e-05, idvdd=-1.3612e-10, ivdd_late=-7.5337e-05, sink_peak=3.1697e-16, idd_ua=75.337, dvdd_na=0.13612, drift_na=-0.002218, sink_on_seen=0
+quiescent ss_cold_high: ivdd=-7.5337e-05, idvdd=-1.3612e-10, ivdd_late=-7.5337e-05, sink_peak=3.0831e-16, idd_ua=75.337, dvdd_na=0.13612, drift_na=-0.0022975, sink_on_seen=0
 exit 0
 ```
 
@@ -410,7 +410,7 @@ exit 0
 ## quiescent at ff_hot_low
 
 ```
-quiescent ff_hot_low: ivdd=-7.5508e-05, idvdd=-1.7832e-10, ivdd_late=-7.5508e-05, sink_peak=7.3653e-16, idd_ua=75.508, dvdd_na=0.17832, drift_na=-3.1628e-05, sink_on_seen=0
+quiescent ff_hot_low: ivdd=-7.5508e-05, idvdd=-1.7832e-10, ivdd_late=-7.5508e-05, sink_peak=6.2261e-16, idd_ua=75.508, dvdd_na=0.17832, drift_na=-4.1113e-05, sink_on_seen=0
 exit 0
 ```
 
@@ -421,7 +421,7 @@ exit 0
 ## quiescent at ss_passives_bcs
 
 ```
-quiescent ss_passives_bcs: ivdd=-7.5173e-05, idvdd=-1.3612e-10, ivdd_late=-7.5173e-05, sink_peak=2.9473e-16, idd_ua=75.173, dvdd_na=0.13612, drift_na=-0.0024115, sink_on_seen=0
+quiescent ss_passives_bcs: ivdd=-7.5173e-05, idvdd=-1.3612e-10, ivdd_late=-7.5173e-05, sink_peak=3.544e-16, idd_ua=75.173, dvdd_na=0.13612, drift_na=-0.0023161, sink_on_seen=0
 exit 0
 ```
 
@@ -432,7 +432,7 @@ exit 0
 ## quiescent at ff_passives_wcs
 
 ```
-quiescent ff_passives_wcs: ivdd=-7.5647e-05, idvdd=-1.4945e-10, ivdd_late=-7.5647e-05, sink_peak=9.1813e-16, idd_ua=75.647, dvdd_na=0.14945, drift_na=-6.0673e-05, sink_on_seen=0
+quiescent ff_passives_wcs: ivdd=-7.5647e-05, idvdd=-1.4945e-10, ivdd_late=-7.5647e-05, sink_peak=9.1813e-16, idd_ua=75.647, dvdd_na=0.14945, drift_na=-3.0591e-05, sink_on_seen=0
 exit 0
 ```
 

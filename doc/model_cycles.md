@@ -2,7 +2,7 @@
 
 # Long runs of the channel model
 
-The Verilog-A model of the channel ran with the balance logic in d_cosim for 2000 cycles in each case below, on 2026-12-24, by `make model-cycles` (`signoff sim runs/model_runs.toml model_cycles --corner tt`). The model was characterised at that corner by the model bench's own steps (sink array extracted, other blocks schematic), and each case then changed only what its row states. Every figure below comes from the model. The source gain error multiplies the characterised source currents. The window case sets both thresholds to +-32.7 mV. A code step takes effect at the stated cycle. The seeded cases draw their codes from 1 to 63, the trim start from -3 to +3, the start residual from -30 to +30 mV and the source gain error with a sigma of 1 %.
+The Verilog-A model of the channel ran with the balance logic in d_cosim for 2000 cycles in each case below, on 2026-12-25, by `make model-cycles` (`signoff sim runs/model_runs.toml model_cycles --corner tt`). The model was characterised at that corner by the model bench's own steps (both arrays extracted, other blocks schematic), and each case then changed only what its row states. Every figure below comes from the model. The source gain error multiplies the characterised source currents. The window case sets both thresholds to +-32.7 mV. A code step takes effect at the stated cycle. The seeded cases draw their codes from 1 to 63, the trim start from -3 to +3, the start residual from -30 to +30 mV and the source gain error with a sigma of 1 %.
 
 The characterised thresholds were +29.987 mV and -29.995 mV. Each case is judged on its largest residual from the first cycle end inside +-30 mV on, against the specification's 50 mV. A case that did not run is listed with its error.
 
@@ -10,21 +10,21 @@ The cases and their results are listed in the following table.
 
 | Case | Setting | Largest residual (mV) | Largest from entering the window (mV) | Inside from cycle | Result |
 |---|---|---|---|---|---|
-| seed1 | codes 30 to 33 to 48 to 60 every 500 cycles, trim start -3, start +26.9 mV, source gain +0.91 % | 35.06 | 35.06 | 1 | met |
-| seed2 | codes 53 to 17 to 7 to 19 every 500 cycles, trim start -1, start -24.5 mV, source gain +1.80 % | 30.64 | 30.64 | 1 | met |
-| seed3 | codes 52 to 6 to 12 to 15 every 500 cycles, trim start -2, start +4.9 mV, source gain -0.45 % | 32.78 | 32.78 | 1 | met |
-| seed4 | codes 46 to 60 to 56 to 33 every 500 cycles, trim start +3, start -25.1 mV, source gain -1.64 % | 33.41 | 33.41 | 1 | met |
-| seed5 | codes 43 to 51 to 2 to 51 every 500 cycles, trim start +0, start -12.9 mV, source gain +1.14 % | 30.55 | 30.55 | 1 | met |
-| seed6 | codes 29 to 34 to 33 to 22 every 500 cycles, trim start +3, start -7.5 mV, source gain -1.27 % | 34.51 | 34.51 | 1 | met |
-| seed7 | codes 60 to 40 to 44 to 57 every 500 cycles, trim start +1, start -16.5 mV, source gain -0.45 % | 30.69 | 30.69 | 1 | met |
-| seed8 | codes 46 to 21 to 15 to 63 every 500 cycles, trim start -2, start +17.3 mV, source gain -2.31 % | 35.70 | 35.70 | 1 | met |
-| r1_30_to_40 | R1: code 30 to 40 at cycle 300 | 30.69 | 30.69 | 1 | met |
-| r1_62_to_54 | R1: code 62 to 54 at cycle 300 | 30.92 | 30.92 | 1 | met |
-| r1_62_to_20 | R1: code 62 to 20 at cycle 300 | 30.90 | 30.90 | 1 | met |
-| r1_20_to_62 | R1: code 20 to 62 at cycle 300 | 30.90 | 30.90 | 1 | met |
-| r1_trim_plus3 | R1: code 56, trim start +3 | 34.27 | 34.27 | 1 | met |
-| r1_trim_minus3 | R1: code 56, trim start -3 | 34.82 | 34.82 | 1 | met |
-| r1_start_plus63 | R1: code 40, start +63 mV | 63.07 | 31.12 | 14 | met |
-| r1_start_minus63 | R1: code 40, start -63 mV | 62.93 | 32.07 | 13 | met |
-| r2_gain_minus06 | R2: code 63, source gain -0.6 % | 30.66 | 30.66 | 1 | met |
-| s2_63_3_63 | S2: code 63 to 3 at cycle 400 and back at 800, source gain -3.9 %, window +-32.7 mV | 37.41 | 37.41 | 1 | met |
+| seed1 | codes 30 to 33 to 48 to 60 every 500 cycles, trim start -3, start +26.9 mV, source gain +0.91 % | 35.02 | 35.02 | 1 | met |
+| seed2 | codes 53 to 17 to 7 to 19 every 500 cycles, trim start -1, start -24.5 mV, source gain +1.80 % | 30.55 | 30.55 | 1 | met |
+| seed3 | codes 52 to 6 to 12 to 15 every 500 cycles, trim start -2, start +4.9 mV, source gain -0.45 % | 32.72 | 32.72 | 1 | met |
+| seed4 | codes 46 to 60 to 56 to 33 every 500 cycles, trim start +3, start -25.1 mV, source gain -1.64 % | 33.49 | 33.49 | 1 | met |
+| seed5 | codes 43 to 51 to 2 to 51 every 500 cycles, trim start +0, start -12.9 mV, source gain +1.14 % | 30.70 | 30.70 | 1 | met |
+| seed6 | codes 29 to 34 to 33 to 22 every 500 cycles, trim start +3, start -7.5 mV, source gain -1.27 % | 34.54 | 34.54 | 1 | met |
+| seed7 | codes 60 to 40 to 44 to 57 every 500 cycles, trim start +1, start -16.5 mV, source gain -0.45 % | 30.53 | 30.53 | 1 | met |
+| seed8 | codes 46 to 21 to 15 to 63 every 500 cycles, trim start -2, start +17.3 mV, source gain -2.31 % | 35.64 | 35.64 | 1 | met |
+| r1_30_to_40 | R1: code 30 to 40 at cycle 300 | 30.52 | 30.52 | 1 | met |
+| r1_62_to_54 | R1: code 62 to 54 at cycle 300 | 30.73 | 30.73 | 1 | met |
+| r1_62_to_20 | R1: code 62 to 20 at cycle 300 | 30.17 | 30.17 | 1 | met |
+| r1_20_to_62 | R1: code 20 to 62 at cycle 300 | 30.67 | 30.67 | 1 | met |
+| r1_trim_plus3 | R1: code 56, trim start +3 | 34.32 | 34.32 | 1 | met |
+| r1_trim_minus3 | R1: code 56, trim start -3 | 34.78 | 34.78 | 1 | met |
+| r1_start_plus63 | R1: code 40, start +63 mV | 63.07 | 31.01 | 14 | met |
+| r1_start_minus63 | R1: code 40, start -63 mV | 62.93 | 32.18 | 13 | met |
+| r2_gain_minus06 | R2: code 63, source gain -0.6 % | 30.31 | 30.31 | 1 | met |
+| s2_63_3_63 | S2: code 63 to 3 at cycle 400 and back at 800, source gain -3.9 %, window +-32.7 mV | 37.95 | 37.95 | 1 | met |
