@@ -650,3 +650,52 @@ earlier that day, and the rest of that difference, like the rest of the
 sweep's, was not traced. ``make crossings``
 ran its 40 runs with the load, each with exit 0 and every row met.
 ``make residual-mismatch`` has not been rerun with it.
+
+30. CI time against the cost of one time point
+==============================================
+
+The CI time was attacked a third time on the decks of the residual row that
+the clean-clone run of commit 3e40a0b wrote (both arrays extracted), cut to
+two or four cycles and run with ngspice's ``rusage all``. A two-cycle run at
+tt took 116 s of CPU in all. Its operating point took 35 s (4,972 Newton
+iterations, through the transient fallback), and its transient 79 s, of which
+66 s went into loading the devices, 6 s into factoring and 2 s into the
+truncation error. The transient took 3,280 time points, 788 of them rejected,
+at 3.4 iterations a point. Copies of the same deck without the 234 dummy
+devices, whose terminals all sit on one net, and without the 3,123 extracted
+capacitors, made for this profile only, cut the load time by 21 % and 7 %.
+Without the dummies the run took exactly the same points and iterations.
+
+Copies of the four-cycle deck, eight at once on an otherwise idle machine,
+gave the results in the following table. Each changes one setting.
+
+======================================= ========= ==============================================
+Setting                                 Corner    Transient CPU, points accepted and rejected,
+                                                  Newton iterations
+======================================= ========= ==============================================
+as built (reltol 1e-4, 1 us step cap)   tt        140.7 s, 4,988 and 1,427, 21,469
+step cap 5 us                           tt        138.8 s, 4,438 and 1,433, 20,404
+itl4 40 (from 10)                       tt        143.5 s, 4,988 and 1,427, 21,469
+maxord 3                                tt        145.1 s, 4,988 and 1,427, 21,469
+reltol 3e-4                             tt        no operating point (time step too small at
+                                                  the first time point of the fallback)
+reltol 3e-4 and step cap 5 us           tt        no operating point, as above
+as built                                fast_hot  149.9 s, 5,025 and 1,347, 21,900
+reltol 3e-4 and step cap 5 us           fast_hot  105.0 s, 3,232 and 958, 15,613
+======================================= ========= ==============================================
+
+The step cap adds only cheap points in the idle stretches, no time point was
+rejected for want of Newton iterations, and ngspice's gear ignores maxord 3 here.
+reltol 3e-4 still cuts a cycle run by 30 %, but on both extracted arrays it
+loses the operating point of the residual row at tt, which it kept in the
+trial of note 19 with one array drawn, so it cannot be adopted as it stands.
+
+A 60-cycle run at tt therefore needs about 35 s of one idle core a cycle, or
+2,100 s with its operating point, and CI holds ten of them (the nine
+residual rows and the agreement bench's transistor run). They alone need
+44 minutes of eight cores, and in the run of 3e40a0b the planted faults ran
+for another 21 minutes after the rows (``signoff run`` takes them in turn).
+No solver setting that keeps the figures brings this under 30 minutes. That
+needs fewer device evaluations a time point, about half as many, which only
+a redrawn array with fewer devices could give (the units as one finger, and
+dummies shared by neighbouring units), and that has not been tried.
