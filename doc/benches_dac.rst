@@ -31,7 +31,7 @@ An operating point for each code was tried first, and for a time the deck took t
 1.2 Results
 -----------
 
-The next table gives the results of two runs at tt, on both extracted arrays and the schematic of every other block. The typical run is ``signoff sim signoff/stimdriver.toml linearity --corner tt --samples 0``, without mismatch, on 2026-12-25. The mismatch figures are from the run of ``.ci/run`` on a clean clone of commit 3e40a0b (2026-12-25), which ended SIGNOFF PASS, with the 50 fixed seeds of the specification's rows, read from the bench's logs. The limits are the specification's. Each DNL and INL limit applies to the greatest of the 50 samples, and the code-60 limit to their sigma (here the sample standard deviation).
+The next table gives the results of two runs at tt, on both extracted arrays and the schematic of every other block. The typical run is ``signoff sim signoff/stimdriver.toml linearity --corner tt --samples 0``, without mismatch, on 2026-12-25. The mismatch figures are from the run of ``.ci/run`` on a clean clone of commit d1029d8 (2026-12-25), which ended SIGNOFF PASS, with the 50 fixed seeds of the specification's rows, read from the bench's logs. The limits are the specification's. Each DNL and INL limit applies to the greatest of the 50 samples, and the code-60 limit to their sigma (here the sample standard deviation).
 
 ================== ======= ========= ========= ======== ===== =====
 Figure             Typical Least     Greatest  Mean     Sigma Limit
@@ -73,7 +73,7 @@ The time step is capped at 50 ns.
 2.2 Results
 -----------
 
-The next table gives the results of the sign-off run of ``.ci/run`` (``signoff run signoff/stimdriver.toml``) on a clean clone of commit 3e40a0b (2026-12-25), which ended SIGNOFF PASS, on both extracted arrays and the schematic of every other block. The settling limits are the specification's, and the 20 % limit of the peaks is the project's own (doc/design_review.rst, case F1).
+The next table gives the results of the sign-off run of ``.ci/run`` (``signoff run signoff/stimdriver.toml``) on a clean clone of commit d1029d8 (2026-12-25), which ended SIGNOFF PASS, on both extracted arrays and the schematic of every other block. The settling limits are the specification's, and the 20 % limit of the peaks is the project's own (doc/design_review.rst, case F1).
 
 ============================== ======= ========= ======== =====
 Figure                         tt      slow_cold fast_hot Limit

@@ -34,8 +34,9 @@ abort       abort.sp           ``imbalance_pc``      under 100 pC        tt
 
 The channel runs with its logic from a DC supply. rst_n is released at
 2 us, and stim_en is pulsed from 3 us to 4 us, before the first clock edge at
-5 us. No edge samples stim_en high, so no cycle ever starts. ``idd_ua`` is the vdd current averaged from
-100 us to 220 us of the transient, and it includes the 10 uA bench bias
+5 us. No edge samples stim_en high, so no cycle ever starts. ``idd_ua`` is
+the vdd current averaged from 100 us to 220 us of the transient, and it
+includes the 10 uA bench bias
 current because that source hangs from vdd. The current is taken from a
 transient and never from an operating point, since a failed operating point
 falls back to a transient one and can leave the level shifter latches
@@ -109,7 +110,7 @@ after 330 us. Both must be zero apart from leakage.
 ==========
 
 Every figure in this section comes from the sign-off run of ``.ci/run``
-(``signoff run signoff/stimdriver.toml``) on a clean clone of commit 3e40a0b
+(``signoff run signoff/stimdriver.toml``) on a clean clone of commit d1029d8
 (2026-12-25), which ended SIGNOFF PASS, on both extracted arrays and the
 schematic of every other block, at the corners that each row names. The
 figures that no row judges are read from the same runs' logs.

@@ -37,9 +37,9 @@ and ``end_peak_anod_ua`` are the largest current within 0.5 us of the point
 where the phase current last falls through half its settled level, and
 ``end_excess_cath_pc`` and ``end_excess_anod_pc`` the charge in that 1 us
 window beyond what a clean stop would carry there. In the run of .ci/run on
-a clean clone of commit 3e40a0b (2026-12-25), which ended SIGNOFF PASS, on
-both extracted arrays with 2 ns bridge ramps and the 100 fF logic output
-loads, they were 232.0 and 240.5 uA and 0.27 and 0.23 pC at tt, and 205.2 to 250.3 uA and 0.19 to 0.29 pC over its three
+a clean clone of commit d1029d8 (2026-12-25), which ended SIGNOFF PASS, on
+both extracted arrays with 2 ns bridge ramps, the 100 fF logic output loads
+and the input synchronisers, they were 232.0 and 240.5 uA and 0.27 and 0.23 pC at tt, and 205.2 to 250.3 uA and 0.19 to 0.29 pC over its three
 corners. The four range crossings of ``make crossings`` (doc/crossings.md,
 run on 2026-12-25), on both extracted arrays with the 2 ns ramps and the
 100 fF logic output loads, gave 207.8 to 258.7 uA and 0.19 to 0.31 pC. The other blocks were schematics in all of

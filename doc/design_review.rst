@@ -390,7 +390,7 @@ signoff/pending.
        note 20).
      - ``signoff run signoff/source_array.toml``, row
        fullscale_anodic_drawn on the extracted array, in the run of .ci/run
-       on a clean clone of commit 3e40a0b, which ended SIGNOFF PASS for
+       on a clean clone of commit d1029d8, which ended SIGNOFF PASS for
        every configuration: 0.130 % (tt), 0.068 % (slow_cold) and 0.300 %
        (fast_hot) against 3 %, DRC clean, LVS match, and the layout fault
        balance_drain_on_d0 caught by LVS. The channel's rows on both
@@ -433,7 +433,7 @@ signoff/pending.
      - serious
      - The trim is read through a clamp to -3 and stepped by ordered
        comparisons, and the take-back is clamped to -3 to +3.
-     - Logic testbench case held_trim_-4_reads_-3, which forces the register
+     - Logic testbench case ``held_trim_-4_reads_-3``, which forces the register
        to -4. It passes, and failed 176 checks on the logic before the fix.
    * - W6
      - ``make test`` cannot fail on the logic, since its runners exit 0 on

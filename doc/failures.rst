@@ -694,7 +694,9 @@ A 60-cycle run at tt therefore needs about 35 s of one idle core a cycle, or
 2,100 s with its operating point, and CI holds ten of them (the nine
 residual rows and the agreement bench's transistor run). They alone need
 44 minutes of eight cores, and in the run of 3e40a0b the planted faults ran
-for another 21 minutes after the rows (``signoff run`` takes them in turn).
+for another 21 minutes after the rows (``signoff run`` takes them in turn),
+and 18 minutes in the clean-clone run of d1029d8, which took 101.2 minutes
+in all.
 No solver setting that keeps the figures brings this under 30 minutes. That
 needs fewer device evaluations a time point, about half as many, which only
 a redrawn array with fewer devices could give (the units as one finger, and

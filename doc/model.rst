@@ -79,7 +79,7 @@ this. The bench prints both charges side by side (design review, R7).
 =========================
 
 The following table gives the model bench at each corner in the sign-off run
-of .ci/run on a clean clone of commit 3e40a0b (2026-12-25), which ended
+of .ci/run on a clean clone of commit d1029d8 (2026-12-25), which ended
 SIGNOFF PASS (``signoff run signoff/stimdriver.toml``, bench model). The
 characterised figures come from both arrays extracted and every other block as
 schematic. The residual is the model's own (60 cycles, cathodic 62, trim
@@ -96,23 +96,23 @@ Sink compliance (ppm/V)                    70.1        7.9         363.1
 Source compliance (ppm/V)                  0.72        0.13        5.05
 Sink t_ramp (ns)                           6.01        6.28        5.86
 Source t_ramp (ns)                         6.56        6.73        6.56
-Sink t_delay (ns)                          -7.81       -5.37       -19.68
-Source t_delay (ns)                        -5.17       -3.80       -2.43
+Sink t_delay (ns)                          -7.75       -5.23       -19.68
+Source t_delay (ns)                        -5.37       -3.64       -2.54
 Upper threshold (mV from vdd/2)            +29.987     +27.244     +32.713
 Lower threshold (mV from vdd/2)            -29.995     -27.268     -32.723
 Cathodic charge, transistors (nC)          6.1978      6.1984      6.1964
-Cathodic charge, model minus transistors   +0.077 pC   -0.012 pC   -0.296 pC
+Cathodic charge, model minus transistors   +0.055 pC   -0.021 pC   -0.294 pC
 Anodic charge, transistors (nC)            6.3088      6.3047      6.3192
-Anodic charge, model minus transistors     -0.029 pC   -0.049 pC   +0.002 pC
-Model residual, largest (mV)               31.18       27.69       33.42
-Model residual after 60 cycles (mV)        2.48        5.71        9.59
+Anodic charge, model minus transistors     -0.001 pC   -0.033 pC   -0.008 pC
+Model residual, largest (mV)               31.19       27.69       33.42
+Model residual after 60 cycles (mV)        2.50        5.71        9.55
 ========================================== =========== =========== ===========
 
 At each corner the calibrated model carries the transistors' phase charge to
 within 0.3 pC, against about 100 pC an LSB. Both delays are negative, so
 each phase carries a little more charge than its DC current for 50 us, mostly
 from the phase-start overshoot. The model's largest residual lies within
-0.03 mV of the transistors' residual row at each corner (31.15, 27.68 and
+0.04 mV of the transistors' residual row at each corner (31.15, 27.68 and
 33.40 mV in the same run).
 
 4. Agreement with the transistors

@@ -45,7 +45,7 @@ netlists that its run used: both arrays extracted, sink extracted or source
 extracted, schematic, model, RTL or flow layout. Outside a draft
 (`--draft`) it fails on a work tree with local changes, a blank or doubled
 cell, or a missing record. The committed datasheet
-comes from the sign-off runs of `.ci/run` on a clean clone of commit 3e40a0b
+comes from the sign-off runs of `.ci/run` on a clean clone of commit d1029d8
 (2026-12-25) with an empty HOME. In that run `signoff run
 signoff/stimdriver.toml`, `signoff run signoff/sink_array.toml` and `signoff
 run signoff/source_array.toml` each ended SIGNOFF PASS, with every row met at
@@ -59,26 +59,26 @@ every one.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| pulse charge error at code 63, whole channel with its logic | 3 % | 0.136 % (tt), 0.073 % (slow_cold), 0.301 % (fast_hot) | .ci/run, 3e40a0b |
-| residual over 60 cycles, code 62, trim start +1 | 50 mV (stretch 40 mV) | 31.15 mV (tt), 27.68 mV (slow_cold), 33.40 mV (fast_hot) | .ci/run, 3e40a0b |
-| the same row run on the Verilog-A model, characterised at each corner | 50 mV | 31.18 mV (tt), 27.69 mV (slow_cold), 33.42 mV (fast_hot) | .ci/run, 3e40a0b (model) |
-| residual_top (code 63) and residual_low (trim start -3), 60 cycles | 50 mV | 27.7 to 33.5 mV and 32.3 to 36.0 mV over the three corners | .ci/run, 3e40a0b |
-| model against transistors over the same 60 cycles, tt | 5 mV | 0.041 mV | .ci/run, 3e40a0b (model and both arrays extracted) |
-| full-scale error at code 63, sink and source | 3 % | 0.070 % and 0.300 % at worst (fast_hot) | .ci/run, 3e40a0b |
-| anodic minus cathodic at code 60, sigma of 50 samples | 1 % | 0.53 % | .ci/run, 3e40a0b |
-| DNL and INL, worst of 50 samples, sink | 0.5 LSB and 1 LSB | 0.170 LSB and 0.106 LSB | .ci/run, 3e40a0b |
-| DNL and INL, worst of 50 samples, source | 0.5 LSB and 1 LSB | 0.153 LSB and 0.084 LSB | .ci/run, 3e40a0b |
-| phase margin of either regulated cascode | 60 deg | 79.1 deg (sink) and 67.4 deg (source) at worst, both at fast_hot | .ci/run, 3e40a0b |
-| quiescent current, tt | 120 uA | 75.4 uA | .ci/run, 3e40a0b |
-| logic bench failures, unknown outputs after reset | 0 | 0 and 0 (RTL) | .ci/run, 3e40a0b |
-| route violations of the logic in the stock flow, and its derate | 0, at least 5 % | 0 and 5.10 % (flow layout) | .ci/run, 3e40a0b |
-| worst setup and hold slack of the logic in the stock flow | 0 ns | setup 9.72 ns, hold 0.10 ns (flow layout) | .ci/run, 3e40a0b |
+| pulse charge error at code 63, whole channel with its logic | 3 % | 0.136 % (tt), 0.073 % (slow_cold), 0.301 % (fast_hot) | .ci/run, d1029d8 |
+| residual over 60 cycles, code 62, trim start +1 | 50 mV (stretch 40 mV) | 31.15 mV (tt), 27.68 mV (slow_cold), 33.40 mV (fast_hot) | .ci/run, d1029d8 |
+| the same row run on the Verilog-A model, characterised at each corner | 50 mV | 31.19 mV (tt), 27.69 mV (slow_cold), 33.42 mV (fast_hot) | .ci/run, d1029d8 (model) |
+| residual_top (code 63) and residual_low (trim start -3), 60 cycles | 50 mV | 27.7 to 33.5 mV and 32.3 to 36.0 mV over the three corners | .ci/run, d1029d8 |
+| model against transistors over the same 60 cycles, tt | 5 mV | 0.060 mV | .ci/run, d1029d8 (model and both arrays extracted) |
+| full-scale error at code 63, sink and source | 3 % | 0.070 % and 0.300 % at worst (fast_hot) | .ci/run, d1029d8 |
+| anodic minus cathodic at code 60, sigma of 50 samples | 1 % | 0.53 % | .ci/run, d1029d8 |
+| DNL and INL, worst of 50 samples, sink | 0.5 LSB and 1 LSB | 0.170 LSB and 0.106 LSB | .ci/run, d1029d8 |
+| DNL and INL, worst of 50 samples, source | 0.5 LSB and 1 LSB | 0.153 LSB and 0.084 LSB | .ci/run, d1029d8 |
+| phase margin of either regulated cascode | 60 deg | 79.1 deg (sink) and 67.4 deg (source) at worst, both at fast_hot | .ci/run, d1029d8 |
+| quiescent current, tt | 120 uA | 75.4 uA | .ci/run, d1029d8 |
+| logic bench failures, unknown outputs after reset | 0 | 0 and 0 (RTL) | .ci/run, d1029d8 |
+| route violations of the logic in the stock flow, and its derate | 0, at least 5 % | 0 and 5.10 % (flow layout) | .ci/run, d1029d8 |
+| worst setup and hold slack of the logic in the stock flow | 0 ns | setup 9.72 ns, hold 0.11 ns (flow layout) | .ci/run, d1029d8 |
 
 The setup slack is that of ``hi`` and ``lo`` against the project's own 10 ns
 bound on their wire, not against the 5 us clock (doc/logic.rst, section 7).
-Apart from the model's, every figure of the table is the same to the printed
-digits as in a run of the same circuits on the same day before each logic
-output carried the 100 fF of its wire.
+Apart from the model's and the flow's, every figure of the table is the same
+to the printed digits as in the run of 3e40a0b earlier that day, before the
+input synchronisers moved the first cycle from 5 us to 15 us.
 
 The sigma of the code-60 figure is the sample standard deviation of the 50
 values that the bench printed. The linearity and code-60 figures are read
@@ -106,18 +106,21 @@ characterisation decks side by side, so their CPU exceeds their wall time.
 | settling_low (codes 50 and 1) | 279 | logic (Icarus) | 24 |
 | quiescent | 45 | logic_reset (Icarus) | 1 |
 
-The run of `.ci/run` on a clean clone of 3e40a0b, with an empty HOME and
-nothing else running, took 103.6 minutes of wall time and 690 minutes of CPU
-time (timed with `/usr/bin/time`), against the 30 minutes aimed at. The same
-circuits without the 100 fF logic output loads had taken 92.9 minutes and
-619 CPU minutes earlier that day. Ten cycles of the residual bench, run with
-and without the loads side by side on an idle machine, took 357 and 350 s of
-CPU, so the loads account for about 2 % and the rest was not traced
-(doc/failures.rst, note 29). The
-earlier run of bad1dc3 took 117.7 minutes and 716 CPU
-minutes while sharing the machine and ended SIGNOFF FAIL. With only the sink
-array drawn, a run of 464bfeb took 37.5 minutes and 266 CPU minutes. The CI
-time stands on `signoff/pending` (doc/failures.rst, notes 19, 27 and 28).
+The run of `.ci/run` on a clean clone of d1029d8, with an empty HOME and
+nothing else running, took 101.2 minutes of wall time and 685 minutes of CPU
+time (timed with `/usr/bin/time`), against the 30 minutes aimed at. In it the
+channel's rows took 4895 s and its planted faults, which `signoff run` takes
+after the rows, another 1105 s. The run of 3e40a0b earlier that day took
+103.6 minutes and 690 CPU minutes, and the same circuits without the 100 fF
+logic output loads 92.9 minutes and 619 CPU minutes. Ten cycles of the
+residual bench, run with and without the loads side by side on an idle
+machine, took 357 and 350 s of CPU, so the loads account for about 2 % and
+the rest was not traced (doc/failures.rst, note 29). With only the sink array
+drawn, a run of 464bfeb took 37.5 minutes and 266 CPU minutes. A 60-cycle run
+needs about 2,100 s of one idle core with both arrays drawn, and CI holds ten
+of them, so no solver setting that keeps the figures brings CI under 30
+minutes (doc/failures.rst, note 30). The CI time stands on `signoff/pending`
+as out of reach after three attempts (notes 19, 27, 28 and 30).
 
 ## 3. Layout
 
