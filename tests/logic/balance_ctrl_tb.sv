@@ -590,6 +590,13 @@ module balance_ctrl_tb;
     return {sink_on, sink_bits, source_on, source_bits, source_extra} === '0;
   endfunction
 
+  task automatic check_phase_clocks(input int sink_before, input int source_before,
+                                    input int expected, input string span);
+    `CHECK(sink_clocks - sink_before == expected && source_clocks - source_before == expected,
+          $sformatf("%0d cathodic and %0d anodic clocks %s", sink_clocks - sink_before,
+                    source_clocks - source_before, span));
+  endtask
+
   // Called between two rising edges, just after the input change. The edges
   // are counted here, not taken from the reference model, because the model's
   // own timing is under test. An armed idle watch ends 1 ns before the third
@@ -682,9 +689,7 @@ module balance_ctrl_tb;
     sink_before   = sink_clocks;
     source_before = source_clocks;
     run_cycles(2);
-    `CHECK(sink_clocks - sink_before == 20 && source_clocks - source_before == 20,
-          $sformatf("%0d cathodic and %0d anodic clocks in two cycles", sink_clocks - sink_before,
-                    source_clocks - source_before));
+    check_phase_clocks(sink_before, source_before, 20, "in two cycles");
     stim_en = 1'b0;
     end_case("train unchanged");
   endtask
@@ -722,9 +727,7 @@ module balance_ctrl_tb;
       next_clock();
     end
     `CHECK(!ref_running, "counter still running after the pulse cycle");
-    `CHECK(sink_clocks - sink_before == 10 && source_clocks - source_before == 10,
-          $sformatf("%0d cathodic and %0d anodic clocks from one pulse", sink_clocks - sink_before,
-                    source_clocks - source_before));
+    check_phase_clocks(sink_before, source_before, 10, "from one pulse");
     end_case("one cycle");
   endtask
 
