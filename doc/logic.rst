@@ -189,8 +189,8 @@ when any check fails.
 
 The results in the following table come from ``python3
 tests/logic/run_bench.py``, the command of the logic bench, on the RTL with the
-behavioural electrode model, not from transistors. The run made 8,320,583
-checks in 104 cases with 0 failures. The same testbench run on the logic before
+behavioural electrode model, not from transistors. The run made 8,341,747
+checks in 120 cases with 0 failures. The same testbench run on the logic before
 its trim was clamped failed 176 checks of the forced case.
 
 .. list-table::
@@ -267,12 +267,42 @@ its trim was clamped failed 176 checks of the forced case.
        three cycle ends
      - 1
      - Pass, ``anod_code`` reads 27 throughout and never wraps
+   * - ``hi`` or ``lo`` rising, or falling after two cycle ends, 100 ns before
+       the edge that starts clock 38, 100 ns after it, and 100 ns before the
+       cycle end, cathodic code 40
+     - 12
+     - Pass, a change before clock 38 counts at this cycle end and a later one
+       only at the next
+   * - ``trim_start`` changed from -2 to +3 at 1 us after the first and second
+       edge after the release of ``rst_n``, at 4.9 us after the second, and at
+       100 ns after the third
+     - 4
+     - Pass, the first three load +3 (anodic code 43) and the last -2
+       (anodic code 38)
    * - Random codes, enables, resets, gains and comparator states, 40,000 clocks
      - 1
      - Pass
 
 In the damping case the trim alternates between +2 and +3 at cathodic 63 once
 settled, as expected for an anodic side 3.9% weak.
+
+The synchroniser cases time each change against the clock edge at which the
+two-flop synchroniser must pass it on, so a missing or an extra stage moves
+the result by one cycle end or one trim load. Copies of the RTL with one
+synchroniser changed, built outside the project, failed these cases as given
+in the following table. No other case failed on any copy with a stage removed.
+
+=========================================== ===============================================================
+Copy of the RTL                             Cases failed
+=========================================== ===============================================================
+``hi`` taken without its synchroniser       The four ``hi`` cases at clocks 38 and 39
+``lo`` taken without its synchroniser       The four ``lo`` cases at clocks 38 and 39
+``hi`` and ``lo`` through one flop          The four cases at 100 ns after clock 38
+``hi`` and ``lo`` through three flops       The four cases before clock 38
+``rst_n`` released without its synchroniser The three ``trim_start`` cases before the third edge
+``rst_n`` released through one flop         The two ``trim_start`` cases at the second edge
+``rst_n`` released through three flops      The ``trim_start`` cases, the release cases and the random case
+=========================================== ===============================================================
 
 6.3 Co-simulation smoke test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -364,7 +394,8 @@ On-chip variation                          Derate 0.949 early and 1.051 late, ce
 ``trim_start``                             ``sg13g2_buf_4``
 ``hi``, ``lo``                             Maximum delay 10 ns without clock latency, no
                                            hold check
-Outputs                                    Output delay 0 to 1000 ns, 10 fF load
+Outputs                                    Output delay 0 to 1000 ns, 100 fF load,
+                                           the wire that each bench puts on them
 ========================================== ==============================================
 
 7.3 Results
@@ -372,7 +403,7 @@ Outputs                                    Output delay 0 to 1000 ns, 10 fF load
 
 The figures in the following table were printed by ``bash flow/run_flow.sh``,
 the command of the flow bench, on the logic with its saturating trim and its
-reset and enable synchronisers.
+reset and enable synchronisers, with 100 fF on each output.
 The next run of .ci/run repeats them. They come from the routed layout,
 timed with the parasitics that the flow extracts with OpenRCX. The flow's own
 reports give only the worst corner of each check, so ``flow/read_back.tcl``
@@ -387,10 +418,10 @@ Figure                 Value      Limit          Meaning
 ====================== ========== ============== ==========================================
 route_violations       0          at most 0      Detailed-route violations
 derate_pct             5.0999     at least 5     On-chip variation derate as applied
-setup_slack_slow_ns    9.7163     at least 0     Worst setup slack, slow corner
-hold_slack_slow_ns     0.3755     at least 0     Worst hold slack, slow corner
-setup_slack_fast_ns    9.8861     at least 0     Worst setup slack, fast corner
-hold_slack_fast_ns     0.1076     at least 0     Worst hold slack, fast corner
+setup_slack_slow_ns    9.7159     at least 0     Worst setup slack, slow corner
+hold_slack_slow_ns     0.3802     at least 0     Worst hold slack, slow corner
+setup_slack_fast_ns    9.8859     at least 0     Worst setup slack, fast corner
+hold_slack_fast_ns     0.1150     at least 0     Worst hold slack, fast corner
 cell_count             392                       Standard cells, fillers excluded
 area_um2               5584.7                    Area of those cells in um²
 ====================== ========== ============== ==========================================

@@ -31,7 +31,10 @@ set quasi_static [get_ports {rst_n stim_en cath_code[*] trim_start[*]}]
 set comparator   [get_ports {hi lo}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-set_load 0.010 [all_outputs]
+
+# Each output drives 100 fF of wire to the channel, as in the co-simulation
+# benches. The Liberty unit is pF.
+set_load 0.100 [all_outputs]
 
 # The codes, the enable and the reset release change between edges and hold for
 # many clocks. A fifth of a period is allowed late, and no credit is taken at

@@ -86,14 +86,15 @@ module balance_ctrl_tb;
   // one LSB of imbalance moves it 1 mV a cycle. drift, in mV a cycle, is spread
   // evenly over the clocks.
 
-  real gain_anodic   = 0.0;
-  real gain_cathodic = 0.0;
-  real drift         = 0.0;
-  real window        = 30.0;
-  real offset_hi     = 0.0;
-  real offset_lo     = 0.0;
-  bit  random_window = 1'b0;
-  real residual      = 0.0;
+  real gain_anodic     = 0.0;
+  real gain_cathodic   = 0.0;
+  real drift           = 0.0;
+  real window          = 30.0;
+  real offset_hi       = 0.0;
+  real offset_lo       = 0.0;
+  bit  random_window   = 1'b0;
+  real residual        = 0.0;
+  bit  comparator_held = 1'b0;
 
   function automatic int extra_units(input logic [2:0] extra);
     return int'(extra[0]) + int'(extra[1]) + int'(extra[2]);
@@ -327,7 +328,8 @@ module balance_ctrl_tb;
   // Window comparator
   // ----------------------------------------------------------------------------
   // hi and lo change in the middle of the idle phase, off the clock edges. While
-  // the counter idles they follow the residual every clock.
+  // the counter idles they follow the residual every clock. A case that drives
+  // hi and lo itself sets comparator_held.
 
   bit  bound_active  = 1'b0;
   bit  settled       = 1'b0;
@@ -340,7 +342,7 @@ module balance_ctrl_tb;
     bit cycle_sample;
     #1;
     cycle_sample = ref_running && ref_count == 30;
-    if (rst_n && (cycle_sample || !ref_running)) begin
+    if (rst_n && !comparator_held && (cycle_sample || !ref_running)) begin
       #(COMPARE_DELAY - 1.0);
       if (random_window) begin
         hi = draw(2);
@@ -395,13 +397,18 @@ module balance_ctrl_tb;
     #(INPUT_DELAY);
   endtask
 
-  // middle of clock k of a running cycle
-  task automatic at_clock(input int k);
+  // offset ns into clock k of a running cycle, at least 1 ns
+  task automatic inside_clock(input int k, input realtime offset);
     do begin
       @(posedge clk);
       #1;
     end while (!(ref_running && ref_count == k));
-    #(INPUT_DELAY - 1.0);
+    #(offset - 1.0);
+  endtask
+
+  // middle of clock k of a running cycle
+  task automatic at_clock(input int k);
+    inside_clock(k, INPUT_DELAY);
   endtask
 
   // ends after the comparator has been presented, so a new code waits a cycle
@@ -431,13 +438,14 @@ module balance_ctrl_tb;
 
   task automatic electrode(input real anodic, input real cathodic, input real drift_per_cycle,
                            input real half_window, input real high_offset, input real low_offset);
-    gain_anodic   = anodic;
-    gain_cathodic = cathodic;
-    drift         = drift_per_cycle;
-    window        = half_window;
-    offset_hi     = high_offset;
-    offset_lo     = low_offset;
-    random_window = 1'b0;
+    gain_anodic     = anodic;
+    gain_cathodic   = cathodic;
+    drift           = drift_per_cycle;
+    window          = half_window;
+    offset_hi       = high_offset;
+    offset_lo       = low_offset;
+    random_window   = 1'b0;
+    comparator_held = 1'b0;
   endtask
 
   // ----------------------------------------------------------------------------
@@ -767,6 +775,111 @@ module balance_ctrl_tb;
   endtask
 
   // ----------------------------------------------------------------------------
+  // Synchroniser latency
+  // ----------------------------------------------------------------------------
+
+  // One comparator line changes offset ns into clock k and then holds. The
+  // update at a cycle end reads the lines as sampled at the edge that begins
+  // clock 38, so only a change before that edge counts in the same cycle. A
+  // falling line is first held through two cycle ends, which leaves a trim and
+  // an excursion count of two steps.
+  task automatic window_change(input bit high_side, input bit rise, input int k, input realtime offset);
+    int direction, held, first, second;
+    bit counts;
+
+    begin_case($sformatf("%s_%s_clock_%0d_+%0.0fns", high_side ? "hi" : "lo", rise ? "rise" : "fall", k,
+                         offset));
+    electrode(0.0, 0.0, 0.0, 30.0, 0.0, 0.0);
+    comparator_held = 1'b1;
+    start(40, 0, 0.0);
+    direction = high_side ? -1 : 1;
+    counts    = (k < CYCLE - 2);
+
+    // state before the change
+    at_clock(5);
+    if (high_side) hi = !rise;
+    else           lo = !rise;
+    repeat (2) at_clock(5);
+    held = rise ? 40 : 40 + 2 * direction;
+    `CHECK(int'(anod_code) == held, $sformatf("anodic code %0d before the change", anod_code));
+
+    if (rise) begin
+      first  = counts ? 40 + direction : 40;
+      second = counts ? 40 + 2 * direction : 40 + direction;
+    end else begin
+      first  = counts ? 40 + direction : 40 + 3 * direction;
+      second = counts ? 40 + direction : 40 + 2 * direction;
+    end
+
+    inside_clock(k, offset);
+    if (high_side) hi = rise;
+    else           lo = rise;
+
+    // next two cycle ends, counted in rising edges
+    repeat (CYCLE - k) @(posedge clk);
+    #(INPUT_DELAY);
+    `CHECK(sink_bits === 6'd40 && sink_on === 1'b0, "no sink pre-phase after the cycle end");
+    `CHECK(int'(anod_code) == first,
+          $sformatf("anodic code %0d after the first cycle end, expected %0d", anod_code, first));
+    repeat (CYCLE) @(posedge clk);
+    #(INPUT_DELAY);
+    `CHECK(int'(anod_code) == second,
+          $sformatf("anodic code %0d after the second cycle end, expected %0d", anod_code, second));
+
+    // A reset ends the case, so a wrong trim is not carried into the next one.
+    stim_en = 1'b0;
+    apply_reset(0);
+    end_case($sformatf("anodic code %0d, then %0d", first, second));
+  endtask
+
+  // trim_start moves from -2 to +3 offset ns after a given rising edge that
+  // follows the release of rst_n. The trim is stored at the third of these
+  // edges, on which the first cycle also starts, so only a change before it
+  // counts.
+  task automatic trim_start_change(input int edge_index, input realtime offset);
+    int stored;
+
+    begin_case($sformatf("trim_start_edge_%0d_+%0.0fns", edge_index, offset));
+    electrode(0.0, 0.0, 0.0, 30.0, 0.0, 0.0);
+    comparator_held = 1'b1;
+    @(posedge clk);
+    #(INPUT_DELAY);
+    rst_n      = 1'b0;
+    trim_start = 3'(-2);
+    stim_en    = 1'b1;
+    cath_code  = 6'd40;
+    hi         = 1'b0;
+    lo         = 1'b0;
+    residual   = 0.0;
+    stored     = (edge_index < 3) ? 3 : -2;
+
+    @(posedge clk);
+    #2000;
+    rst_n = 1'b1;
+    fork
+      begin
+        repeat (edge_index) @(posedge clk);
+        #(offset);
+        trim_start = 3'(3);
+      end
+    join_none
+
+    // third rising edge after the release
+    repeat (3) @(posedge clk);
+    #(INPUT_DELAY);
+    `CHECK(sink_bits === 6'd40 && sink_on === 1'b0, "no sink pre-phase at the third rising edge");
+    `CHECK(int'(anod_code) == 40 + stored,
+          $sformatf("anodic code %0d in the first clock, expected %0d", anod_code, 40 + stored));
+    at_clock(ANODIC_PRE);
+    `CHECK(int'(anod_code) == 40 + stored && source_bits === 6'(40 + stored),
+          $sformatf("anodic code %0d, source_bits %0d, expected %0d", anod_code, source_bits, 40 + stored));
+    run_cycles(1);
+    stim_en = 1'b0;
+    apply_reset(0);
+    end_case($sformatf("anodic code %0d", 40 + stored));
+  endtask
+
+  // ----------------------------------------------------------------------------
   // Locked loop and lo assertion
   // ----------------------------------------------------------------------------
 
@@ -954,6 +1067,10 @@ module balance_ctrl_tb;
     static real starts[2]  = '{63.0, -63.0};
     static real gains[2]   = '{-0.015, 0.015};
 
+    // late comparator changes, offset into the clock
+    static int  change_clocks[3]  = '{37, 38, 39};
+    static real change_offsets[3] = '{4900.0, 100.0, 4900.0};
+
     $timeformat(-6, 1, " us", 0);
 
     foreach (steps[s]) foreach (trims[t]) foreach (starts[r]) foreach (gains[g]) begin
@@ -989,6 +1106,17 @@ module balance_ctrl_tb;
     stim_en_pulse(200.0, 400.0);
     reset_restart(5, 3);
     reset_restart(16, -1);
+
+    foreach (change_clocks[c]) begin
+      window_change(1'b1, 1'b1, change_clocks[c], change_offsets[c]);
+      window_change(1'b1, 1'b0, change_clocks[c], change_offsets[c]);
+      window_change(1'b0, 1'b1, change_clocks[c], change_offsets[c]);
+      window_change(1'b0, 1'b0, change_clocks[c], change_offsets[c]);
+    end
+    trim_start_change(1, 1000.0);
+    trim_start_change(2, 1000.0);
+    trim_start_change(2, 4900.0);
+    trim_start_change(3, 100.0);
 
     locked();
     low_start();
