@@ -701,3 +701,33 @@ No solver setting that keeps the figures brings this under 30 minutes. That
 needs fewer device evaluations a time point, about half as many, which only
 a redrawn array with fewer devices could give (the units as one finger, and
 dummies shared by neighbouring units), and that has not been tried.
+
+31. CI time on two cores: reference decks and tolerances
+========================================================
+
+A machine of the project's kind has two cores, and there the 685 CPU minutes
+of the clean-clone run of .ci/run of d1029d8 would take about 5.7 hours
+against a landing limit of 120 minutes. Each change made to cut the CPU of
+the channel's simulations is first run on two reference decks, and it is
+taken into the benches only where both keep their figures within the
+tolerances of the following table. The reference decks are the residual
+row's deck at tt cut to its first 10 cycles (2.016 ms) and one linearity
+sample at tt without mismatch, both as ``signoff sim`` writes them with both
+arrays extracted by Magic, and each is run with ngspice's ``rusage all``. A
+change to the stability bench or the model bench is held to that bench's own
+figures at tt.
+
+=============================== ==============================================
+Figure                          Tolerance against the reference run
+=============================== ==============================================
+Every cycle-end residual        0.05 mV
+DNL and INL of each DAC         0.001 LSB
+Code-60 mismatch                0.001 percentage points
+Phase margins                   0.1 degree
+Model residual and agreement    0.05 mV
+=============================== ==============================================
+
+A solver setting looser than the reference's is taken only after ``make
+cycle-sweep`` has run all its cases through with it, since a setting that
+keeps the reference decks can still stop a case that they do not hold
+(note 19).
