@@ -14,9 +14,9 @@ KLAYOUT_ENV    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # Build
 # ------------------------------------------------------------------------------
 
-.PHONY: all setup rtl model layout picture flow test signoff channel datasheet crossings residual-mismatch peak-sweep cycle-sweep model-cycles model-starts clean
+.PHONY: all setup rtl model layout extract picture flow test signoff channel datasheet crossings residual-mismatch peak-sweep cycle-sweep model-cycles model-starts clean
 
-all: rtl layout model
+all: rtl layout extract model
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
@@ -33,6 +33,12 @@ layout: build/gds/sink_array.gds build/gds/source_array.gds
 
 build/gds/%.gds: layout/%.py layout/unit_grid.py
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) $<
+
+# array netlists for simulation, each device's fingers merged
+extract: build/extracted/sink_array.spice build/extracted/source_array.spice
+
+build/extracted/%.spice: build/gds/%.gds design/%.sp layout/extract_merged.py
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/extract_merged.py $*
 
 picture: doc/sink_array_layout.png doc/source_array_layout.png
 
