@@ -83,10 +83,12 @@ iip   0  gp dc 0 ac 0
 .control
 set num_threads=1
 
-* Newton iteration from zero, gmin and source stepping do not reliably find
-* the operating point of the whole channel, so each operating point is taken
-* from a 20 us power-on transient in 10 ns steps (doc/failures.rst, note 22).
-optran 0 0 0 10n 20u 0
+* Each operating point is found by Newton iteration and gmin stepping, which
+* converge at every corner on the arrays with their fingers merged, and only
+* where both fail from a 20 us power-on transient in 10 ns steps. The transient
+* gave the same margins to 0.003 degree at seven times the CPU
+* (doc/failures.rst, notes 22 and 32).
+optran 1 1 1 10n 20u 0
 
 op
 let logic_level = v(dvdd)
