@@ -15,6 +15,11 @@ set xtrtol=7
 * runs stop at window decisions and at clock edges (doc/failures.rst, notes
 * 15 and 16). The last stop at a clock edge, in the co-simulation, went with
 * the 100 fF wire load of each logic output (note 29).
+* reltol 3e-4 in place of the configuration's 1e-4 takes about a quarter off
+* a run and moved no cycle-end residual of a 10-cycle deck by more than
+* 0.001 mV (note 31). It lost this deck's operating point only while that came
+* from the power-on fallback, before the array fingers were merged.
+option reltol=3e-4
 save v(elec) v(mid) v(anod_code)
 tran 1u 12016u 0 1u
 
