@@ -17,7 +17,7 @@ set xtrtol=7
 * the 100 fF wire load of each logic output (note 29).
 * reltol 3e-4 in place of the configuration's 1e-4 takes about a quarter off
 * a run and moved no cycle-end residual of a 10-cycle deck by more than
-* 0.001 mV (note 31). It lost this deck's operating point only while that came
+* 0.001 mV (note 32). It lost this deck's operating point only while that came
 * from the power-on fallback, before the array fingers were merged.
 option reltol=3e-4
 save v(elec) v(mid) v(anod_code)
