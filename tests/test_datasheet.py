@@ -6,6 +6,7 @@ import json
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,17 +14,16 @@ import pytest
 from PIL import Image
 
 from stimdriver.datasheet import (PROSE, DatasheetError, Prose, cases_result,
-                                  crossings_result, dnl_inl_curves, main, mark,
-                                  markdown_table, mismatch_result, peak_sweep_result,
-                                  read_agreement, read_cells, read_report, read_values,
-                                  report_figure, settled_cases_result, table, worst)
+                                  crossings_result, load_config, main, mark, markdown_table,
+                                  mismatch_result, peak_sweep_result, read_agreement,
+                                  read_cells, read_values, settled_cases_result, table)
 from stimdriver import datasheet
-from stimdriver.measure import dnl_inl
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 RUN = CASES / "run"
 ROOT = CASES / "root"
 DAMAGED = CASES / "damaged"
+NETLISTS = CASES / "netlists"
 
 
 def git(root, *arguments):
@@ -152,24 +152,80 @@ def sink_only(base):
     commit_root(base, "sink array only")
 
 
+def schematic_only(base):
+    """The channel's run as it would be with no array drawn."""
+    for name in ("sink_array", "source_array"):
+        edit(base / "root" / "signoff" / "stimdriver.toml",
+             f'name       = "{name}"\nlayout     = "build/gds/{name}.gds"\n',
+             f'name       = "{name}"\n')
+    for path in (base / "run" / "stimdriver" / "spec").glob("*/*/cells.spice"):
+        path.write_text(path.read_text().replace(", extracted by Magic", ""))
+    commit_root(base, "no array drawn")
+
+
+def extracted_by_the_project(base, cells=("sink_array", "source_array")):
+    """The channel's run on the project's own extraction of the given arrays, each
+    headed by signoff's line for it."""
+    for cell in cells:
+        edit(base / "root" / "signoff" / "stimdriver.toml", f'name       = "{cell}"\n',
+             f'name       = "{cell}"\nextracted  = "build/extracted/{cell}.spice"\n')
+        for path in (base / "run" / "stimdriver" / "spec").glob("*/*/cells.spice"):
+            path.write_text(path.read_text().replace(f"* {cell}, extracted by Magic\n",
+                                                     f"* {cell}, extracted by the project\n"
+                                                     f"* {cell}\n"))
+    commit_root(base, "the project's extraction")
+
+
+def configured_rows(root):
+    """Rows of the three configurations by their sentence, read straight from the TOML."""
+    prose, rows = Prose(), {}
+    for name in ("stimdriver", "sink_array", "source_array"):
+        data = tomllib.loads((root / "signoff" / f"{name}.toml").read_text())
+        includes = data.get("include", [])
+        specs = [spec for include in ([includes] if isinstance(includes, str) else includes)
+                 for spec in tomllib.loads((root / include).read_text()).get("spec", [])]
+        for spec in specs + data.get("spec", []):
+            rows[spec.get("about") or prose.about(spec["name"])] = spec
+    return rows
+
+
+def configured_limit(spec):
+    bounds = [f"at {word} {spec[key]:g}" for word, key in (("least", "min"), ("most", "max"))
+              if key in spec]
+    return f"{', '.join(bounds)} {spec.get('unit', '')}".strip() + \
+        " (stretch)" * bool(spec.get("stretch"))
+
+
+def assert_limits(base):
+    """Every Limit cell of the datasheet against the configuration's own values."""
+    rows = configured_rows(base / "root")
+    limited, unlimited = 0, []
+    for header, lines in tables(rendered(base)):
+        if "Limit" not in header:
+            continue
+        limited += 1
+        for line in lines:
+            if line[0] not in rows:
+                unlimited.append(line[0])
+                assert line[header.index("Limit")] == "none"
+                continue
+            assert line[header.index("Limit")] == configured_limit(rows[line[0]]), line[0]
+
+    # Summary, four corner tables, linearity and logic
+    assert limited == 7
+    assert unlimited == ["standard cells of the balance logic placed by the kit's stock flow",
+                         "cell area of the balance logic placed by the kit's stock flow"]
+
+
+def captions(text):
+    """Caption of each plot, by the plot's file name."""
+    return dict(re.findall(r"^\.\. figure:: (datasheet_\w+)\.png\n   :width: 640px\n\n   (.*)$",
+                           text, re.M))
+
+
 # ------------------------------------------------------------------------------
 # Functions
 # ------------------------------------------------------------------------------
-
-def test_figure_from_report():
-    report = read_report(RUN / "stimdriver")
-    assert report["verdict"] == "PASS"
-    assert report_figure(report, "residual") == pytest.approx(14.45)
-    assert report_figure(report, "phase_margin_anodic") == pytest.approx(88.62)
-    assert report_figure(report, "no_such_row") is None
-
-
-@pytest.mark.parametrize("values", [{"tt": 1.0, "fast_hot": 3.0, "slow_cold": 2.0},
-                                    {"fast_hot": 3.0, "slow_cold": 2.0, "tt": 1.0}])
-def test_worst_either_order(values):
-    assert worst(values, "max") == ("fast_hot", 3.0)
-    assert worst(values, "min") == ("tt", 1.0)
-
 
 BOTH = {"sink_array": True, "source_array": True, "bias": False, "ladder": False}
 SINK = {"sink_array": True, "source_array": False, "bias": False, "ladder": False}
@@ -185,17 +241,11 @@ PLAIN = {"sink_array": False, "source_array": False, "bias": False, "ladder": Fa
     ("agreement",   BOTH,                 "model and both arrays extracted"),
     ("logic_reset", {},                   "RTL"),
     ("flow",        {},                   "flow layout"),
+    ("flow",        None,                 "not run"),
     ("fullscale",   None,                 "not run"),
 ])
 def test_mark(bench, held, answer):
     assert mark(bench, held) == answer
-
-
-def test_mark_refuses_what_a_bench_cannot_hold():
-    with pytest.raises(DatasheetError, match="bench logic held bias"):
-        mark("logic", {"bias": False})
-    with pytest.raises(DatasheetError, match="held none of the configuration's cells"):
-        mark("fullscale", {})
 
 
 def test_cells_of_a_run():
@@ -207,11 +257,50 @@ def test_cells_of_a_run():
         read_cells(RUN / "stimdriver" / "spec" / "fullscale" / "tt" / "cells.spice", "channel")
 
 
+def test_cells_extracted_by_the_project():
+    # signoff's header alone, with a helper subcircuit before the cell's own
+    held = read_cells(NETLISTS / "project.spice", "channel")
+    assert held == {"sink_array_unit": False, "sink_array": True, "source_array": True,
+                    "bias": False}
+
+    # signoff's header above the project's file, which names Magic itself
+    held = read_cells(RUN / "sink_array" / "spec" / "fullscale" / "tt" / "cells.spice",
+                      "fullscale")
+    assert held == {"sink_array": True}
+
+
+def test_other_headers_read_as_schematic():
+    held = read_cells(NETLISTS / "other_headers.spice", "channel")
+    assert held == {"sink_array": False, "source_array": False, "bias": False}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("untitled.spice", "first line is not '\\* The cells of bench channel'"),
+    ("included.spice", "a given netlist"),
+])
+def test_garbled_cells_fail(name, message):
+    with pytest.raises(DatasheetError, match=message):
+        read_cells(NETLISTS / name, "channel")
+
+
+def test_extracted_cell_in_the_configuration(tmp_path):
+    path = tmp_path / "signoff" / "cells.toml"
+    path.parent.mkdir()
+    path.write_text('[library]\ncells = ["sink_array", "source_array", "bias"]\n\n'
+                    '[[cell]]\nname      = "sink_array"\n'
+                    'extracted = "build/extracted/{cell}.spice"\n\n'
+                    '[[cell]]\nname       = "source_array"\n'
+                    'layout     = "build/gds/source_array.gds"\nparasitics = "rc"\n')
+    config = load_config(path)
+    assert config["cells"] == {"sink_array", "source_array", "bias"}
+    assert config["parasitics"] == {"sink_array": "c", "source_array": "rc"}
+
+
 def test_values_by_row():
-    values, netlists = read_values(RUN / "stimdriver")
+    values = read_values(RUN / "stimdriver")
     assert values["phase_peak_cathodic_worst"]["fast_hot code=50"] == pytest.approx(11.62)
     assert list(values["mismatch_code60"]) == ["tt, sigma of 2 samples"]
-    assert netlists["residual"] == {"schematic"} and netlists["flow_route"] == {"configured"}
+    assert list(values["residual"]) == ["tt", "slow_cold", "fast_hot"]
 
 
 def test_tables_from_records():
@@ -227,9 +316,8 @@ def test_tables_from_records():
                          "corners": 2}
 
     mismatch = mismatch_result((ROOT / "doc" / "residual_mismatch.md").read_text(), "mismatch")
-    assert (mismatch["worst"], mismatch["worst_seed"], mismatch["ran"]) == (35.0, "3", 3)
-    assert mismatch["mean"] == pytest.approx(97.0 / 3)
-    assert mismatch["sigma"] == 2.055
+    assert mismatch == {"ran": 3, "seeds": 4, "worst": 35.0, "worst_seed": "3",
+                        "mean": 32.333, "sigma": 2.517}
 
     model = settled_cases_result((ROOT / "doc" / "model_cycles.md").read_text(), "model")
     assert (model["worst"], model["worst_case"], model["ran"]) == (44.25, "amplitude_steps", 3)
@@ -239,21 +327,15 @@ def test_tables_from_records():
     assert (peaks["source"], peaks["source_code"], peaks["source_corner"]) == (6.6, 1, "tt")
 
 
-def test_dnl_inl_known_transfer():
-    errors = {20: 0.2, 21: 0.4, 22: 0.6, 23: 0.3}
-    current = np.array([2e-6 * (code + errors.get(code, 0.0)) for code in range(64)])
-    dnl, inl = dnl_inl_curves(current)
-    assert dnl[20] == pytest.approx(0.2) and dnl[23] == pytest.approx(-0.3)
-    assert inl[22] == pytest.approx(0.6) and inl[63] == pytest.approx(0.0)
-    assert (np.max(np.abs(dnl)), np.max(np.abs(inl))) == pytest.approx(dnl_inl(current))
-
-    source = dnl_inl_curves(-current)
-    assert source[1] == pytest.approx(inl)
-
-
 def test_agreement_table():
     table = read_agreement(RUN / "stimdriver" / "spec" / "agreement" / "tt" / "agreement.csv")
     assert table["cycle"][0] == 1 and table["cycle"].size == 60
+
+
+def test_blank_cell_fails_outside_draft():
+    with pytest.raises(DatasheetError, match="row 'b' has a blank Value cell"):
+        table(["Name", "Value"], [["a", "1"], ["b", " "]])
+    assert "not run" in table(["Name", "Value"], [["b", ""]], draft=True)
 
 
 # ------------------------------------------------------------------------------
@@ -280,10 +362,11 @@ def test_datasheet_from_whole_runs(copy, capsys):
 
 @pytest.mark.parametrize("damage, message", [
     ("no_report",         "no report"),
-    ("no_figure",         "the report passes row model_residual, but gives it no figure"),
+    ("garbled_figure",    "figure spec.model_residual is not a number"),
     ("no_section",        "no section checks"),
     ("cut_report",        "not JSON"),
-    ("garbled_agreement", "not a finite number"),
+    ("no_item",           "the report's spec check has no item model_residual"),
+    ("garbled_agreement", "not three finite numbers"),
     ("garbled_values",    "two values"),
     ("garbled_codes",     "fields"),
     ("no_record_table",   "no table with the first column 'Case'"),
@@ -292,16 +375,20 @@ def test_datasheet_from_whole_runs(copy, capsys):
 ])
 def test_missing_or_garbled_input_fails(copy, capsys, damage, message):
     stim = copy / "run" / "stimdriver"
+    report = json.loads((stim / "report.json").read_text())
     if damage == "no_report":
         (copy / "run" / "sink_array" / "report.json").unlink()
-    elif damage == "no_figure":
-        report = json.loads((stim / "report.json").read_text())
-        del report["figures"]["spec.model_residual"]
+    elif damage == "garbled_figure":
+        report["figures"]["spec.model_residual"] = "39.1 mV"
         (stim / "report.json").write_text(json.dumps(report))
     elif damage == "no_section":
         shutil.copy(DAMAGED / "report_no_checks.json", stim / "report.json")
     elif damage == "cut_report":
         shutil.copy(DAMAGED / "report_cut.json", stim / "report.json")
+    elif damage == "no_item":
+        items = report["checks"]["spec"]["items"]
+        items[:] = [item for item in items if item["name"] != "model_residual"]
+        (stim / "report.json").write_text(json.dumps(report))
     elif damage == "garbled_agreement":
         shutil.copy(DAMAGED / "agreement.csv", stim / "spec" / "agreement" / "tt")
     elif damage == "garbled_values":
@@ -340,17 +427,18 @@ def test_draft_marks_missing_runs(copy, capsys):
     marks = summary_marks(copy)
     assert marks["test row flow_derate"] == "not run"
     assert marks["test row logic_reset"] == "RTL"
+    assert summary_rows(copy)["test row model_residual"]["Status"] == "error"
     assert not (copy / "out" / "datasheet_agreement.png").exists()
 
 
 def test_draft_still_fails_on_garbled_input(copy, capsys):
     shutil.copy(DAMAGED / "agreement.csv", copy / "run" / "stimdriver" / "spec" / "agreement" / "tt")
     assert generate(copy, "--draft") != 0
-    assert "not a finite number" in capsys.readouterr().err
+    assert "not three finite numbers" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
-# Netlist marks
+# Netlist marks and plot captions
 # ------------------------------------------------------------------------------
 
 def test_marks_of_whole_runs(copy, capsys):
@@ -384,6 +472,49 @@ def test_marks_of_a_sink_only_run(copy, capsys):
     assert "the sink array was simulated as extracted from its layout" in text
 
 
+def test_marks_of_a_schematic_run(copy, capsys):
+    schematic_only(copy)
+    assert generate(copy) == 0
+    marks = summary_marks(copy)
+    assert marks["test row fullscale_anodic"] == "schematic"
+    assert marks["test row model_agreement"] == "model and schematic"
+    assert "In the channel's run every block was simulated from its schematic." in \
+        " ".join(rendered(copy).split())
+    assert "The sink and source arrays are drawn" not in rendered(copy)
+
+
+@pytest.mark.parametrize("cells", [("sink_array",), ("sink_array", "source_array")])
+def test_marks_of_a_run_on_the_projects_extraction(copy, capsys, cells):
+    extracted_by_the_project(copy, cells)
+    assert generate(copy) == 0
+    marks = summary_marks(copy)
+    assert marks["test row fullscale_anodic"] == "both arrays extracted"
+    assert marks["test row model_agreement"] == "model and both arrays extracted"
+    assert marks["test row fullscale_cathodic_drawn"] == "extracted"
+    assert ("the sink and source arrays were simulated as extracted from their layouts "
+            "(capacitance only)") in " ".join(rendered(copy).split())
+
+
+def test_other_header_reads_as_schematic(copy, capsys):
+    for path in (copy / "run" / "stimdriver" / "spec").glob("*/*/cells.spice"):
+        path.write_text(path.read_text().replace("* sink_array, extracted by Magic",
+                                                 "* sink_array, extracted by KLayout"))
+    assert generate(copy) == 0
+    marks = summary_marks(copy)
+    assert marks["test row fullscale_anodic"] == "source extracted"
+    assert marks["test row fullscale_cathodic_drawn"] == "extracted"
+
+
+def test_garbled_cells_with_the_projects_header_fail(copy, capsys):
+    extracted_by_the_project(copy)
+    path = copy / "run" / "stimdriver" / "spec" / "channel" / "tt" / "cells.spice"
+    path.write_text(path.read_text().split("\n", 1)[1])
+    for extra in ((), ("--draft",)):
+        assert generate(copy, *extra) != 0
+        assert "channel/tt/cells.spice: first line is not '* The cells of bench channel'" in \
+            capsys.readouterr().err
+
+
 def test_missing_cells_fail_outside_draft(copy, capsys):
     (copy / "run" / "stimdriver" / "spec" / "fullscale" / "tt" / "cells.spice").unlink()
     assert generate(copy) != 0
@@ -396,42 +527,47 @@ def test_missing_cells_fail_outside_draft(copy, capsys):
     assert marks["test row compliance_anodic"] == "both arrays extracted"
 
 
-@pytest.mark.parametrize("contradiction, message", [
-    ("layout_in_models",  "row fullscale_anodic has netlist layout in spec/values.csv"),
-    ("undrawn_extracted", "source_array was extracted, but stimdriver does not draw it"),
-    ("drawn_schematic",   "source_array was simulated from its schematic, but stimdriver draws it"),
-    ("runs_differ",       "the runs of bench linearity held different netlists"),
-    ("analog_undrawn",    "sink_array was extracted, but sink_array does not draw it"),
-    ("logic_with_cells",  "bench logic held bias"),
-])
-def test_contradicting_evidence_fails(copy, capsys, contradiction, message):
-    stim = copy / "run" / "stimdriver" / "spec"
-    if contradiction == "layout_in_models":
-        lines = (stim / "values.csv").read_text().splitlines(keepends=True)
-        (stim / "values.csv").write_text("".join(
-            line.replace(",schematic", ",layout") if line.startswith("fullscale_anodic,")
-            else line for line in lines))
-    elif contradiction == "undrawn_extracted":
-        sink_only(copy)
-        edit(stim / "channel" / "tt" / "cells.spice", "* source_array\n",
-             "* source_array, extracted by Magic\n")
-    elif contradiction == "drawn_schematic":
-        edit(stim / "channel" / "fast_hot" / "cells.spice",
-             "* source_array, extracted by Magic\n", "* source_array\n")
-    elif contradiction == "runs_differ":
-        edit(stim / "linearity" / "tt_sample_2" / "cells.spice",
-             "* ladder\n.subckt ladder vdd vss thi tlo\n", "")
-    elif contradiction == "analog_undrawn":
-        edit(copy / "root" / "signoff" / "sink_array.toml",
-             'layout     = "build/gds/{cell}.gds"\n', "")
-    elif contradiction == "logic_with_cells":
-        edit(stim / "logic" / "tt" / "cells.spice", "logic\n",
-             "logic\n* bias\n.subckt bias ibias dvdd vbn vbp vcp vdd vss\n")
-
+def test_runs_of_a_bench_with_different_netlists(copy, capsys):
+    edit(copy / "run" / "stimdriver" / "spec" / "linearity" / "tt_sample_2" / "cells.spice",
+         "* ladder\n.subckt ladder vdd vss thi tlo\n", "")
     for extra in ((), ("--draft",)):
         assert generate(copy, *extra) != 0
-        assert message in capsys.readouterr().err
-    assert not (copy / "out" / "datasheet.rst").exists()
+        assert "the runs of bench linearity held different netlists" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("netlists, words", [
+    (None,                     "both arrays extracted"),
+    (extracted_by_the_project, "both arrays extracted"),
+    (sink_only,                "sink extracted"),
+    (schematic_only,           "schematic"),
+])
+def test_captions_follow_the_netlists(copy, capsys, netlists, words):
+    if netlists:
+        netlists(copy)
+    assert generate(copy) == 0
+    found = captions(rendered(copy))
+    assert sorted(found) == ["datasheet_agreement", "datasheet_linearity",
+                             "datasheet_loop_gain", "datasheet_pulse"]
+    for name, caption in found.items():
+        subject, netlist = caption.split(", tt, ")
+        assert netlist == f"{words}.", name
+        assert "schematic" not in subject and "extracted" not in subject, name
+
+
+@pytest.mark.parametrize("bench, plot", [
+    ("channel",   "datasheet_pulse"),
+    ("agreement", "datasheet_agreement"),
+    ("linearity", "datasheet_linearity"),
+    ("stability", "datasheet_loop_gain"),
+])
+def test_caption_follows_its_own_bench(copy, capsys, bench, plot):
+    for path in (copy / "run" / "stimdriver" / "spec" / bench).glob("*/cells.spice"):
+        path.write_text(path.read_text().replace(", extracted by Magic", ""))
+    assert generate(copy) == 0
+    for name, caption in captions(rendered(copy)).items():
+        words = "schematic" if name == plot else "both arrays extracted"
+        assert caption.endswith(f", tt, {words}."), name
+
 
 def test_layout_of_both_arrays(copy, capsys):
     assert generate(copy) == 0
@@ -466,6 +602,8 @@ def test_whole_summary_row(copy, capsys):
         "Status": "met"}
     assert rows["test row phase_margin_anodic"]["Worst"] == "88.6 deg"
     assert rows["test row residual_stretch"]["Worst"] == "12.2 mV"
+    assert rows["test row residual_stretch"]["Limit"] == "at most 40 mV (stretch)"
+    assert rows["test row dnl_anodic"]["Corners or samples"] == "2 samples, worst tt sample 2"
     assert rows["test row fullscale_anodic_drawn"]["Worst"] == "0.130 %"
     assert rows["test row fullscale_anodic_drawn"]["Run"] == "source_array"
 
@@ -536,7 +674,7 @@ def test_one_cell_of_each_table(copy, capsys):
 
     recorded = section(text, 9)
     assert cell(recorded, "Run", "residual at fast_hot over mismatch seeds", "Result") \
-        == "3 of 4 seeds ran through, worst 35 mV (seed 3), mean 32.3 mV, sigma 2.06 mV"
+        == "3 of 4 seeds ran through, worst 35 mV (seed 3), mean 32.3 mV, sigma 2.52 mV"
     assert cell(recorded, "Run", "residual over codes, trims, electrodes and corners",
                 "Result") == "2 of 3 cases ran through, worst 39.3 mV (code63); stopped: stop"
     assert cell(recorded, "Run", "phase-start peak at every code", "Result") \
@@ -549,122 +687,100 @@ def test_one_cell_of_each_table(copy, capsys):
     assert "Each of the 5 runs" in " ".join(recorded.split())
 
 
-def test_blank_cell_fails_outside_draft():
-    with pytest.raises(DatasheetError, match="row 'b' has a blank Value cell"):
-        table(["Name", "Value"], [["a", "1"], ["b", " "]])
-    assert "not run" in table(["Name", "Value"], [["b", ""]], draft=True)
+def test_corner_cells_as_signoff_wrote_them(copy, capsys):
+    values = copy / "run" / "stimdriver" / "spec" / "values.csv"
+    values.write_text(values.read_text()
+                      + "phase_peak_cathodic_worst,tt code=1,4.5,%,schematic\n")
+    drop_lines(values, "residual_top,slow_cold,")
+    assert generate(copy) == 0
+    loops, window = section(rendered(copy), 4), section(rendered(copy), 5)
+    assert cell(loops, "Row", "test row phase_peak_cathodic_worst", "tt") == "12.3, 4.50"
+    assert cell(loops, "Row", "test row phase_peak_cathodic_worst", "slow_cold") == "11.0"
+    assert cell(window, "Row", "test row residual_top", "slow_cold") == "not run"
+    assert cell(window, "Row", "test row residual_top", "tt") == "33.1"
+
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+def test_limits_of_whole_runs(copy, capsys):
+    assert generate(copy) == 0
+    assert_limits(copy)
+
+
+def test_limits_follow_the_configuration(copy, capsys):
+    # Every limit moved off the report's, each to its own value, and a stretch row
+    # whose binding row shares its figure
+    for path in (copy / "root" / "signoff").glob("*.toml"):
+        lines = path.read_text().splitlines(keepends=True)
+        for index, line in enumerate(lines):
+            found = re.fullmatch(r"(max|min)(\s*)= (\S+)\n", line)
+            if found:
+                lines[index] = (f"{found.group(1)}{found.group(2)}= "
+                                f"{float(found.group(3)) + 0.25 + index / 1000:g}\n")
+        path.write_text("".join(lines))
+    edit(copy / "root" / "signoff" / "stimdriver.limits.toml",
+         'figure = "logic_reset.unknown_outputs"\n',
+         'figure = "logic_reset.unknown_outputs"\nmin = -1\n')
+    commit_root(copy, "other limits")
+    assert generate(copy) == 0
+    assert_limits(copy)
+    rows = summary_rows(copy)
+    assert rows["test row residual"]["Limit"] not in ("at most 50 mV", "at most 40 mV")
+    assert rows["test row residual_stretch"]["Limit"] != "at most 40 mV (stretch)"
+    assert rows["test row logic_reset"]["Limit"].startswith("at least -1, at most 3.")
 
 
 # ------------------------------------------------------------------------------
 # Status of each row
 # ------------------------------------------------------------------------------
 
-def test_row_over_its_limit(copy, capsys):
+def test_status_is_the_reports(copy, capsys):
     over = {"tt": 52.5, "slow_cold": 48.25, "fast_hot": 47.75}
     set_row(copy, "residual_top", over, "fail", "52.5 mV (at most 50) at tt")
-    assert generate(copy) != 0
-    error = capsys.readouterr().err
-    assert "row residual_top has the status fail in the report (52.5 mV" in error
-    assert not (copy / "out" / "datasheet.rst").exists()
-
-    assert generate(copy, "--draft") == 0
+    assert generate(copy) == 0
     row = summary_rows(copy)["test row residual_top"]
-    assert (row["Worst"], row["Status"]) == ("52.5 mV", "not met")
+    assert (row["Worst"], row["Status"], row["Corners or samples"]) == \
+        ("52.5 mV", "not met", "all, worst at tt")
     assert cell(section(rendered(copy), 5), "Row", "test row residual_top", "tt") == "52.5"
-    assert "This is a draft." in rendered(copy)
+
+    # The datasheet prints the report's status, and judges no figure itself
+    set_row(copy, "residual_top", over, "pass")
+    assert generate(copy) == 0
+    assert summary_rows(copy)["test row residual_top"]["Status"] == "met"
 
 
-def test_row_over_its_limit_that_the_report_passes(copy, capsys):
-    set_row(copy, "residual_top", {"tt": 52.5, "slow_cold": 48.25, "fast_hot": 47.75}, "pass")
-    for extra in ((), ("--draft",)):
-        assert generate(copy, *extra) != 0
-        assert ("the report passes row residual_top, but gives it 52.5 against at most 50 mV"
-                in capsys.readouterr().err)
-    assert not (copy / "out" / "datasheet.rst").exists()
-
-
-def test_row_that_the_report_fails_within_its_limit(copy, capsys):
-    set_row(copy, "residual_top", {"tt": 33.25, "slow_cold": 30.125, "fast_hot": 31.625},
-            "fail")
-    for extra in ((), ("--draft",)):
-        assert generate(copy, *extra) != 0
-        assert ("the report fails row residual_top, but its worst figure 33.25 meets at most "
-                "50 mV" in capsys.readouterr().err)
-
-
-def test_limit_of_the_report_and_of_the_configuration(copy, capsys):
-    edit(copy / "root" / "signoff" / "stimdriver.limits.toml",
-         'figure = "residual_top.max_abs_mv"\nmax = 50\n',
-         'figure = "residual_top.max_abs_mv"\nmax = 45\n')
-    assert generate(copy, "--draft") != 0
-    assert ("the report judges row residual_top against at most 50, the configuration "
-            "against at most 45 mV") in capsys.readouterr().err
-
-
-def test_failed_run_fails_outside_draft(copy, capsys):
+def test_failed_run_is_printed(copy, capsys):
     path = copy / "run" / "sink_array" / "report.json"
     report = json.loads(path.read_text())
     report["verdict"] = "FAIL"
     report["checks"]["faults"]["status"] = "fail"
     report["checks"]["faults"]["items"][0]["status"] = "fail"
     path.write_text(json.dumps(report))
-    assert generate(copy) != 0
-    assert ("sink_array: the run ended SIGNOFF FAIL, checks faults (fail) did not pass"
-            in capsys.readouterr().err)
-    assert generate(copy, "--draft") == 0
-    assert "which ended SIGNOFF FAIL" in rendered(copy)
+    assert generate(copy) == 0
+    assert "``signoff run signoff/sink_array.toml``, which ended SIGNOFF FAIL" in \
+        " ".join(rendered(copy).split())
 
 
 def test_stretch_row_status_from_its_note(copy, capsys):
     path = copy / "run" / "stimdriver" / "report.json"
     report = json.loads(path.read_text())
     notes = report["checks"]["spec"]["notes"]
-    notes[0] = notes[0].replace(", met on", ", not met on")
+    notes[0] = notes[0].replace(", met on", ", missed on")
     path.write_text(json.dumps(report))
-    assert generate(copy) != 0
-    assert "the report fails row residual_stretch, but its worst figure 12.24" in \
-        capsys.readouterr().err
+    assert generate(copy) == 0
+    assert summary_rows(copy)["test row residual_stretch"]["Status"] == "missed"
 
     notes[0] = "stretch row residual_stretch, half met"
     path.write_text(json.dumps(report))
     assert generate(copy, "--draft") != 0
-    assert "gives no status the datasheet can read" in capsys.readouterr().err
+    assert "the report's spec check has no item residual_stretch" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
-# Missing and doubled figures
+# Figures that benches printed, and records
 # ------------------------------------------------------------------------------
-
-def test_doubled_corner_value(copy, capsys):
-    values = copy / "run" / "stimdriver" / "spec" / "values.csv"
-    values.write_text(values.read_text()
-                      + "phase_peak_cathodic_worst,tt code=1,4.125,%,schematic\n")
-    assert generate(copy) != 0
-    assert ("row phase_peak_cathodic_worst has 2 values (tt code=50, tt code=1) at tt"
-            in capsys.readouterr().err)
-    assert generate(copy, "--draft") == 0
-    loops = section(rendered(copy), 4)
-    assert cell(loops, "Row", "test row phase_peak_cathodic_worst", "tt") == "not run"
-    assert cell(loops, "Row", "test row phase_peak_cathodic_worst", "slow_cold") == "11.0"
-
-
-def test_missing_corner_value(copy, capsys):
-    values = copy / "run" / "stimdriver" / "spec" / "values.csv"
-    drop_lines(values, "residual_top,slow_cold,")
-    assert generate(copy) != 0
-    assert "row residual_top has no value at slow_cold" in capsys.readouterr().err
-    assert generate(copy, "--draft") == 0
-    window = section(rendered(copy), 5)
-    assert cell(window, "Row", "test row residual_top", "slow_cold") == "not run"
-    assert cell(window, "Row", "test row residual_top", "tt") == "33.1"
-
-
-def test_missing_sample(copy, capsys):
-    values = copy / "run" / "stimdriver" / "spec" / "values.csv"
-    drop_lines(values, "dnl_anodic,tt sample 1,")
-    assert generate(copy) != 0
-    assert "row dnl_anodic has 1 of its 2 samples at tt" in capsys.readouterr().err
-
 
 def test_model_parameter_missing_at_one_corner(copy, capsys):
     log = copy / "run" / "stimdriver" / "spec" / "model" / "slow_cold" / "run.log"
@@ -698,7 +814,7 @@ def test_missing_record(copy, capsys, key):
     name = f"{key}.md"
     (copy / "root" / "doc" / name).unlink()
     assert generate(copy) != 0
-    assert f"{name}: no such record; pass --draft" in capsys.readouterr().err
+    assert f"doc/{name}: no such record; pass --draft" in capsys.readouterr().err
     assert generate(copy, "--draft") == 0
     header, rows = tables(section(rendered(copy), 9))[0]
     assert len(rows) == 5
@@ -708,14 +824,10 @@ def test_missing_record(copy, capsys, key):
 
 def test_mismatch_sigma_is_the_records(copy, capsys):
     record = copy / "root" / "doc" / "residual_mismatch.md"
-    record.write_text(record.read_text().replace("sigma: 2.055 mV", "sigma: 2.125 mV"))
+    record.write_text(record.read_text().replace("sigma: 2.517 mV", "sigma: 2.125 mV"))
     commit_root(copy, "another sigma")
     assert generate(copy) == 0
     assert "sigma 2.12 mV" in section(rendered(copy), 9)
-
-    record.write_text(record.read_text().replace("mean: 32.333 mV", "mean: 31.333 mV"))
-    assert generate(copy, "--draft") != 0
-    assert "the summary gives the mean as 31.333 mV" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
@@ -758,6 +870,25 @@ def test_input_that_differs_from_the_run(copy, capsys):
     assert "stimdriver: design/source_array.sp, source_array: design/source_array.sp" in error
 
 
+@pytest.mark.parametrize("draft", [False, True])
+def test_no_path_of_the_machine(copy, capsys, draft):
+    if draft:
+        # Missing inputs are named in the text of a draft, and so is the reason
+        # that the commit is unknown
+        shutil.rmtree(copy / "root" / ".git")
+        stim = copy / "run" / "stimdriver" / "spec"
+        (stim / "stability" / "tt" / "loop_code1.txt").unlink()
+        (stim / "agreement" / "tt" / "agreement.csv").unlink()
+        shutil.rmtree(stim / "linearity")
+        (copy / "root" / "doc" / "model_cycles.md").unlink()
+    assert generate(copy, *(["--draft"] if draft else [])) == 0
+    text = rendered(copy)
+    assert ("not run" in text) == draft
+    for folder in {copy, copy.resolve(), Path.home(), Path.cwd()}:
+        assert str(folder) not in text
+    assert not re.search(r"(^|[\s(`'\"])/\w", text, re.M)
+
+
 def test_prose_is_hand_written():
     lines = PROSE.read_text().splitlines()
     assert lines[0] == lines[2] == ".. " + "=" * 78
@@ -769,7 +900,7 @@ def test_prose_is_hand_written():
 
 
 # ------------------------------------------------------------------------------
-# Plot labels
+# Plots
 # ------------------------------------------------------------------------------
 
 @pytest.fixture
@@ -806,7 +937,6 @@ def test_linearity_plot_titles_each_side(drawn, tmp_path):
     assert largest["source INL (LSB)"] < 0.1
 
 
-
 def test_layout_pictures_beside_the_datasheet(copy):
     assert generate(copy) == 0
     text = rendered(copy)
@@ -823,4 +953,3 @@ def test_layout_picture_that_differs_is_kept(copy, capsys):
     assert generate(copy) != 0
     assert "sink_array_layout.png differs from the run's" in capsys.readouterr().err
     assert kept.read_bytes() == b"another picture"
-

@@ -8,6 +8,11 @@ layout     = "build/gds/{cell}.gds"
 schematic  = "design/{cell}.sp"
 parasitics = "c"
 
+# The project's own extraction, with parallel fingers merged
+[[cell]]
+name      = "sink_array"
+extracted = "build/extracted/{cell}.spice"
+
 [[corner]]
 name    = "tt"
 process = "tt"

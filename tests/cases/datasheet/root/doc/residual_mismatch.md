@@ -14,5 +14,5 @@
 | 4 | 30.0 | ran |
 
 Seeds with a figure: 3 of 4; failed: 1.
-Worst: 35.000 mV (seed 3); least: 30.000 mV; spread: 5.000 mV; mean: 32.333 mV; sigma: 2.055 mV.
+Worst: 35.000 mV (seed 3); least: 30.000 mV; spread: 5.000 mV; mean: 32.333 mV; sigma: 2.517 mV.
 Over 50 mV: 0; over 40 mV: 0.
