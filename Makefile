@@ -35,9 +35,9 @@ build/gds/%.gds: layout/%.py layout/unit_grid.py
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) $<
 
 # array netlists for simulation, each device's fingers merged
-extract: build/extracted/sink_array.spice build/extracted/source_array.spice
+extract: build/merged/sink_array.spice build/merged/source_array.spice
 
-build/extracted/%.spice: build/gds/%.gds design/%.sp layout/extract_merged.py
+build/merged/%.spice: build/gds/%.gds design/%.sp layout/extract_merged.py
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/extract_merged.py $*
 
 picture: doc/sink_array_layout.png doc/source_array_layout.png

@@ -2,7 +2,7 @@
 DAC array layouts
 =================
 
-Both DAC arrays are drawn by short KLayout scripts from the PCells of the PDK, on one common-centroid grid of unit cells with a ring of dummies. Each unit stacks its source, cascode and bit switch, the bit lines run over the columns on Metal3, and the steering switches of each bit sit in two rows below the array. The sink array is sg13_hv_nmos on the substrate and the source array sg13_hv_pmos in one NWell. Both are simulated as extracted (capacitance only) in every bench of the channel.
+Both DAC arrays are drawn by short KLayout scripts from the PCells of the PDK, on one common-centroid grid of unit cells with a ring of dummies. Each unit stacks its source, cascode and bit switch, the bit lines run over the columns on Metal3, and the steering switches of each bit sit in two rows below the array. The sink array is sg13_hv_nmos on the substrate and the source array sg13_hv_pmos in one NWell. Both are simulated as extracted (capacitance only) in every bench of the channel, from the project's own extraction, in which each device's fingers are one instance with m.
 
 1. Unit grid
 ============
@@ -241,3 +241,5 @@ signoff/source_array.toml plants tests/faults/balance_drain_on_d0.patch. It give
 ========
 
 ``make layout`` (part of ``make all``) runs ``layout/sink_array.py`` and ``layout/source_array.py``, which write ``build/gds/sink_array.gds`` and ``build/gds/source_array.gds`` from the PCells of the PDK. The GDS files are build products and are not committed. ``make picture`` redraws ``doc/sink_array_layout.png`` and ``doc/source_array_layout.png`` with ``layout/array_png.py``, and ``signoff extract signoff/NAME.toml NAME`` writes an extracted netlist to ``build/extracted/NAME.spice`` in a few seconds.
+
+``make extract`` (also part of ``make all``) runs ``layout/extract_merged.py``, which flattens each array's GDS, keeps only its pin labels, extracts it with Magic (capacitance only, every finger a device) and joins the fingers that share every node and size into one instance with m, with their junction areas and perimeters summed on each node. It writes ``build/merged/NAME.spice``, which signoff/stimdriver.toml gives sign-off as the array's extraction. The arrays' own configurations sign off on sign-off's extraction, finger by finger. The sink array's 305 transistors become 203 instances and the source array's 522 become 218, the counts that LVS reports, with the same wiring capacitance (doc/failures.rst, note 32).

@@ -11,7 +11,7 @@ parasitics = "c"
 # The project's own extraction, with parallel fingers merged
 [[cell]]
 name      = "sink_array"
-extracted = "build/extracted/{cell}.spice"
+extracted = "build/merged/{cell}.spice"
 
 [[corner]]
 name    = "tt"
