@@ -16,6 +16,11 @@
 .control
 set num_threads=1
 save v(sink_phase) v(source_phase) v(dvdd) i(vmid)
+* Where Newton iteration, gmin and source stepping fail, as at ss, 0 C and
+* 3.6 V, ngspice's default power-on fallback of 10 us in 100 ns steps failed
+* too, and one of 20 us in 10 ns steps found the operating point
+* (doc/failures.rst, note 33).
+optran 1 1 1 10n 20u 0
 tran 10n 121u 0 50n
 
 let v_logic = (v(sink_phase) + v(source_phase))/v(dvdd)
