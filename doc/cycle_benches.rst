@@ -80,6 +80,10 @@ Setting                Value     Reason
 ====================== ========= ==============================================
 method, reltol, klu    gear,     from signoff/stimdriver.toml, for every bench
                        1e-4
+reltol of the 60-cycle 3e-4      set in residual, residual_top and residual_low;
+benches                          a quarter less CPU, and no cycle-end residual
+                                 of a 10-cycle deck moved by more than
+                                 0.001 mV (doc/failures.rst, note 32)
 trtol (``xtrtol``)     7         XSPICE lowers it to 1, which doubled the run
                                  time and moved the phase charge by 0.002 %
 chgtol                 10 fC     ngspice's default; looser tolerances let runs
@@ -96,6 +100,12 @@ logic output load      100 fF    the wire to each level shifter, behind the
                                  stopped at a clock edge (doc/failures.rst,
                                  note 29)
 ====================== ========= ==============================================
+
+The operating point of every bench that runs phases is found by gmin
+stepping on the arrays as extracted with their fingers merged, at every
+corner. On the arrays finger by finger it came from ngspice's power-on
+fallback, which left the floating summing nodes about 0.22 V from their DC
+values (doc/failures.rst, note 32).
 
 At 0.1 pC the step control did not follow a window decision into its level
 shifter, and 2 of 7 residual runs outside CI and 4 of 50 mismatch seeds

@@ -460,3 +460,74 @@ signoff/pending.
      - minor
      - The figure is printed unrounded, and the derate is set to 5.1 %.
      - ``bash flow/run_flow.sh`` printed 5.0999 %.
+
+8. Review of the drawn DAC core and of the CI time
+==================================================
+
+The channel with both arrays drawn was read at commit cbd5d3f on a clean clone
+with its sign-off run, the datasheet generator, the logic bench and the CI
+time. The findings are listed in the following table. The part of W4 that
+had the datasheet judge each row's worst figure against its limit was itself a
+finding of this review and is withdrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A clean-clone run of .ci/run needs 685 CPU minutes, so a machine of
+       the project's two cores would take about 5.7 hours against a landing
+       limit of 120 minutes. The extracted arrays simulate 406 parallel
+       fingers and shorted dummies as devices of their own.
+     - serious
+     - The arrays are simulated from the project's own extraction, each
+       device's fingers merged into one instance with m. Operating points
+       come from gmin stepping on it, the stability bench tries Newton
+       iteration before its power-on transient, and the 60-cycle residual
+       benches run at reltol 3e-4.
+     - The reference decks of doc/failures.rst, notes 31 and 32, the cycle
+       sweep and the crossings, and the CPU of the clean-clone run of .ci/run
+       (README section 2). The 30 minutes aimed at stays on signoff/pending.
+   * - C2
+     - The datasheet generator re-judged what sign-off judges (worst figure
+       against limit, missing or doubled corners, DNL and INL recomputed).
+     - minor
+     - It prints sign-off's own status, figures and corners, and fails only on
+       a file that is missing, garbled or from another commit.
+     - tests/test_datasheet.py.
+   * - C3
+     - A wrong limit planted in the corner tables, the logic table or the
+       stretch row, and a fixed netlist word in a plot caption, passed every
+       datasheet test. The header named a temporary folder of the machine.
+     - serious
+     - Every printed limit is read from the configuration and every caption's
+       netlist words from the run's netlists, and the header names only the
+       commit and the state of the tree.
+     - tests/test_datasheet.py. Each plant, made on a copy of the generator,
+       failed at least one test.
+   * - C4
+     - The logic bench passed with the synchroniser on ``hi`` and ``lo``, or
+       on the release of ``rst_n``, removed.
+     - serious
+     - Sixteen directed cases time changes of ``hi``, ``lo`` and
+       ``trim_start`` against the edges at which the synchronisers pass them
+       on.
+     - doc/logic.rst, section 6.2. Every copy with a stage removed or added
+       failed the cases named there.
+   * - C5
+     - The flow loaded each logic output with 10 fF, the benches with 100 fF.
+     - minor
+     - The flow's constraint is 100 fF.
+     - The flow bench: no route violation, slack positive at both corners.
+   * - C6
+     - The residual-mismatch record gave two different sigmas of its seeds.
+     - minor
+     - The record is written from its seed table with the sample standard
+       deviation and states the netlists of its run.
+     - tests/test_mismatch_record.py. The rerun on both drawn arrays is on
+       signoff/pending.

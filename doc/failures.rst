@@ -731,3 +731,104 @@ A solver setting looser than the reference's is taken only after ``make
 cycle-sweep`` has run all its cases through with it, since a setting that
 keeps the reference decks can still stop a case that they do not hold
 (note 19).
+
+32. Array fingers merged, Newton operating points and reltol 3e-4
+=================================================================
+
+Magic extracts every finger of the drawn arrays as a device of its own: both
+fingers of each source unit's source and cascode, each finger of the steering
+switches, and 234 dummies whose terminals all sit on one net, 827 devices in
+all. ``layout/extract_merged.py``, which ``make all`` runs, extracts the same
+GDS with Magic, capacitance only, and joins the fingers that share every node
+and size into one instance with m. It gives 203 and 218 instances, the counts
+that LVS reports, and 1,913.6 fF and 2,454.9 fF of wiring capacitance, equal
+to sign-off's own extraction to 1e-12. Sign-off matches both netlists with the
+schematics, and signoff/stimdriver.toml names them as the arrays' extraction.
+Magic's own merge (``ext2spice merge conservative``) gave the same instances
+but kept the first finger's junction areas for all m, which overstated the
+shared diffusions of the steering switches, so the script sums the areas and
+perimeters on each node instead.
+
+The kit scales each mismatch draw by 1/sqrt(m w l), so an instance of two
+8 um fingers draws as the schematic's ng=2 device of 16 um. In a mismatch
+sample of the linearity bench at tt, the expanded netlist gave each of the
+55 sink and 60 source unit sources whose line ngspice printed whole its own
+threshold shift, with an rms of 1.05 mV (sink, 1.01 mV expected) and 0.64 mV
+(source, 0.65 mV expected).
+
+The reference decks of note 31 and the stability bench at tt, run side by side
+on eight cores with nothing else, gave the results in the following table.
+
+===================== ============================= ======== ====================== ================================
+Deck                  Netlist and settings          CPU (s)  Operating point        Figures against the reference
+===================== ============================= ======== ====================== ================================
+residual, 10 cycles   Magic's fingers, reltol 1e-4  383      power-on fallback      reference
+residual, 10 cycles   merged, reltol 1e-4           238      gmin stepping          every cycle end within 0.039 mV
+residual, 10 cycles   merged, reltol 3e-4           174      gmin stepping          every cycle end within 0.039 mV
+linearity, one sample Magic's fingers               141      gmin stepping          reference
+linearity, one sample merged                        88       gmin stepping          DNL and INL within 0.00002 LSB
+stability             Magic's fingers, transient    405      power-on transient     reference
+stability             merged, transient             258      power-on transient     every margin to its last digit
+stability             merged, Newton first          86       gmin stepping (11)     margins within 0.003 degree
+===================== ============================= ======== ====================== ================================
+
+The residual of the merged deck drifts from the reference by 0.004 mV a cycle
+because its operating point differs, not its netlist. On Magic's fingers
+Newton iteration, gmin stepping and source stepping all fail at tt and the
+point comes from the power-on fallback, which leaves the summing nodes xn and
+xp, floating while the output stages are off, at 0.662 V and 2.623 V. On the
+merged arrays gmin stepping converges to the DC solution, 0.888 V and
+2.400 V, and no other node differs by more than 30 uV. Two-cycle decks with
+only some devices merged gave the results in the following table.
+
+================================= =================== ============================
+Devices merged                    Operating point     Residual after two cycles
+================================= =================== ============================
+none (Magic's fingers)            power-on fallback   reference
+dummies only                      power-on fallback   equal
+none, every instance given m=1    power-on fallback   equal
+sink array only                   gmin stepping       0.0068 mV lower
+source array only                 gmin stepping       0.0068 mV lower
+both arrays                       gmin stepping       0.0068 mV lower
+================================= =================== ============================
+
+A merge of the sink array alone cannot change the anodic charge, so the shift
+follows the operating point, whose DC solution is now what every channel
+bench starts from. The model bench characterises one cycle from that point,
+and its fitted source delay moved from -5.37 ns to -2.06 ns, which moved its
+residual at tt from 31.189 mV to 31.026 mV. That is more than the 0.05 mV that
+note 31 allows a change to the model bench. It is kept, because the bench
+itself did not change and the fallback's summing-node voltages are not a
+state of the channel. Node sets at xn and xp did not bring Newton iteration
+to converge on Magic's fingers, and a full set taken from the merged point
+was refused by KLU (no matrix element for one node), so no node set was
+taken into the benches.
+
+With the merged arrays and reltol 3e-4, ``signoff sim`` of the three 60-cycle
+rows at tt gave 31.039 mV (residual), 31.085 mV (residual_top) and 34.701 mV
+(residual_low), against 31.154, 30.1 and 34.7 mV in the clean-clone run of
+d1029d8, in 975, 976 and 932 s of CPU each with six such runs on eight cores.
+residual_top moved by one step of the loop because a decision near a threshold
+moved by one cycle.
+
+Shorter linearity steps gained little. On the merged sample, steps of 2, 1,
+0.5 and 0.25 us took 69, 65, 59 and 60 s of CPU with 5,876, 4,626, 3,969 and
+3,623 accepted points, since most points fall at the 128 code edges. At 1 us
+the source's code 1 lies inside the settling of the phase start and its DNL
+read 0.247 LSB, so the step stays 2 us.
+
+33. Settling benches with no operating point at ss, 0 C and 3.6 V
+=================================================================
+
+The first ``make crossings`` on the merged array netlists lost the settling
+and settling_low benches at ss_cold_high (ss, 0 C, 3.6 V). Newton iteration,
+gmin stepping and source stepping failed, and so did ngspice's default
+power-on fallback of 10 us in 100 ns steps ("Timestep too small; initial
+timepoint", node ibias). Every other bench at every crossing ran with every
+row met. With the fallback set to 20 us in 10 ns steps (``optran 1 1 1 10n 20u
+0``), as the linearity and window-trip benches already set it (notes 24 and
+26), the settling deck found its operating point and gave 0.020 us, 3.91 %,
+0.015 us and 0.39 % for the sink and source settling times and peaks, against
+0.020 us, 4.39 %, 0.015 us and 0.39 % on the arrays finger by finger. Both
+benches now set that fallback. At tt, slow_cold and fast_hot their operating
+point comes from gmin stepping, so the fallback does not run there.

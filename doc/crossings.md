@@ -79,14 +79,14 @@ exit 0
 ## fullscale at ss_passives_bcs
 
 ```
-fullscale ss_passives_bcs: isink=-0.00012591, isource=0.00012614, cath_error_pct=0.07484, anod_error_pct=0.111
+fullscale ss_passives_bcs: isink=-0.00012591, isource=0.00012613, cath_error_pct=0.073548, anod_error_pct=0.10684
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink DAC current at code 63 against 126 uA | at most 3 | 0.07484 | % | ss_passives_bcs | 0.07484 | 0.07484 | met on the schematic |
-| source DAC current at code 63 against 126 uA | at most 3 | 0.111 | % | ss_passives_bcs | 0.111 | 0.111 | met on the schematic |
+| sink DAC current at code 63 against 126 uA | at most 3 | 0.073548 | % | ss_passives_bcs | 0.073548 | 0.073548 | met on the schematic |
+| source DAC current at code 63 against 126 uA | at most 3 | 0.10684 | % | ss_passives_bcs | 0.10684 | 0.10684 | met on the schematic |
 
 ## fullscale at ff_passives_wcs
 
@@ -103,55 +103,55 @@ exit 0
 ## compliance at ss_cold_high
 
 ```
-compliance ss_cold_high: sink0=-0.00012596, sink1=-0.00012596, sink2=-0.00012596, sink3=-0.00012603, source0=0.00012616, source1=0.00012616, source2=0.00012616, source3=0.00012616, cath_change_pct=0.0593, anod_change_pct=0.0010252
+compliance ss_cold_high: sink0=-0.00012596, sink1=-0.00012596, sink2=-0.00012596, sink3=-0.00012603, source0=0.00012616, source1=0.00012616, source2=0.00012616, source3=0.00012616, cath_change_pct=0.0593, anod_change_pct=0.0010263
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | sink current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.0593 | % | ss_cold_high | 0.0593 | 0.0593 | met on the schematic |
-| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.0010252 | % | ss_cold_high | 0.0010252 | 0.0010252 | met on the schematic |
+| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.0010263 | % | ss_cold_high | 0.0010263 | 0.0010263 | met on the schematic |
 
 ## compliance at ff_hot_low
 
 ```
-compliance ff_hot_low: sink0=-0.00012591, sink1=-0.00012591, sink2=-0.00012591, sink3=-0.00012591, source0=0.00012622, source1=0.00012622, source2=0.00012622, source3=0.00012622, cath_change_pct=0.0025635, anod_change_pct=0.00028888
+compliance ff_hot_low: sink0=-0.00012591, sink1=-0.00012591, sink2=-0.00012591, sink3=-0.00012591, source0=0.00012622, source1=0.00012622, source2=0.00012622, source3=0.00012622, cath_change_pct=0.0025635, anod_change_pct=0.00028886
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | sink current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.0025635 | % | ff_hot_low | 0.0025635 | 0.0025635 | met on the schematic |
-| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.00028888 | % | ff_hot_low | 0.00028888 | 0.00028888 | met on the schematic |
+| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.00028886 | % | ff_hot_low | 0.00028886 | 0.00028886 | met on the schematic |
 
 ## compliance at ss_passives_bcs
 
 ```
-compliance ss_passives_bcs: sink0=-0.00012591, sink1=-0.00012591, sink2=-0.00012591, sink3=-0.00012591, source0=0.00012614, source1=0.00012614, source2=0.00012614, source3=0.00012614, cath_change_pct=0.0028274, anod_change_pct=0.00023919
+compliance ss_passives_bcs: sink0=-0.00012591, sink1=-0.00012591, sink2=-0.00012591, sink3=-0.00012591, source0=0.00012613, source1=0.00012613, source2=0.00012613, source3=0.00012613, cath_change_pct=0.0028087, anod_change_pct=0.00023786
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sink current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.0028274 | % | ss_passives_bcs | 0.0028274 | 0.0028274 | met on the schematic |
-| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.00023919 | % | ss_passives_bcs | 0.00023919 | 0.00023919 | met on the schematic |
+| sink current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.0028087 | % | ss_passives_bcs | 0.0028087 | 0.0028087 | met on the schematic |
+| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.00023786 | % | ss_passives_bcs | 0.00023786 | 0.00023786 | met on the schematic |
 
 ## compliance at ff_passives_wcs
 
 ```
-compliance ff_passives_wcs: sink0=-0.00012597, sink1=-0.00012597, sink2=-0.00012597, sink3=-0.00012604, source0=0.00012625, source1=0.00012625, source2=0.00012625, source3=0.00012625, cath_change_pct=0.058404, anod_change_pct=0.00097134
+compliance ff_passives_wcs: sink0=-0.00012597, sink1=-0.00012597, sink2=-0.00012597, sink3=-0.00012604, source0=0.00012625, source1=0.00012625, source2=0.00012625, source3=0.00012625, cath_change_pct=0.058404, anod_change_pct=0.00097075
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | sink current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.058404 | % | ff_passives_wcs | 0.058404 | 0.058404 | met on the schematic |
-| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.00097134 | % | ff_passives_wcs | 0.00097134 | 0.00097134 | met on the schematic |
+| source current change at code 63 as the electrode node moves from 0.5 V to vdd - 0.7 V | at most 1 | 0.00097075 | % | ff_passives_wcs | 0.00097075 | 0.00097075 | met on the schematic |
 
 ## stability at ss_cold_high
 
 ```
-stability ss_cold_high: unity_n=1.591e+06..1.6167e+06, unity_p=2.2097e+06..2.2384e+06, crossing_n=-94.018..-90.763, crossing_p=-101.52..-95.121, unity_cath_code1_mhz=1.591, unity_anod_code1_mhz=2.2097, pm_cath_code1_deg=85.982, pm_anod_code1_deg=78.475, unity_cath_code8_mhz=1.6005, unity_anod_code8_mhz=2.2384, pm_cath_code8_deg=89.237, pm_anod_code8_deg=84.879, unity_cath_code63_mhz=1.6049, unity_anod_code63_mhz=2.2299, pm_cath_code63_deg=89.006, pm_anod_code63_deg=83.814, cath_pm_deg=85.982, anod_pm_deg=78.475, unity_cath_pre1_mhz=1.6001, unity_anod_pre1_mhz=2.2313, pm_cath_pre1_deg=87.748, pm_anod_pre1_deg=81.862, unity_cath_pre63_mhz=1.6167, unity_anod_pre63_mhz=2.2355, pm_cath_pre63_deg=88.973, pm_anod_pre63_deg=83.781, cath_pre_pm_deg=87.748, anod_pre_pm_deg=81.862
+stability ss_cold_high: unity_n=1.591e+06..1.6167e+06, unity_p=2.2097e+06..2.2385e+06, crossing_n=-94.018..-90.763, crossing_p=-101.52..-95.121, unity_cath_code1_mhz=1.591, unity_anod_code1_mhz=2.2097, pm_cath_code1_deg=85.982, pm_anod_code1_deg=78.475, unity_cath_code8_mhz=1.6005, unity_anod_code8_mhz=2.2385, pm_cath_code8_deg=89.237, pm_anod_code8_deg=84.879, unity_cath_code63_mhz=1.6049, unity_anod_code63_mhz=2.2299, pm_cath_code63_deg=89.006, pm_anod_code63_deg=83.815, cath_pm_deg=85.982, anod_pm_deg=78.475, unity_cath_pre1_mhz=1.6001, unity_anod_pre1_mhz=2.2312, pm_cath_pre1_deg=87.75, pm_anod_pre1_deg=81.863, unity_cath_pre63_mhz=1.6167, unity_anod_pre63_mhz=2.2355, pm_cath_pre63_deg=88.974, pm_anod_pre63_deg=83.781, cath_pre_pm_deg=87.75, anod_pre_pm_deg=81.863
 exit 0
 ```
 
@@ -159,13 +159,13 @@ exit 0
 |---|---|---|---|---|---|---|---|
 | sink regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 85.982 | deg | ss_cold_high | 85.982 | 85.982 | met on the schematic |
 | source regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 78.475 | deg | ss_cold_high | 78.475 | 78.475 | met on the schematic |
-| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 87.748 | deg | ss_cold_high | 87.748 | 87.748 | met on the schematic |
-| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 81.862 | deg | ss_cold_high | 81.862 | 81.862 | met on the schematic |
+| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 87.75 | deg | ss_cold_high | 87.75 | 87.75 | met on the schematic |
+| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 81.863 | deg | ss_cold_high | 81.863 | 81.863 | met on the schematic |
 
 ## stability at ff_hot_low
 
 ```
-stability ff_hot_low: unity_n=1.7347e+06..1.7721e+06, unity_p=2.3558e+06..2.4155e+06, crossing_n=-100.93..-96.53, crossing_p=-112.48..-104.5, unity_cath_code1_mhz=1.7347, unity_anod_code1_mhz=2.3558, pm_cath_code1_deg=79.068, pm_anod_code1_deg=67.523, unity_cath_code8_mhz=1.7519, unity_anod_code8_mhz=2.4127, pm_cath_code8_deg=83.47, pm_anod_code8_deg=75.504, unity_cath_code63_mhz=1.7537, unity_anod_code63_mhz=2.3905, pm_cath_code63_deg=83.139, pm_anod_code63_deg=74.547, cath_pm_deg=79.068, anod_pm_deg=67.523, unity_cath_pre1_mhz=1.7473, unity_anod_pre1_mhz=2.3942, pm_cath_pre1_deg=81.456, pm_anod_pre1_deg=71.709, unity_cath_pre63_mhz=1.7721, unity_anod_pre63_mhz=2.4155, pm_cath_pre63_deg=83.068, pm_anod_pre63_deg=74.505, cath_pre_pm_deg=81.456, anod_pre_pm_deg=71.709
+stability ff_hot_low: unity_n=1.7347e+06..1.7721e+06, unity_p=2.3558e+06..2.4155e+06, crossing_n=-100.93..-96.53, crossing_p=-112.48..-104.5, unity_cath_code1_mhz=1.7347, unity_anod_code1_mhz=2.3558, pm_cath_code1_deg=79.068, pm_anod_code1_deg=67.523, unity_cath_code8_mhz=1.7519, unity_anod_code8_mhz=2.4127, pm_cath_code8_deg=83.47, pm_anod_code8_deg=75.504, unity_cath_code63_mhz=1.7537, unity_anod_code63_mhz=2.3905, pm_cath_code63_deg=83.139, pm_anod_code63_deg=74.547, cath_pm_deg=79.068, anod_pm_deg=67.523, unity_cath_pre1_mhz=1.7473, unity_anod_pre1_mhz=2.3942, pm_cath_pre1_deg=81.459, pm_anod_pre1_deg=71.71, unity_cath_pre63_mhz=1.7721, unity_anod_pre63_mhz=2.4155, pm_cath_pre63_deg=83.071, pm_anod_pre63_deg=74.505, cath_pre_pm_deg=81.459, anod_pre_pm_deg=71.71
 exit 0
 ```
 
@@ -173,13 +173,13 @@ exit 0
 |---|---|---|---|---|---|---|---|
 | sink regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 79.068 | deg | ff_hot_low | 79.068 | 79.068 | met on the schematic |
 | source regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 67.523 | deg | ff_hot_low | 67.523 | 67.523 | met on the schematic |
-| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 81.456 | deg | ff_hot_low | 81.456 | 81.456 | met on the schematic |
-| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 71.709 | deg | ff_hot_low | 71.709 | 71.709 | met on the schematic |
+| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 81.459 | deg | ff_hot_low | 81.459 | 81.459 | met on the schematic |
+| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 71.71 | deg | ff_hot_low | 71.71 | 71.71 | met on the schematic |
 
 ## stability at ss_passives_bcs
 
 ```
-stability ss_passives_bcs: unity_n=1.9309e+06..1.962e+06, unity_p=2.589e+06..2.639e+06, crossing_n=-99.372..-95.432, crossing_p=-109.7..-102.35, unity_cath_code1_mhz=1.9309, unity_anod_code1_mhz=2.589, pm_cath_code1_deg=80.628, pm_anod_code1_deg=70.295, unity_cath_code8_mhz=1.9445, unity_anod_code8_mhz=2.639, pm_cath_code8_deg=84.568, pm_anod_code8_deg=77.654, unity_cath_code63_mhz=1.9431, unity_anod_code63_mhz=2.6146, pm_cath_code63_deg=84.249, pm_anod_code63_deg=76.694, cath_pm_deg=80.628, anod_pm_deg=70.295, unity_cath_pre1_mhz=1.9425, unity_anod_pre1_mhz=2.6244, pm_cath_pre1_deg=82.751, pm_anod_pre1_deg=74.134, unity_cath_pre63_mhz=1.962, unity_anod_pre63_mhz=2.6334, pm_cath_pre63_deg=84.187, pm_anod_pre63_deg=76.666, cath_pre_pm_deg=82.751, anod_pre_pm_deg=74.134
+stability ss_passives_bcs: unity_n=1.9309e+06..1.962e+06, unity_p=2.589e+06..2.639e+06, crossing_n=-99.372..-95.432, crossing_p=-109.7..-102.35, unity_cath_code1_mhz=1.9309, unity_anod_code1_mhz=2.589, pm_cath_code1_deg=80.628, pm_anod_code1_deg=70.295, unity_cath_code8_mhz=1.9445, unity_anod_code8_mhz=2.639, pm_cath_code8_deg=84.568, pm_anod_code8_deg=77.654, unity_cath_code63_mhz=1.9431, unity_anod_code63_mhz=2.6146, pm_cath_code63_deg=84.249, pm_anod_code63_deg=76.694, cath_pm_deg=80.628, anod_pm_deg=70.295, unity_cath_pre1_mhz=1.9425, unity_anod_pre1_mhz=2.6244, pm_cath_pre1_deg=82.753, pm_anod_pre1_deg=74.135, unity_cath_pre63_mhz=1.962, unity_anod_pre63_mhz=2.6334, pm_cath_pre63_deg=84.189, pm_anod_pre63_deg=76.667, cath_pre_pm_deg=82.753, anod_pre_pm_deg=74.135
 exit 0
 ```
 
@@ -187,13 +187,13 @@ exit 0
 |---|---|---|---|---|---|---|---|
 | sink regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 80.628 | deg | ss_passives_bcs | 80.628 | 80.628 | met on the schematic |
 | source regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 70.295 | deg | ss_passives_bcs | 70.295 | 70.295 | met on the schematic |
-| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 82.751 | deg | ss_passives_bcs | 82.751 | 82.751 | met on the schematic |
-| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 74.134 | deg | ss_passives_bcs | 74.134 | 74.134 | met on the schematic |
+| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 82.753 | deg | ss_passives_bcs | 82.753 | 82.753 | met on the schematic |
+| source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 74.135 | deg | ss_passives_bcs | 74.135 | 74.135 | met on the schematic |
 
 ## stability at ff_passives_wcs
 
 ```
-stability ff_passives_wcs: unity_n=1.4347e+06..1.4644e+06, unity_p=2.0031e+06..2.0443e+06, crossing_n=-95.84..-92.178, crossing_p=-104.57..-97.642, unity_cath_code1_mhz=1.4347, unity_anod_code1_mhz=2.0031, pm_cath_code1_deg=84.16, pm_anod_code1_deg=75.429, unity_cath_code8_mhz=1.4468, unity_anod_code8_mhz=2.0405, pm_cath_code8_deg=87.822, pm_anod_code8_deg=82.358, unity_cath_code63_mhz=1.4537, unity_anod_code63_mhz=2.0372, pm_cath_code63_deg=87.615, pm_anod_code63_deg=81.35, cath_pm_deg=84.16, anod_pm_deg=75.429, unity_cath_pre1_mhz=1.4443, unity_anod_pre1_mhz=2.0292, pm_cath_pre1_deg=86.155, pm_anod_pre1_deg=79.108, unity_cath_pre63_mhz=1.4644, unity_anod_pre63_mhz=2.0443, pm_cath_pre63_deg=87.573, pm_anod_pre63_deg=81.308, cath_pre_pm_deg=86.155, anod_pre_pm_deg=79.108
+stability ff_passives_wcs: unity_n=1.4347e+06..1.4644e+06, unity_p=2.0032e+06..2.0443e+06, crossing_n=-95.84..-92.178, crossing_p=-104.57..-97.642, unity_cath_code1_mhz=1.4347, unity_anod_code1_mhz=2.0032, pm_cath_code1_deg=84.16, pm_anod_code1_deg=75.429, unity_cath_code8_mhz=1.4468, unity_anod_code8_mhz=2.0405, pm_cath_code8_deg=87.822, pm_anod_code8_deg=82.358, unity_cath_code63_mhz=1.4537, unity_anod_code63_mhz=2.0372, pm_cath_code63_deg=87.615, pm_anod_code63_deg=81.35, cath_pm_deg=84.16, anod_pm_deg=75.429, unity_cath_pre1_mhz=1.4443, unity_anod_pre1_mhz=2.0292, pm_cath_pre1_deg=86.157, pm_anod_pre1_deg=79.108, unity_cath_pre63_mhz=1.4644, unity_anod_pre63_mhz=2.0443, pm_cath_pre63_deg=87.575, pm_anod_pre63_deg=81.309, cath_pre_pm_deg=86.157, anod_pre_pm_deg=79.108
 exit 0
 ```
 
@@ -201,120 +201,120 @@ exit 0
 |---|---|---|---|---|---|---|---|
 | sink regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 84.16 | deg | ff_passives_wcs | 84.16 | 84.16 | met on the schematic |
 | source regulated-cascode loop, worst over codes 1, 8 and 63 | at least 60 | 75.429 | deg | ff_passives_wcs | 75.429 | 75.429 | met on the schematic |
-| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 86.155 | deg | ff_passives_wcs | 86.155 | 86.155 | met on the schematic |
+| sink op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 86.157 | deg | ff_passives_wcs | 86.157 | 86.157 | met on the schematic |
 | source op-amp loop through the replica while the units dump into it, codes 1 and 63 | at least 60 | 79.108 | deg | ff_passives_wcs | 79.108 | 79.108 | met on the schematic |
 
 ## settling at ss_cold_high
 
 ```
-settling ss_cold_high: cath_us=0.019736, cath_peak_pct=4.3906, anod_us=0.014514, anod_peak_pct=0.38601
+settling ss_cold_high: cath_us=0.019525, cath_peak_pct=3.915, anod_us=0.014617, anod_peak_pct=0.38613
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| from the phase edge until the sink current stays within 1% of its final value, code 63 | at most 2 | 0.019736 | us | ss_cold_high | 0.019736 | 0.019736 | met on the schematic |
-| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.014514 | us | ss_cold_high | 0.014514 | 0.014514 | met on the schematic |
-| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 4.3906 | % | ss_cold_high | 4.3906 | 4.3906 | met on the schematic |
-| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.38601 | % | ss_cold_high | 0.38601 | 0.38601 | met on the schematic |
+| from the phase edge until the sink current stays within 1% of its final value, code 63 | at most 2 | 0.019525 | us | ss_cold_high | 0.019525 | 0.019525 | met on the schematic |
+| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.014617 | us | ss_cold_high | 0.014617 | 0.014617 | met on the schematic |
+| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 3.915 | % | ss_cold_high | 3.915 | 3.915 | met on the schematic |
+| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.38613 | % | ss_cold_high | 0.38613 | 0.38613 | met on the schematic |
 
 ## settling at ff_hot_low
 
 ```
-settling ff_hot_low: cath_us=0.021018, cath_peak_pct=4.0761, anod_us=0.015437, anod_peak_pct=0.35254
+settling ff_hot_low: cath_us=0.021039, cath_peak_pct=4.051, anod_us=0.015336, anod_peak_pct=0.35212
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| from the phase edge until the sink current stays within 1% of its final value, code 63 | at most 2 | 0.021018 | us | ff_hot_low | 0.021018 | 0.021018 | met on the schematic |
-| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.015437 | us | ff_hot_low | 0.015437 | 0.015437 | met on the schematic |
-| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 4.0761 | % | ff_hot_low | 4.0761 | 4.0761 | met on the schematic |
-| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.35254 | % | ff_hot_low | 0.35254 | 0.35254 | met on the schematic |
+| from the phase edge until the sink current stays within 1% of its final value, code 63 | at most 2 | 0.021039 | us | ff_hot_low | 0.021039 | 0.021039 | met on the schematic |
+| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.015336 | us | ff_hot_low | 0.015336 | 0.015336 | met on the schematic |
+| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 4.051 | % | ff_hot_low | 4.051 | 4.051 | met on the schematic |
+| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.35212 | % | ff_hot_low | 0.35212 | 0.35212 | met on the schematic |
 
 ## settling at ss_passives_bcs
 
 ```
-settling ss_passives_bcs: cath_us=0.019852, cath_peak_pct=3.6713, anod_us=0.015067, anod_peak_pct=0.35052
+settling ss_passives_bcs: cath_us=0.020166, cath_peak_pct=4.1647, anod_us=0.014902, anod_peak_pct=0.35282
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| from the phase edge until the sink current stays within 1% of its final value, code 63 | at most 2 | 0.019852 | us | ss_passives_bcs | 0.019852 | 0.019852 | met on the schematic |
-| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.015067 | us | ss_passives_bcs | 0.015067 | 0.015067 | met on the schematic |
-| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 3.6713 | % | ss_passives_bcs | 3.6713 | 3.6713 | met on the schematic |
-| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.35052 | % | ss_passives_bcs | 0.35052 | 0.35052 | met on the schematic |
+| from the phase edge until the sink current stays within 1% of its final value, code 63 | at most 2 | 0.020166 | us | ss_passives_bcs | 0.020166 | 0.020166 | met on the schematic |
+| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.014902 | us | ss_passives_bcs | 0.014902 | 0.014902 | met on the schematic |
+| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 4.1647 | % | ss_passives_bcs | 4.1647 | 4.1647 | met on the schematic |
+| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.35282 | % | ss_passives_bcs | 0.35282 | 0.35282 | met on the schematic |
 
 ## settling at ff_passives_wcs
 
 ```
-settling ff_passives_wcs: cath_us=0.020415, cath_peak_pct=4.4072, anod_us=0.014517, anod_peak_pct=0.37777
+settling ff_passives_wcs: cath_us=0.020417, cath_peak_pct=4.4057, anod_us=0.01455, anod_peak_pct=0.37601
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| from the phase edge until the sink current stays within 1% of its final value, code 63 | at most 2 | 0.020415 | us | ff_passives_wcs | 0.020415 | 0.020415 | met on the schematic |
-| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.014517 | us | ff_passives_wcs | 0.014517 | 0.014517 | met on the schematic |
-| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 4.4072 | % | ff_passives_wcs | 4.4072 | 4.4072 | met on the schematic |
-| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.37777 | % | ff_passives_wcs | 0.37777 | 0.37777 | met on the schematic |
+| from the phase edge until the sink current stays within 1% of its final value, code 63 | at most 2 | 0.020417 | us | ff_passives_wcs | 0.020417 | 0.020417 | met on the schematic |
+| from the phase edge until the source current stays within 1% of its final value, code 63 | at most 2 | 0.01455 | us | ff_passives_wcs | 0.01455 | 0.01455 | met on the schematic |
+| largest sink current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 4.4057 | % | ff_passives_wcs | 4.4057 | 4.4057 | met on the schematic |
+| largest source current in the first microsecond of the phase above its settled value, code 63 | at most 20 | 0.37601 | % | ff_passives_wcs | 0.37601 | 0.37601 | met on the schematic |
 
 ## settling_low at ss_cold_high
 
 ```
-settling_low ss_cold_high code=50: cath_peak_pct=4.3598, anod_peak_pct=0.45656
-settling_low ss_cold_high code=1: cath_peak_pct=2.2754, anod_peak_pct=0.3974
+settling_low ss_cold_high code=50: cath_peak_pct=3.7836, anod_peak_pct=0.45729
+settling_low ss_cold_high code=1: cath_peak_pct=2.0737, anod_peak_pct=0.00011104
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.3598 | % | ss_cold_high code=50 | 4.3598 | 4.3598 | met on the schematic |
-| as phase_peak_anodic at code 1, where the source peak was largest over the codes and corners (make peak-sweep) | at most 20 | 0.3974 | % | ss_cold_high code=1 | 0.3974 | 0.3974 | met on the schematic |
-| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 2.2754 | % | ss_cold_high code=1 | 2.2754 | 2.2754 | met on the schematic |
+| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 3.7836 | % | ss_cold_high code=50 | 3.7836 | 3.7836 | met on the schematic |
+| as phase_peak_anodic at code 1, where the source peak was largest over the codes and corners (make peak-sweep) | at most 20 | 0.00011104 | % | ss_cold_high code=1 | 0.00011104 | 0.00011104 | met on the schematic |
+| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 2.0737 | % | ss_cold_high code=1 | 2.0737 | 2.0737 | met on the schematic |
 
 ## settling_low at ff_hot_low
 
 ```
-settling_low ff_hot_low code=50: cath_peak_pct=4.077, anod_peak_pct=0.41966
-settling_low ff_hot_low code=1: cath_peak_pct=0.45839, anod_peak_pct=1.4559
+settling_low ff_hot_low code=50: cath_peak_pct=4.1, anod_peak_pct=0.41878
+settling_low ff_hot_low code=1: cath_peak_pct=0.46132, anod_peak_pct=1.4461
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.077 | % | ff_hot_low code=50 | 4.077 | 4.077 | met on the schematic |
-| as phase_peak_anodic at code 1, where the source peak was largest over the codes and corners (make peak-sweep) | at most 20 | 1.4559 | % | ff_hot_low code=1 | 1.4559 | 1.4559 | met on the schematic |
-| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 0.45839 | % | ff_hot_low code=1 | 0.45839 | 0.45839 | met on the schematic |
+| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.1 | % | ff_hot_low code=50 | 4.1 | 4.1 | met on the schematic |
+| as phase_peak_anodic at code 1, where the source peak was largest over the codes and corners (make peak-sweep) | at most 20 | 1.4461 | % | ff_hot_low code=1 | 1.4461 | 1.4461 | met on the schematic |
+| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 0.46132 | % | ff_hot_low code=1 | 0.46132 | 0.46132 | met on the schematic |
 
 ## settling_low at ss_passives_bcs
 
 ```
-settling_low ss_passives_bcs code=50: cath_peak_pct=3.5231, anod_peak_pct=0.43051
-settling_low ss_passives_bcs code=1: cath_peak_pct=1.5829, anod_peak_pct=0.99203
+settling_low ss_passives_bcs code=50: cath_peak_pct=4.1185, anod_peak_pct=0.43033
+settling_low ss_passives_bcs code=1: cath_peak_pct=2.2164, anod_peak_pct=2.2491
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 3.5231 | % | ss_passives_bcs code=50 | 3.5231 | 3.5231 | met on the schematic |
-| as phase_peak_anodic at code 1, where the source peak was largest over the codes and corners (make peak-sweep) | at most 20 | 0.99203 | % | ss_passives_bcs code=1 | 0.99203 | 0.99203 | met on the schematic |
-| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 1.5829 | % | ss_passives_bcs code=1 | 1.5829 | 1.5829 | met on the schematic |
+| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.1185 | % | ss_passives_bcs code=50 | 4.1185 | 4.1185 | met on the schematic |
+| as phase_peak_anodic at code 1, where the source peak was largest over the codes and corners (make peak-sweep) | at most 20 | 2.2491 | % | ss_passives_bcs code=1 | 2.2491 | 2.2491 | met on the schematic |
+| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 2.2164 | % | ss_passives_bcs code=1 | 2.2164 | 2.2164 | met on the schematic |
 
 ## settling_low at ff_passives_wcs
 
 ```
-settling_low ff_passives_wcs code=50: cath_peak_pct=4.4056, anod_peak_pct=0.45224
-settling_low ff_passives_wcs code=1: cath_peak_pct=0.63126, anod_peak_pct=0.049485
+settling_low ff_passives_wcs code=50: cath_peak_pct=4.4019, anod_peak_pct=0.45188
+settling_low ff_passives_wcs code=1: cath_peak_pct=0.58218, anod_peak_pct=0.036489
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.4056 | % | ff_passives_wcs code=50 | 4.4056 | 4.4056 | met on the schematic |
-| as phase_peak_anodic at code 1, where the source peak was largest over the codes and corners (make peak-sweep) | at most 20 | 0.049485 | % | ff_passives_wcs code=1 | 0.049485 | 0.049485 | met on the schematic |
-| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 0.63126 | % | ff_passives_wcs code=1 | 0.63126 | 0.63126 | met on the schematic |
+| as phase_peak_cathodic at code 50, where the sink peak was largest (make peak-sweep) | at most 20 | 4.4019 | % | ff_passives_wcs code=50 | 4.4019 | 4.4019 | met on the schematic |
+| as phase_peak_anodic at code 1, where the source peak was largest over the codes and corners (make peak-sweep) | at most 20 | 0.036489 | % | ff_passives_wcs code=1 | 0.036489 | 0.036489 | met on the schematic |
+| as phase_peak_cathodic at code 1, whose one unit must charge the summing node (review case T3) | at most 20 | 0.58218 | % | ff_passives_wcs code=1 | 0.58218 | 0.58218 | met on the schematic |
 
 ## window at ss_cold_high
 
@@ -399,18 +399,18 @@ exit 0
 ## quiescent at ss_cold_high
 
 ```
-quiescent ss_cold_high: ivdd=-7.5337e-05, idvdd=-1.3612e-10, ivdd_late=-7.5337e-05, sink_peak=3.0831e-16, idd_ua=75.337, dvdd_na=0.13612, drift_na=-0.0022975, sink_on_seen=0
+quiescent ss_cold_high: ivdd=-7.5331e-05, idvdd=-1.3612e-10, ivdd_late=-7.5331e-05, sink_peak=3.3232e-16, idd_ua=75.331, dvdd_na=0.13612, drift_na=-0.0022788, sink_on_seen=0
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vdd current plus the bias current, stimulation disabled, averaged over a transient | at most 120 | 75.337 | uA | ss_cold_high | 75.337 | 75.337 | met on the schematic |
+| vdd current plus the bias current, stimulation disabled, averaged over a transient | at most 120 | 75.331 | uA | ss_cold_high | 75.331 | 75.331 | met on the schematic |
 
 ## quiescent at ff_hot_low
 
 ```
-quiescent ff_hot_low: ivdd=-7.5508e-05, idvdd=-1.7832e-10, ivdd_late=-7.5508e-05, sink_peak=6.2261e-16, idd_ua=75.508, dvdd_na=0.17832, drift_na=-4.1113e-05, sink_on_seen=0
+quiescent ff_hot_low: ivdd=-7.5508e-05, idvdd=-1.7832e-10, ivdd_late=-7.5508e-05, sink_peak=6.1773e-16, idd_ua=75.508, dvdd_na=0.17832, drift_na=-3.3809e-06, sink_on_seen=0
 exit 0
 ```
 
@@ -421,18 +421,18 @@ exit 0
 ## quiescent at ss_passives_bcs
 
 ```
-quiescent ss_passives_bcs: ivdd=-7.5173e-05, idvdd=-1.3612e-10, ivdd_late=-7.5173e-05, sink_peak=3.544e-16, idd_ua=75.173, dvdd_na=0.13612, drift_na=-0.0023161, sink_on_seen=0
+quiescent ss_passives_bcs: ivdd=-7.5162e-05, idvdd=-4.1731e-14, ivdd_late=-7.5162e-05, sink_peak=4.8542e-16, idd_ua=75.162, dvdd_na=4.1731e-05, drift_na=-2.2043e-06, sink_on_seen=0
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vdd current plus the bias current, stimulation disabled, averaged over a transient | at most 120 | 75.173 | uA | ss_passives_bcs | 75.173 | 75.173 | met on the schematic |
+| vdd current plus the bias current, stimulation disabled, averaged over a transient | at most 120 | 75.162 | uA | ss_passives_bcs | 75.162 | 75.162 | met on the schematic |
 
 ## quiescent at ff_passives_wcs
 
 ```
-quiescent ff_passives_wcs: ivdd=-7.5647e-05, idvdd=-1.4945e-10, ivdd_late=-7.5647e-05, sink_peak=9.1813e-16, idd_ua=75.647, dvdd_na=0.14945, drift_na=-3.0591e-05, sink_on_seen=0
+quiescent ff_passives_wcs: ivdd=-7.5647e-05, idvdd=-1.4945e-10, ivdd_late=-7.5647e-05, sink_peak=7.4839e-16, idd_ua=75.647, dvdd_na=0.14945, drift_na=-2.0407e-06, sink_on_seen=0
 exit 0
 ```
 
@@ -443,95 +443,95 @@ exit 0
 ## powerup at ss_cold_high
 
 ```
-powerup ss_cold_high: q_on=4.3211e-13, q_off=4.2345e-13, closed_on=0, closed_off=0, pok_wait_v=1.88e-11, ivdd_wait=-0.00013993, ivdd_peak=-0.00013993, pok_time=0.0010074, pok_dvdd_v=0.80164, charge_pc=0.43211, charge_on_pc=0.43211, charge_off_pc=0.42345, pok_delay_us=7.4226, idd_wait_ua=69.967, idd_peak_ua=69.967
+powerup ss_cold_high: q_on=4.3218e-13, q_off=4.2353e-13, closed_on=0, closed_off=0, pok_wait_v=1.8799e-11, ivdd_wait=-0.00013993, ivdd_peak=-0.00013993, pok_time=0.0010074, pok_dvdd_v=0.80164, charge_pc=0.43218, charge_on_pc=0.43218, charge_off_pc=0.42353, pok_delay_us=7.4226, idd_wait_ua=69.967, idd_peak_ua=69.967
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.43211 | pC | ss_cold_high | 0.43211 | 0.43211 | met on the schematic |
+| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.43218 | pC | ss_cold_high | 0.43218 | 0.43218 | met on the schematic |
 | vdd current of one channel while dvdd is absent | at most 120 | 69.967 | uA | ss_cold_high | 69.967 | 69.967 | met on the schematic |
 
 ## powerup at ff_hot_low
 
 ```
-powerup ff_hot_low: q_on=3.3131e-13, q_off=3.313e-13, closed_on=0, closed_off=0, pok_wait_v=1.6578e-08, ivdd_wait=-0.00013971, ivdd_peak=-0.00013971, pok_time=0.001005, pok_dvdd_v=0.65973, charge_pc=0.33131, charge_on_pc=0.33131, charge_off_pc=0.3313, pok_delay_us=4.998, idd_wait_ua=69.857, idd_peak_ua=69.857
+powerup ff_hot_low: q_on=3.3126e-13, q_off=3.3125e-13, closed_on=0, closed_off=0, pok_wait_v=1.6578e-08, ivdd_wait=-0.00013971, ivdd_peak=-0.00013971, pok_time=0.001005, pok_dvdd_v=0.65974, charge_pc=0.33126, charge_on_pc=0.33126, charge_off_pc=0.33125, pok_delay_us=4.998, idd_wait_ua=69.857, idd_peak_ua=69.857
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.33131 | pC | ff_hot_low | 0.33131 | 0.33131 | met on the schematic |
+| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.33126 | pC | ff_hot_low | 0.33126 | 0.33126 | met on the schematic |
 | vdd current of one channel while dvdd is absent | at most 120 | 69.857 | uA | ff_hot_low | 69.857 | 69.857 | met on the schematic |
 
 ## powerup at ss_passives_bcs
 
 ```
-powerup ss_passives_bcs: q_on=3.0969e-13, q_off=3.0153e-13, closed_on=0, closed_off=0, pok_wait_v=1.1902e-11, ivdd_wait=-0.0001392, ivdd_peak=-0.0001392, pok_time=0.0010074, pok_dvdd_v=0.80111, charge_pc=0.30969, charge_on_pc=0.30969, charge_off_pc=0.30153, pok_delay_us=7.4177, idd_wait_ua=69.598, idd_peak_ua=69.598
+powerup ss_passives_bcs: q_on=3.0972e-13, q_off=3.0156e-13, closed_on=0, closed_off=0, pok_wait_v=1.1901e-11, ivdd_wait=-0.0001392, ivdd_peak=-0.0001392, pok_time=0.0010074, pok_dvdd_v=0.80111, charge_pc=0.30972, charge_on_pc=0.30972, charge_off_pc=0.30156, pok_delay_us=7.4177, idd_wait_ua=69.598, idd_peak_ua=69.598
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.30969 | pC | ss_passives_bcs | 0.30969 | 0.30969 | met on the schematic |
+| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.30972 | pC | ss_passives_bcs | 0.30972 | 0.30972 | met on the schematic |
 | vdd current of one channel while dvdd is absent | at most 120 | 69.598 | uA | ss_passives_bcs | 69.598 | 69.598 | met on the schematic |
 
 ## powerup at ff_passives_wcs
 
 ```
-powerup ff_passives_wcs: q_on=4.4295e-13, q_off=4.4297e-13, closed_on=0, closed_off=0, pok_wait_v=3.3655e-08, ivdd_wait=-0.00014041, ivdd_peak=-0.00014041, pok_time=0.001005, pok_dvdd_v=0.66053, charge_pc=0.44297, charge_on_pc=0.44295, charge_off_pc=0.44297, pok_delay_us=5.004, idd_wait_ua=70.206, idd_peak_ua=70.206
+powerup ff_passives_wcs: q_on=4.4277e-13, q_off=4.4279e-13, closed_on=0, closed_off=0, pok_wait_v=3.3655e-08, ivdd_wait=-0.00014041, ivdd_peak=-0.00014041, pok_time=0.001005, pok_dvdd_v=0.66052, charge_pc=0.44279, charge_on_pc=0.44277, charge_off_pc=0.44279, pok_delay_us=5.0039, idd_wait_ua=70.206, idd_peak_ua=70.206
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.44297 | pC | ff_passives_wcs | 0.44297 | 0.44297 | met on the schematic |
+| charge into the electrode with vdd up and dvdd 1 ms late, level shifters started both ways | at most 10 | 0.44279 | pC | ff_passives_wcs | 0.44279 | 0.44279 | met on the schematic |
 | vdd current of one channel while dvdd is absent | at most 120 | 70.206 | uA | ff_passives_wcs | 70.206 | 70.206 | met on the schematic |
 
 ## channel at ss_cold_high
 
 ```
-channel ss_cold_high: charge_error_pct=0.13629, q_cath_nc=6.2984, q_anod_nc=6.3086, end_peak_cath_ua=250.29, end_peak_anod_ua=258.67, end_excess_cath_pc=0.28616, end_excess_anod_pc=0.26949
+channel ss_cold_high: charge_error_pct=0.13284, q_cath_nc=6.2984, q_anod_nc=6.3084, end_peak_cath_ua=250.28, end_peak_anod_ua=258.65, end_excess_cath_pc=0.28621, end_excess_anod_pc=0.26924
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13629 | % | ss_cold_high | 0.13629 | 0.13629 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13629 | % | ss_cold_high | 0.13629 | 0.13629 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13284 | % | ss_cold_high | 0.13284 | 0.13284 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.13284 | % | ss_cold_high | 0.13284 | 0.13284 | met on the schematic |
 
 ## channel at ff_hot_low
 
 ```
-channel ff_hot_low: charge_error_pct=0.17478, q_cath_nc=6.296, q_anod_nc=6.311, end_peak_cath_ua=211.09, end_peak_anod_ua=219.95, end_excess_cath_pc=0.24858, end_excess_anod_pc=0.19471
+channel ff_hot_low: charge_error_pct=0.1748, q_cath_nc=6.296, q_anod_nc=6.311, end_peak_cath_ua=211.09, end_peak_anod_ua=219.96, end_excess_cath_pc=0.24875, end_excess_anod_pc=0.19473
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17478 | % | ff_hot_low | 0.17478 | 0.17478 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.17478 | % | ff_hot_low | 0.17478 | 0.17478 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.1748 | % | ff_hot_low | 0.1748 | 0.1748 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.1748 | % | ff_hot_low | 0.1748 | 0.1748 | met on the schematic |
 
 ## channel at ss_passives_bcs
 
 ```
-channel ss_passives_bcs: charge_error_pct=0.11186, q_cath_nc=6.2957, q_anod_nc=6.3071, end_peak_cath_ua=207.82, end_peak_anod_ua=218.16, end_excess_cath_pc=0.2166, end_excess_anod_pc=0.20082
+channel ss_passives_bcs: charge_error_pct=0.10771, q_cath_nc=6.2958, q_anod_nc=6.3068, end_peak_cath_ua=207.84, end_peak_anod_ua=218.16, end_excess_cath_pc=0.2164, end_excess_anod_pc=0.20141
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.11186 | % | ss_passives_bcs | 0.11186 | 0.11186 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.11186 | % | ss_passives_bcs | 0.11186 | 0.11186 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.10771 | % | ss_passives_bcs | 0.10771 | 0.10771 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.10771 | % | ss_passives_bcs | 0.10771 | 0.10771 | met on the schematic |
 
 ## channel at ff_passives_wcs
 
 ```
-channel ff_passives_wcs: charge_error_pct=0.19657, q_cath_nc=6.299, q_anod_nc=6.3124, end_peak_cath_ua=250.72, end_peak_anod_ua=251.54, end_excess_cath_pc=0.30952, end_excess_anod_pc=0.24005
+channel ff_passives_wcs: charge_error_pct=0.19656, q_cath_nc=6.299, q_anod_nc=6.3124, end_peak_cath_ua=250.79, end_peak_anod_ua=251.53, end_excess_cath_pc=0.3095, end_excess_anod_pc=0.24069
 exit 0
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19657 | % | ff_passives_wcs | 0.19657 | 0.19657 | met on the schematic |
-| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19657 | % | ff_passives_wcs | 0.19657 | 0.19657 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19656 | % | ff_passives_wcs | 0.19656 | 0.19656 | met on the schematic |
+| worst cathodic or anodic pulse charge at code 63 against 6.3 nC, whole channel driven by its logic | at most 3 | 0.19656 | % | ff_passives_wcs | 0.19656 | 0.19656 | met on the schematic |
