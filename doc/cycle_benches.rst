@@ -123,14 +123,17 @@ notes 16 and 29).
 start, electrode and corner: codes 1, 2, 8, 31, 32, 40, 47, 62 and 63, trim
 starts of -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings of
 runs/crossings.toml, and slow_cold and fast_hot. Its record is
-doc/cycle_sweep.md. It ran on both extracted arrays on 2026-12-25, nine
-cases at once, at the settings above with the bridges' 2 ns ramps and the
-100 fF logic output loads. Every case ran through, every one within 40 mV,
-from 27.7 mV (ff_hot_low) to 39.3 mV (fast_hot, code 63, trim start +3), in
-2029 to 3123 s of CPU each. The case elec10k_code8_plus2, which had stopped at
-a clock edge without the loads (doc/failures.rst, notes 23 and 29), gave
-32.2 mV. Every case gave the same largest residual, to 0.001 mV, as in the
-sweep of 82d5fcb without the loads.
+doc/cycle_sweep.md. It ran on 2026-12-26 on both arrays as extracted with
+their fingers merged, at the settings above with reltol 3e-4, the bridges'
+2 ns ramps, the 100 fF logic output loads and the input synchronisers, nine
+cases at once while other runs shared the eight cores. Every case ran
+through, every one within 40 mV, from 27.7 mV (ff_hot_low) to 39.3 mV
+(fast_hot, code 63, trim start +3), in 761 to 1,112 s of CPU each against
+2,029 to 3,123 s in the sweep before, which ran before the input
+synchronisers moved the first cycle from 5 us to 15 us. The largest residual
+of each case moved by at most 0.09 mV from that sweep, except code1_minus3
+(33.0 mV to 32.0 mV), where a decision near a threshold fell one cycle
+earlier or later.
 
 ``make residual-mismatch`` ran the residual bench at fast_hot over its 50
 fixed mismatch seeds on 2026-12-24, eight runs at once, before the source

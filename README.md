@@ -125,7 +125,10 @@ as out of reach after three attempts (notes 19, 27, 28 and 30).
 ## 3. Layout
 
 Both DAC arrays are drawn (doc/layout.rst) and every channel bench of
-`signoff/stimdriver.toml` simulates both as extracted. The window, the
+`signoff/stimdriver.toml` simulates both as extracted, from the netlists that
+`layout/extract_merged.py` writes with Magic (capacitance only), in which each
+device's fingers are one instance with m. The arrays' own configurations sign
+off on sign-off's extraction, finger by finger. The window, the
 regulated cascodes' amplifiers, the bias and the level shifters are
 schematic. The next pictures show the sink array and the source array, drawn
 by `layout/array_png.py` from the GDS that `make layout` builds.
@@ -189,7 +192,7 @@ extraction and LVS that `signoff` runs), the stock OpenROAD flow under
 
 | command | what it does |
 |---|---|
-| `make all` | builds the logic, the GDS of both DAC arrays and the compiled model into build/ |
+| `make all` | builds the logic, the GDS of both DAC arrays, their merged extraction (build/merged) and the compiled model into build/ |
 | `make channel` | runs the whole channel with its logic for two cycles at code 63 at the typical corner |
 | `make test` | passes the tests: the Python package's tests and the logic's self-checking testbench |
 | `make picture` | redraws doc/sink_array_layout.png and doc/source_array_layout.png from the GDS |

@@ -22,24 +22,24 @@ every case are given in the next table.
 
 | Case | Corner | Code | Trim start | Electrode | Largest residual (mV) | Final anodic code | CPU (s) | Status |
 |---|---|---|---|---|---|---|---|---|
-| code1_minus3 | tt | 1 | -3 | 5 kOhm, 100 nF | 33.010 | 1 | 2240 | met |
-| code2_plus2 | tt | 2 | +2 | 5 kOhm, 100 nF | 31.104 | 2 | 2373 | met |
-| code8_minus1 | tt | 8 | -1 | 5 kOhm, 100 nF | 30.588 | 8 | 2814 | met |
-| code31_plus3 | tt | 31 | +3 | 5 kOhm, 100 nF | 33.738 | 30 | 3002 | met |
-| code32_minus3 | tt | 32 | -3 | 5 kOhm, 100 nF | 35.314 | 32 | 2831 | met |
-| code47_minus2 | tt | 47 | -2 | 5 kOhm, 100 nF | 31.657 | 47 | 2902 | met |
-| code63_plus3 | tt | 63 | +3 | 5 kOhm, 100 nF | 34.463 | 62 | 3123 | met |
-| code63_minus3 | tt | 63 | -3 | 5 kOhm, 100 nF | 34.632 | 63 | 2970 | met |
-| elec10k_code40_minus2 | tt | 40 | -2 | 10 kOhm, 47 nF | 34.883 | 40 | 2918 | met |
-| elec10k_code8_plus2 | tt | 8 | +2 | 10 kOhm, 47 nF | 32.230 | 8 | 2715 | met |
-| ss_cold_high | ss_cold_high | 62 | +1 | 5 kOhm, 100 nF | 33.148 | 61 | 2938 | met |
-| ff_hot_low | ff_hot_low | 62 | +1 | 5 kOhm, 100 nF | 27.733 | 61 | 2712 | met |
-| ss_passives_bcs | ss_passives_bcs | 62 | +1 | 5 kOhm, 100 nF | 27.916 | 61 | 2692 | met |
-| ff_passives_wcs | ff_passives_wcs | 62 | +1 | 5 kOhm, 100 nF | 32.987 | 61 | 2736 | met |
-| slow_cold_code1_minus3 | slow_cold | 1 | -3 | 5 kOhm, 100 nF | 30.003 | 1 | 2029 | met |
-| slow_cold_elec10k_code40_minus2 | slow_cold | 40 | -2 | 10 kOhm, 47 nF | 31.257 | 40 | 2661 | met |
-| fast_hot_code63_plus3 | fast_hot | 63 | +3 | 5 kOhm, 100 nF | 39.317 | 62 | 2727 | met |
-| fast_hot_code32_minus3 | fast_hot | 32 | -3 | 5 kOhm, 100 nF | 37.472 | 32 | 2513 | met |
+| code1_minus3 | tt | 1 | -3 | 5 kOhm, 100 nF | 32.008 | 1 | 774 | met |
+| code2_plus2 | tt | 2 | +2 | 5 kOhm, 100 nF | 31.102 | 2 | 836 | met |
+| code8_minus1 | tt | 8 | -1 | 5 kOhm, 100 nF | 30.601 | 8 | 980 | met |
+| code31_plus3 | tt | 31 | +3 | 5 kOhm, 100 nF | 33.712 | 30 | 1066 | met |
+| code32_minus3 | tt | 32 | -3 | 5 kOhm, 100 nF | 35.338 | 32 | 1007 | met |
+| code47_minus2 | tt | 47 | -2 | 5 kOhm, 100 nF | 31.705 | 47 | 1039 | met |
+| code63_plus3 | tt | 63 | +3 | 5 kOhm, 100 nF | 34.410 | 62 | 1112 | met |
+| code63_minus3 | tt | 63 | -3 | 5 kOhm, 100 nF | 34.681 | 63 | 1070 | met |
+| elec10k_code40_minus2 | tt | 40 | -2 | 10 kOhm, 47 nF | 34.927 | 40 | 1027 | met |
+| elec10k_code8_plus2 | tt | 8 | +2 | 10 kOhm, 47 nF | 32.222 | 8 | 1002 | met |
+| ss_cold_high | ss_cold_high | 62 | +1 | 5 kOhm, 100 nF | 33.079 | 61 | 1109 | met |
+| ff_hot_low | ff_hot_low | 62 | +1 | 5 kOhm, 100 nF | 27.733 | 61 | 1032 | met |
+| ss_passives_bcs | ss_passives_bcs | 62 | +1 | 5 kOhm, 100 nF | 27.828 | 61 | 1040 | met |
+| ff_passives_wcs | ff_passives_wcs | 62 | +1 | 5 kOhm, 100 nF | 32.987 | 61 | 1079 | met |
+| slow_cold_code1_minus3 | slow_cold | 1 | -3 | 5 kOhm, 100 nF | 30.002 | 1 | 761 | met |
+| slow_cold_elec10k_code40_minus2 | slow_cold | 40 | -2 | 10 kOhm, 47 nF | 31.290 | 40 | 1001 | met |
+| fast_hot_code63_plus3 | fast_hot | 63 | +3 | 5 kOhm, 100 nF | 39.317 | 62 | 1049 | met |
+| fast_hot_code32_minus3 | fast_hot | 32 | -3 | 5 kOhm, 100 nF | 37.472 | 32 | 943 | met |
 
 Of 18 cases, 18 ran through, 18 are within 50 mV and 18 within 40 mV. The
 worst is fast_hot_code63_plus3 at fast_hot, with 39.317 mV. Every case was
