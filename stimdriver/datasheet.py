@@ -201,7 +201,10 @@ def read_cells(path, bench):
 
 
 def printed_figures(folder):
-    """Figures 'name = number' that a bench printed in one run folder, by name."""
+    """Values of each figure 'name = number' that a bench printed in one run folder.
+
+    A bench may print a figure once for each analysis (the stability bench's
+    unity_n), so only a figure that is read must have one value."""
     figures = {}
     for name in ("post.log", "command.log", "run.log"):
         log = Path(folder) / name
@@ -210,10 +213,7 @@ def printed_figures(folder):
                 found = PRINTED.match(line)
                 if found and number_or_none(found.group(2)) is not None:
                     figures.setdefault(found.group(1), set()).add(float(found.group(2)))
-    for name, values in figures.items():
-        if len(values) != 1:
-            raise DatasheetError(f"{folder}: {name} printed with {len(values)} values")
-    return {name: values.pop() for name, values in figures.items()}
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -742,9 +742,10 @@ class Datasheet:
             return self.absent(f"stimdriver/spec/{bench}/{place}/{name}: no such file")
         return folder / name
 
-    def printed(self, bench, places=None):
+    def printed(self, bench, places=None, names=None):
         """Figures that a bench of the channel's run printed, by name and then by place,
-        the corners unless given. Every place must print the same names."""
+        the corners unless given, and every name unless given. Every place must print
+        the same names, and each name read must have one value."""
         places = places or self.corners
         folders = run_folders(self.folder / "stimdriver", bench)
         figures = {}
@@ -752,8 +753,13 @@ class Datasheet:
             if place not in folders:
                 self.absent(f"stimdriver: bench {bench} has no run folder {place}")
                 continue
-            for name, value in printed_figures(folders[place]).items():
-                figures.setdefault(name, {})[place] = value
+            for name, values in printed_figures(folders[place]).items():
+                if names is not None and name not in names:
+                    continue
+                if len(values) != 1:
+                    raise DatasheetError(f"stimdriver/spec/{bench}/{place}: {name} printed with "
+                                         f"{len(values)} values")
+                figures.setdefault(name, {})[place] = next(iter(values))
         for name, values in sorted(figures.items()):
             for place in places:
                 if place in folders and place not in values:
@@ -762,7 +768,7 @@ class Datasheet:
         return figures
 
     def figure(self, bench, name, place="tt"):
-        value = self.printed(bench, [place]).get(name, {}).get(place)
+        value = self.printed(bench, [place], [name]).get(name, {}).get(place)
         if value is None:
             self.absent(f"stimdriver: bench {bench} printed no {name} at {place}")
         return value
@@ -804,7 +810,7 @@ class Datasheet:
 
     def printed_table(self, bench, labels, first="Figure"):
         """Figures that a bench printed at every corner, one line each."""
-        figures, lines = self.printed(bench), []
+        figures, lines = self.printed(bench, names=list(labels)), []
         for name, label in labels.items():
             if name not in figures:
                 self.absent(f"stimdriver: bench {bench} printed no {name}")
@@ -972,7 +978,7 @@ class Datasheet:
         half = LADDER_TAP / LADDER_SEGMENTS - 0.5
         text = [self.prose("window", segments=LADDER_SEGMENTS, tap=LADDER_TAP,
                            lower_tap=LADDER_SEGMENTS - LADDER_TAP)]
-        thresholds = self.printed("model")
+        thresholds = self.printed("model", names=["threshold_high_mv", "threshold_low_mv"])
         lines = []
         for corner in self.configs["stimdriver"]["corners"]:
             high, low = (thresholds.get(f"threshold_{side}_mv", {}).get(corner["name"])

@@ -408,6 +408,19 @@ def test_missing_or_garbled_input_fails(copy, capsys, damage, message):
     assert not (copy / "out" / "datasheet.rst").exists()
 
 
+def test_only_figures_read_need_one_value(copy, capsys):
+    # The stability bench prints unity_n once for each of its analyses
+    log = copy / "run" / "stimdriver" / "spec" / "stability" / "tt" / "run.log"
+    with open(log, "a") as handle:
+        handle.write("unity_n             =  1.700000e+06\n")
+    assert generate(copy) == 0
+
+    with open(log, "a") as handle:
+        handle.write("unity_cath_code1_mhz = 1.7000000000e+00\n")
+    assert generate(copy) != 0
+    assert "unity_cath_code1_mhz printed with 2 values" in capsys.readouterr().err
+
+
 def test_draft_marks_missing_runs(copy, capsys):
     stim = copy / "run" / "stimdriver"
     report = json.loads((stim / "report.json").read_text())
@@ -838,7 +851,7 @@ def test_header_names_the_commit(copy, capsys):
     commit = git(copy / "root", "rev-parse", "HEAD").strip()
     assert generate(copy) == 0
     header = " ".join(rendered(copy).split("\n1. Design\n")[0].split())
-    assert f"the sign-off runs of commit {commit}, clean tree." in header
+    assert f"whose input files are those of commit {commit}, clean tree." in header
     assert "The run folder records no commit" in header
     assert "Each of the 4 input files that the reports list matches its copy" in header
 
@@ -849,7 +862,7 @@ def test_header_names_the_commit(copy, capsys):
         capsys.readouterr().err
     assert generate(copy, "--draft") == 0
     header = " ".join(rendered(copy).split("\n1. Design\n")[0].split())
-    assert f"the sign-off runs of commit {commit}, with local changes." in header
+    assert f"whose input files are those of commit {commit}, with local changes." in header
 
 
 def test_root_without_git(copy, capsys):
