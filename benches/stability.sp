@@ -83,11 +83,11 @@ iip   0  gp dc 0 ac 0
 .control
 set num_threads=1
 
-* Each operating point is found by Newton iteration and gmin stepping, which
-* converge at every corner on the arrays with their fingers merged, and only
-* where both fail from a 20 us power-on transient in 10 ns steps. The transient
-* gave the same margins to 0.003 degree at seven times the CPU
-* (doc/failures.rst, notes 22 and 32).
+* Each operating point is found by Newton iteration and gmin stepping, and only
+* where both fail from a 20 us power-on transient in 10 ns steps. On the arrays
+* with their fingers merged gmin stepping found all 11 at tt and slow_cold and
+* 9 of 11 at fast_hot. At tt the transient gave the same margins to
+* 0.003 degree at three times the CPU (doc/failures.rst, notes 22 and 32).
 optran 1 1 1 10n 20u 0
 
 op

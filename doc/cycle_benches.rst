@@ -102,8 +102,8 @@ logic output load      100 fF    the wire to each level shifter, behind the
 ====================== ========= ==============================================
 
 The operating point of every bench that runs phases is found by gmin
-stepping on the arrays as extracted with their fingers merged, at every
-corner. On the arrays finger by finger it came from ngspice's power-on
+stepping on the arrays as extracted with their fingers merged, at tt,
+slow_cold and fast_hot. On the arrays finger by finger it came from ngspice's power-on
 fallback, which left the floating summing nodes about 0.22 V from their DC
 values (doc/failures.rst, note 32).
 

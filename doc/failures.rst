@@ -792,6 +792,11 @@ source array only                 gmin stepping       0.0068 mV lower
 both arrays                       gmin stepping       0.0068 mV lower
 ================================= =================== ============================
 
+In the clean-clone run of .ci/run of 98199c2, every operating point of the
+channel's benches came from gmin stepping, the 50 linearity samples' among
+them, except 2 of the stability bench's 11 at fast_hot, which came from its
+power-on transient.
+
 A merge of the sink array alone cannot change the anodic charge, so the shift
 follows the operating point, whose DC solution is now what every channel
 bench starts from. The model bench characterises one cycle from that point,

@@ -39,88 +39,87 @@ drains never collapse and the phase starts without a kick on the bias lines
 The datasheet, doc/datasheet.rst, holds every figure of the channel. Its
 summary (section 2) lists each row of the specification and of the design
 reviews with its limit, worst figure, range over corners or samples, bench,
-run and mark. `make datasheet` writes it and its plots from the sign-off runs
-in build/signoff and the records in doc/, and takes each row's mark from the
-netlists that its run used: both arrays extracted, sink extracted or source
-extracted, schematic, model, RTL or flow layout. Outside a draft
-(`--draft`) it fails on a work tree with local changes, a blank or doubled
-cell, or a missing record. The committed datasheet
-comes from the sign-off runs of `.ci/run` on a clean clone of commit d1029d8
-(2026-12-25) with an empty HOME. In that run `signoff run
+run, mark and status, the last as sign-off's report gives it. `make
+datasheet` writes it and its plots from the sign-off runs in build/signoff
+and the records in doc/, and takes each row's mark from the netlists that its
+run used: both arrays extracted, sink extracted or source extracted,
+schematic, model, RTL or flow layout. It fails on a file that is missing or
+garbled, and outside a draft (`--draft`) on a work tree with local changes or
+on runs whose input files differ from the work tree's. The committed
+datasheet comes from the sign-off runs of `.ci/run` on a clean clone of
+commit 98199c2 (2026-12-26) with an empty HOME, written at commit 9ea857a,
+which changes only the datasheet generator and its tests, so every input file
+that the reports list matches. In that run `signoff run
 signoff/stimdriver.toml`, `signoff run signoff/sink_array.toml` and `signoff
 run signoff/source_array.toml` each ended SIGNOFF PASS, with every row met at
 every corner and every planted fault caught. Every channel bench simulated
-both arrays as extracted from their layouts (capacitance only). The only
-verdict that is signed off is SIGNOFF PASS.
+both arrays as extracted from their layouts (capacitance only), each device's
+fingers merged. The only verdict that is signed off is SIGNOFF PASS.
 
-The main figures are the following, from that run unless a row names another.
-The window, the amplifiers, the bias and the level shifters are schematics in
-every one.
+The main figures are the following, from that run. The window, the
+amplifiers, the bias and the level shifters are schematics in every one.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| pulse charge error at code 63, whole channel with its logic | 3 % | 0.136 % (tt), 0.073 % (slow_cold), 0.301 % (fast_hot) | .ci/run, d1029d8 |
-| residual over 60 cycles, code 62, trim start +1 | 50 mV (stretch 40 mV) | 31.15 mV (tt), 27.68 mV (slow_cold), 33.40 mV (fast_hot) | .ci/run, d1029d8 |
-| the same row run on the Verilog-A model, characterised at each corner | 50 mV | 31.19 mV (tt), 27.69 mV (slow_cold), 33.42 mV (fast_hot) | .ci/run, d1029d8 (model) |
-| residual_top (code 63) and residual_low (trim start -3), 60 cycles | 50 mV | 27.7 to 33.5 mV and 32.3 to 36.0 mV over the three corners | .ci/run, d1029d8 |
-| model against transistors over the same 60 cycles, tt | 5 mV | 0.060 mV | .ci/run, d1029d8 (model and both arrays extracted) |
-| full-scale error at code 63, sink and source | 3 % | 0.070 % and 0.300 % at worst (fast_hot) | .ci/run, d1029d8 |
-| anodic minus cathodic at code 60, sigma of 50 samples | 1 % | 0.53 % | .ci/run, d1029d8 |
-| DNL and INL, worst of 50 samples, sink | 0.5 LSB and 1 LSB | 0.170 LSB and 0.106 LSB | .ci/run, d1029d8 |
-| DNL and INL, worst of 50 samples, source | 0.5 LSB and 1 LSB | 0.153 LSB and 0.084 LSB | .ci/run, d1029d8 |
-| phase margin of either regulated cascode | 60 deg | 79.1 deg (sink) and 67.4 deg (source) at worst, both at fast_hot | .ci/run, d1029d8 |
-| quiescent current, tt | 120 uA | 75.4 uA | .ci/run, d1029d8 |
-| logic bench failures, unknown outputs after reset | 0 | 0 and 0 (RTL) | .ci/run, d1029d8 |
-| route violations of the logic in the stock flow, and its derate | 0, at least 5 % | 0 and 5.10 % (flow layout) | .ci/run, d1029d8 |
-| worst setup and hold slack of the logic in the stock flow | 0 ns | setup 9.72 ns, hold 0.11 ns (flow layout) | .ci/run, d1029d8 |
+| pulse charge error at code 63, whole channel with its logic | 3 % | 0.131 % (tt), 0.069 % (slow_cold), 0.301 % (fast_hot) | .ci/run, 98199c2 |
+| residual over 60 cycles, code 62, trim start +1 | 50 mV (stretch 40 mV) | 31.04 mV (tt), 27.59 mV (slow_cold), 33.40 mV (fast_hot) | .ci/run, 98199c2 |
+| the same row run on the Verilog-A model, characterised at each corner | 50 mV | 31.02 mV (tt), 27.58 mV (slow_cold), 33.43 mV (fast_hot) | .ci/run, 98199c2 (model) |
+| residual_top (code 63) and residual_low (trim start -3), 60 cycles | 50 mV | 27.6 to 33.5 mV and 32.3 to 36.0 mV over the three corners | .ci/run, 98199c2 |
+| model against transistors over the same 60 cycles, tt | 5 mV | 0.056 mV | .ci/run, 98199c2 (model and both arrays extracted) |
+| full-scale error at code 63, sink and source | 3 % | 0.070 % and 0.300 % at worst (fast_hot) | .ci/run, 98199c2 |
+| anodic minus cathodic at code 60, sigma of 50 samples | 1 % | 0.55 % | .ci/run, 98199c2 |
+| DNL and INL, worst of 50 samples, sink | 0.5 LSB and 1 LSB | 0.171 LSB and 0.099 LSB | .ci/run, 98199c2 |
+| DNL and INL, worst of 50 samples, source | 0.5 LSB and 1 LSB | 0.142 LSB and 0.077 LSB | .ci/run, 98199c2 |
+| phase margin of either regulated cascode | 60 deg | 79.1 deg (sink) and 67.4 deg (source) at worst, both at fast_hot | .ci/run, 98199c2 |
+| quiescent current, tt | 120 uA | 75.4 uA | .ci/run, 98199c2 |
+| logic bench failures, unknown outputs after reset | 0 | 0 and 0 (RTL) | .ci/run, 98199c2 |
+| route violations of the logic in the stock flow, and its derate | 0, at least 5 % | 0 and 5.10 % (flow layout) | .ci/run, 98199c2 |
+| worst setup and hold slack of the logic in the stock flow | 0 ns | setup 9.72 ns, hold 0.115 ns (flow layout) | .ci/run, 98199c2 |
 
 The setup slack is that of ``hi`` and ``lo`` against the project's own 10 ns
 bound on their wire, not against the 5 us clock (doc/logic.rst, section 7).
-Apart from the model's and the flow's, every figure of the table is the same
-to the printed digits as in the run of 3e40a0b earlier that day, before the
-input synchronisers moved the first cycle from 5 us to 15 us.
+Against the run of d1029d8, the figures of the cycle benches moved because
+their operating point is now the DC solution found by gmin stepping, where
+the power-on fallback had left the floating summing nodes about 0.22 V away
+(doc/failures.rst, note 32), and the mismatch figures moved because each
+sample now draws its units in another order. The sigma of the code-60 figure
+is the sample standard deviation of the 50 values that the bench printed.
 
-The sigma of the code-60 figure is the sample standard deviation of the 50
-values that the bench printed. The linearity and code-60 figures are read
-from the bench's own logs of that run.
+The CPU of each bench in that run is given in the next table. It was sampled
+from /proc every second by `runs/cpu_sampler.py`, which `.ci/run` starts
+beside the sign-off runs, as the user and system time of every process that
+worked in the bench's run folder, over all its corners and samples. A process
+that ends between two samples loses up to a second, and the table holds
+17,773 s of the 18,031 s that `/usr/bin/time` gave for the whole run. The
+planted faults are listed by name.
 
-The CPU time of one run of each bench at tt is given in the next table. Each
-bench was run on 2026-12-25 on the benches and circuits of commit 273db06,
-before each logic output carried 100 fF, with `signoff sim signoff/stimdriver.toml BENCH --corner tt
--j 1` in a folder of its own, on both extracted arrays, and timed with
-`/usr/bin/time` (user and system time of signoff and every process it
-started). Up to eleven such runs and trial runs shared the eight cores, so
-each figure may read a little high. The linearity bench ran one sample
-without mismatch (`--samples 0`). The model and agreement benches run their
-characterisation decks side by side, so their CPU exceeds their wall time.
+| bench | runs | CPU (s) | bench | runs | CPU (s) |
+|---|---|---|---|---|---|
+| linearity (50 samples) | 50 | 4083 | settling_low | 6 | 245 |
+| residual_top | 3 | 2952 | powerup | 2 | 226 |
+| residual | 3 | 2893 | channel | 3 | 184 |
+| residual_low | 3 | 2836 | compliance | 3 | 133 |
+| agreement | 1 | 1171 | settling | 3 | 127 |
+| fault ladder_tap_early (model bench) | 3 | 787 | fullscale | 3 | 89 |
+| model | 3 | 703 | flow | 1 | 67 |
+| fullscale of signoff/sink_array.toml | 3 | 439 | abort | 1 | 53 |
+| fault miller_on_mirror_diode (stability bench) | 3 | 297 | fault hi_lo_crossed (logic bench) | 1 | 20 |
+| stability | 3 | 272 | logic | 1 | 15 |
+| fullscale of signoff/source_array.toml | 3 | 123 | quiescent | 1 | 12 |
 
-| bench | CPU (s) | bench | CPU (s) |
-|---|---|---|---|
-| residual | 2832 | stability | 600 |
-| residual_top | 2881 | linearity (one sample) | 229 |
-| residual_low | 2738 | settling | 127 |
-| agreement | 3427 | compliance | 88 |
-| model | 626 | abort | 125 |
-| powerup (its rows run at slow_cold and fast_hot) | 243 | fullscale | 60 |
-| flow | 167 | channel | 152 |
-| settling_low (codes 50 and 1) | 279 | logic (Icarus) | 24 |
-| quiescent | 45 | logic_reset (Icarus) | 1 |
-
-The run of `.ci/run` on a clean clone of d1029d8, with an empty HOME and
-nothing else running, took 101.2 minutes of wall time and 685 minutes of CPU
-time (timed with `/usr/bin/time`), against the 30 minutes aimed at. In it the
-channel's rows took 4895 s and its planted faults, which `signoff run` takes
-after the rows, another 1105 s. The run of 3e40a0b earlier that day took
-103.6 minutes and 690 CPU minutes, and the same circuits without the 100 fF
-logic output loads 92.9 minutes and 619 CPU minutes. Ten cycles of the
-residual bench, run with and without the loads side by side on an idle
-machine, took 357 and 350 s of CPU, so the loads account for about 2 % and
-the rest was not traced (doc/failures.rst, note 29). With only the sink array
-drawn, a run of 464bfeb took 37.5 minutes and 266 CPU minutes. A 60-cycle run
-needs about 2,100 s of one idle core with both arrays drawn, and CI holds ten
-of them, so no solver setting that keeps the figures brings CI under 30
-minutes (doc/failures.rst, note 30). The CI time stands on `signoff/pending`
-as out of reach after three attempts (notes 19, 27, 28 and 30).
+The run of `.ci/run` on a clean clone of 98199c2, with an empty HOME and
+nothing else running, took 41.4 minutes of wall time and 300.5 minutes of CPU
+time (timed with `/usr/bin/time`), against 101.2 minutes and 685 CPU minutes
+for d1029d8. In it the channel's rows took 2240 s and its planted faults
+another 154 s. The three levers that made the difference are the arrays
+simulated from an extraction with each device's fingers merged, 421 instances
+in place of 827 devices, operating points that gmin stepping finds on it in
+place of the power-on fallback (the stability bench from 405 s to 86 s at tt), and
+reltol 3e-4 in the 60-cycle benches (doc/failures.rst, notes 31 to 33). A
+60-cycle run now takes about 970 s of one core. The 30 minutes aimed at, and
+the 240 CPU minutes that a machine of two cores can finish inside the
+120-minute landing limit, stand on `signoff/pending` with what the rest
+would need.
 
 ## 3. Layout
 
@@ -163,21 +162,22 @@ Six recorded runs cover the corners, cases and mismatch that CI does not run. Ea
 is a make target. Five write a generated record in doc/, failures too, and
 the datasheet lists those five. make model-starts prints its figures, which
 doc/model.rst gives in its section 4. The next table gives their results.
-make crossings and the two model runs ran on both extracted arrays with the
-logic's input synchronisers. make peak-sweep runs no logic and ran on both
-extracted arrays. make cycle-sweep ran on both extracted arrays before the
-synchronisers moved the first cycle from 5 us to 15 us, and make
+make crossings and make cycle-sweep ran on both arrays as extracted with
+their fingers merged, with reltol 3e-4 in the 60-cycle benches and the
+logic's input synchronisers. make peak-sweep, which runs no logic, and the
+two model runs ran on both arrays extracted finger by finger, before the
+merge, and have not been rerun on the merged netlists. make
 residual-mismatch ran earlier still, on the extracted sink array with the
-source array schematic. Both are to be rerun.
+source array schematic, and is to be rerun.
 
 | run | make target | record | result |
 |---|---|---|---|
-| the shortest bench of each block (fullscale, compliance, stability, settling, settling_low, window, level, quiescent, powerup, channel) at ss, 0 C, 3.6 V; ff, 70 C, 3.0 V; and rppd and cap_cmim at bcs with ss MOS and at wcs with ff MOS | `make crossings` | doc/crossings.md | run of 2026-12-25 with the 100 fF logic output loads and the input synchronisers: all 40 runs exited 0 and every row was met (both arrays extracted, other blocks schematic); worst against its limit: source phase margin 67.5 deg (ff, 70 C, 3.0 V), sink peak at code 50 4.41 %, source peak at code 1 1.46 % (ff, 70 C, 3.0 V), charge error 0.197 % (ff MOS, wcs passives) |
+| the shortest bench of each block (fullscale, compliance, stability, settling, settling_low, window, level, quiescent, powerup, channel) at ss, 0 C, 3.6 V; ff, 70 C, 3.0 V; and rppd and cap_cmim at bcs with ss MOS and at wcs with ff MOS | `make crossings` | doc/crossings.md | run of 2026-12-26 on the merged array netlists: all 40 runs exited 0 and every row was met (both arrays extracted, other blocks schematic); worst against its limit: source phase margin 67.5 deg (ff, 70 C, 3.0 V), sink peak 4.41 % (code 63, ff MOS, wcs passives), source peak at code 1 2.25 % (ss MOS, bcs passives), charge error 0.197 % (ff MOS, wcs passives). The settling benches at ss, 0 C, 3.6 V had found no operating point in the run before this one (doc/failures.rst, note 33) |
 | the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | run with the sink array extracted and the source array schematic, before the source array was drawn; not yet rerun on both arrays. All 50 seeds ran through at ngspice's default charge tolerance: worst 35.3 mV (seed 38), least 14.5 mV, mean 32.9 mV, sigma 3.4 mV, none above the 40 mV stretch goal; the run at 0.1 pC had lost seeds 11, 34, 49 and 50 (doc/failures.rst, notes 14 and 15) |
-| bench settling_low at every code from 1 to 63 at the three corners | `make peak-sweep` | doc/peak_sweep.md | all three corners exited 0 (both arrays extracted); largest sink peak 4.44 % (code 50, fast_hot), largest source peak 1.94 % (code 1, fast_hot), against 20 % |
-| the residual bench over 18 cases: nine codes from 1 to 63, trim starts -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings, slow_cold and fast_hot | `make cycle-sweep` | doc/cycle_sweep.md | on both extracted arrays with the bridges' 2 ns ramps and the 100 fF logic output loads (run of 2026-12-25): all 18 cases ran through, all within the 40 mV stretch goal, 27.7 mV (ff_hot_low) to 39.3 mV (fast_hot, code 63, trim start +3), elec10k_code8_plus2, which had stopped at a clock edge without the loads, with 32.2 mV (doc/failures.rst, note 29) |
-| the Verilog-A model, characterised at tt, for 2000 cycles in 18 cases: eight seeded cases of codes, trim start, start residual and source gain error (sigma 1 %), and the cases of review findings R1, R2 (source 0.6 % weak at code 63) and S2 (code 63 to 3 and back, source 3.9 % weak, window at +-32.7 mV) | `make model-cycles` | doc/model_cycles.md | run of 2026-12-25, characterised on both extracted arrays, with the input synchronisers: all 18 cases ran through and every one kept its residual within 50 mV once inside the window; worst 37.95 mV (S2), seeded cases 30.53 mV to 35.64 mV (model) |
-| the characterised model at tt from start residuals of -1.0 mV to +0.4 mV in 0.1 mV steps, for the agreement bench's start | `make model-starts` | doc/model.rst, section 4 | run of 2026-12-25, characterised on both extracted arrays, with the input synchronisers: least distance of a decision from its threshold 0.116 mV from -0.1 mV, 0.109 mV from -0.2 mV, 0.017 mV from 0 mV, 0.052 mV or less from every other start (model); the transistors' least distance was 0.049 mV from both 0 mV and -0.1 mV, and the agreement bench keeps 0 mV |
+| bench settling_low at every code from 1 to 63 at the three corners | `make peak-sweep` | doc/peak_sweep.md | all three corners exited 0 (both arrays extracted finger by finger); largest sink peak 4.44 % (code 50, fast_hot), largest source peak 1.94 % (code 1, fast_hot), against 20 % |
+| the residual bench over 18 cases: nine codes from 1 to 63, trim starts -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings, slow_cold and fast_hot | `make cycle-sweep` | doc/cycle_sweep.md | run of 2026-12-26 on the merged array netlists at reltol 3e-4: all 18 cases ran through, all within the 40 mV stretch goal, 27.7 mV (ff_hot_low) to 39.3 mV (fast_hot, code 63, trim start +3), in 761 to 1,112 s of CPU each with nine at once |
+| the Verilog-A model, characterised at tt, for 2000 cycles in 18 cases: eight seeded cases of codes, trim start, start residual and source gain error (sigma 1 %), and the cases of review findings R1, R2 (source 0.6 % weak at code 63) and S2 (code 63 to 3 and back, source 3.9 % weak, window at +-32.7 mV) | `make model-cycles` | doc/model_cycles.md | run of 2026-12-25, characterised on both arrays extracted finger by finger, with the input synchronisers: all 18 cases ran through and every one kept its residual within 50 mV once inside the window; worst 37.95 mV (S2), seeded cases 30.53 mV to 35.64 mV (model) |
+| the characterised model at tt from start residuals of -1.0 mV to +0.4 mV in 0.1 mV steps, for the agreement bench's start | `make model-starts` | doc/model.rst, section 4 | run of 2026-12-25, characterised on both arrays extracted finger by finger, with the input synchronisers: least distance of a decision from its threshold 0.116 mV from -0.1 mV, 0.109 mV from -0.2 mV, 0.017 mV from 0 mV, 0.052 mV or less from every other start (model); the transistors' least distance was 0.049 mV from both 0 mV and -0.1 mV, and the agreement bench keeps 0 mV |
 
 ## 5. Getting started
 
