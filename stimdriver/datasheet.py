@@ -12,6 +12,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -649,8 +650,9 @@ class Prose:
 # ------------------------------------------------------------------------------
 
 class Datasheet:
-    def __init__(self, folder, root, out, draft, prose=None):
+    def __init__(self, folder, root, out, draft, prose=None, staging=None):
         self.folder, self.root, self.out = Path(folder), Path(root), Path(out)
+        self.staging = Path(staging) if staging else self.out
         self.draft, self.prose = draft, prose or Prose()
         self.pictures, self.missing, self.tree_error = {}, "", None
         self.configs, self.reports, self.rows = {}, {}, []
@@ -822,7 +824,7 @@ class Datasheet:
         """A plot at tt, captioned with the netlists of its bench. draw returns None
         where its input is missing in a draft."""
         name, bench, subject = PLOTS[key]
-        path = self.out / name
+        path = self.staging / name
         try:
             drawn = draw(path)
         except (WaveError, OSError) as error:
@@ -1168,17 +1170,26 @@ def main(argv=None):
                         help=f"mark missing figures and files '{NOT_RUN}' instead of failing")
     arguments = parser.parse_args(argv)
 
+    # Plots are drawn aside and moved in only with the text, so a run that fails
+    # leaves the datasheet and its plots as they were.
+    out = Path(arguments.out)
     try:
-        Path(arguments.out).mkdir(parents=True, exist_ok=True)
-        sheet = Datasheet(arguments.folder, arguments.root, arguments.out, arguments.draft)
-        text = sheet.text()
+        out.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryDirectory() as staging:
+            sheet = Datasheet(arguments.folder, arguments.root, out, arguments.draft,
+                              staging=staging)
+            text = sheet.text()
+            for key, (name, _, _) in PLOTS.items():
+                if key in sheet.pictures:
+                    shutil.move(sheet.pictures[key], out / name)
+                else:
+                    (out / name).unlink(missing_ok=True)
+            (out / "datasheet.rst").write_text(text)
     except (DatasheetError, WaveError, OSError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
 
-    path = Path(arguments.out) / "datasheet.rst"
-    path.write_text(text)
-    print(f"wrote {path} and {len(sheet.pictures)} plots")
+    print(f"wrote {out / 'datasheet.rst'} and {len(sheet.pictures)} plots")
     return 0
 
 

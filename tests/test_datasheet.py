@@ -408,6 +408,18 @@ def test_missing_or_garbled_input_fails(copy, capsys, damage, message):
     assert not (copy / "out" / "datasheet.rst").exists()
 
 
+def test_failed_run_leaves_the_plots(copy, capsys):
+    (copy / "out").mkdir()
+    earlier = copy / "out" / "datasheet_pulse.png"
+    earlier.write_bytes(b"earlier plot")
+    (copy / "root" / "doc" / "model_cycles.md").unlink()
+    commit_root(copy, "no model record")
+    assert generate(copy) != 0
+    assert "model_cycles.md" in capsys.readouterr().err
+    assert earlier.read_bytes() == b"earlier plot"
+    assert sorted(path.name for path in (copy / "out").iterdir()) == ["datasheet_pulse.png"]
+
+
 def test_only_figures_read_need_one_value(copy, capsys):
     # The stability bench prints unity_n once for each of its analyses
     log = copy / "run" / "stimdriver" / "spec" / "stability" / "tt" / "run.log"
