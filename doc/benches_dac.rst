@@ -73,18 +73,18 @@ The time step is capped at 50 ns.
 2.2 Results
 -----------
 
-The next table gives the results of the sign-off run of ``.ci/run`` (``signoff run signoff/stimdriver.toml``) on a clean clone of commit d1029d8 (2026-12-25), which ended SIGNOFF PASS, on both extracted arrays and the schematic of every other block. The settling limits are the specification's, and the 20 % limit of the peaks is the project's own (doc/design_review.rst, case F1).
+The next table gives the results of the sign-off run of ``.ci/run`` (``signoff run signoff/stimdriver.toml``) on a clean clone of commit 98199c2 (2026-12-26), which ended SIGNOFF PASS, on both arrays extracted with their fingers merged and the schematic of every other block. Against the run of d1029d8, on the arrays finger by finger with operating points from the power-on fallback, the settling times and the source peak at code 63 are unchanged and the other peaks moved by up to 0.8 percentage points, since each phase of these benches starts from the operating point, whose summing-node voltages the fallback had left about 0.22 V from their DC values (doc/failures.rst, note 32). The settling limits are the specification's, and the 20 % limit of the peaks is the project's own (doc/design_review.rst, case F1).
 
 ============================== ======= ========= ======== =====
 Figure                         tt      slow_cold fast_hot Limit
 ============================== ======= ========= ======== =====
 ``cath_us``, sink settling     0.020   0.020     0.021    2 us
-``anod_us``, source settling   0.015   0.016     0.014    2 us
-sink peak, code 63             3.98 %  3.69 %    4.34 %   20 %
+``anod_us``, source settling   0.014   0.016     0.014    2 us
+sink peak, code 63             4.35 %  4.11 %    4.31 %   20 %
 source peak, code 63           0.37 %  0.37 %    0.37 %   20 %
-sink peak, code 50             3.72 %  3.57 %    4.44 %   20 %
-source peak, code 1            0.33 %  0.01 %    1.94 %   20 %
-sink peak, code 1              1.53 %  0.87 %    1.51 %   20 %
+sink peak, code 50             4.32 %  4.13 %    4.35 %   20 %
+source peak, code 1            1.10 %  0.03 %    1.90 %   20 %
+sink peak, code 1              1.43 %  1.14 %    1.51 %   20 %
 ============================== ======= ========= ======== =====
 
 Before the units were steered to a dump node, each phase started at about 1.9 times its final current, for 0.1 to 0.2 us, and each settling time was 0.64 to 0.81 us (doc/failures.rst, note 9). Each bit now carries its current into the replica of the output device for a clock before its phase, so the output gate waits at its level for the code. The current then settles within 21 ns of the on edge, most of which is the delay of the level shifter.
@@ -92,7 +92,7 @@ Before the units were steered to a dump node, each phase started at about 1.9 ti
 2.3 Peak over the codes
 -----------------------
 
-``make peak-sweep`` ran settling_low at every code from 1 to 63 at each corner, on both extracted arrays, and its record is doc/peak_sweep.md. All three corners exited 0. The next table gives, for each corner, the code with the largest peak on each side and that peak, together with the peaks at codes 1 and 63.
+``make peak-sweep`` ran settling_low at every code from 1 to 63 at each corner, on both arrays extracted finger by finger, and its record is doc/peak_sweep.md. It has not been rerun on the merged netlists, on which the sign-off run above gave peaks up to 0.8 percentage points away. All three corners exited 0. The next table gives, for each corner, the code with the largest peak on each side and that peak, together with the peaks at codes 1 and 63.
 
 ========= ================ ============= ============= ================ ============= ============= =============
 Corner    Sink worst code  Sink peak     Sink code 63  Source worst     Source peak   Source code 1 Source code 63
