@@ -62,7 +62,8 @@ def flat_layout(gds, cell, output):
     top = layout.top_cell()
     top.flatten(-1, True)
 
-    # PCell annotations (device names, sub!, well) would join nets in Magic
+    # PCell annotations (device names, sub!, well) are no ports, and Magic would
+    # name nets after them
     pins = set()
     for index in layout.layer_indexes():
         shapes = top.shapes(index)
