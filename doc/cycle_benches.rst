@@ -136,10 +136,12 @@ of each case moved by at most 0.09 mV from that sweep, except code1_minus3
 earlier or later.
 
 ``make residual-mismatch`` ran the residual bench at fast_hot over its 50
-fixed mismatch seeds on 2026-12-24, eight runs at once, before the source
-array was drawn: with the sink array extracted, the source array and the
-other blocks as schematics, and 0.5 ns bridge ramps. It has not been rerun on
-both extracted arrays. In that run every seed ran through (doc/residual_mismatch.md): worst 35.3 mV
-(seed 38), least 14.5 mV, mean 32.9 mV and sigma 3.4 mV, none above 40 mV.
-The typical run without mismatch gave 33.4 mV. Seeds 11, 34, 49 and 50,
-which had stopped at 0.1 pC, gave 33.1 to 34.8 mV.
+fixed mismatch seeds on 2026-12-26, eight runs at once, on both arrays as
+extracted with their fingers merged, at reltol 3e-4 and with the 100 fF logic
+output loads and the input synchronisers. Every seed ran through
+(doc/residual_mismatch.md): worst 35.97 mV (seed 21), least 21.79 mV, mean
+33.30 mV and sigma 2.16 mV, none above 40 mV. The run without mismatch gave
+33.40 mV. The run before it, of 2026-12-24 with only the sink array drawn,
+had given a worst of 35.3 mV (seed 38) and a sigma of 3.45 mV, and the seeds
+draw their units in another order now, so the seeds of the two runs do not
+correspond.

@@ -18,7 +18,7 @@ STATUS = re.compile(r"signoff sim exited with (\d+)")
 FENCE = re.compile(r"^```\n(.*?)^```$", re.M | re.S)
 FIGURE = re.compile(r"^max_abs_mv = (\S+)$", re.M)
 ERROR = re.compile(r"^.*(Timestep too small|Error|error).*$", re.M)
-MAGIC_HEADER = re.compile(r"^\* (\S+), extracted by Magic$", re.M)
+EXTRACTED_HEADER = re.compile(r"^\* (\S+), extracted by (Magic|the project)$", re.M)
 SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
 
 NETLISTS_FIRST = "The run simulated "
@@ -86,13 +86,18 @@ def netlists(runs, commit):
     if not files:
         return f"{NETLISTS_FIRST}netlists that no run folder records, at commit {commit}."
     text = files[0].read_text(errors="replace")
-    extracted = MAGIC_HEADER.findall(text)
+    # The project's own extraction keeps Magic's header below signoff's
+    extracted = {}
+    for cell, by in EXTRACTED_HEADER.findall(text):
+        extracted.setdefault(cell, by)
     if not extracted:
         return f"{NETLISTS_FIRST}every block from its schematic, at commit {commit}."
     names = " and ".join(ARRAYS.get(cell, cell) for cell in extracted)
+    merged = (" with each device's fingers merged"
+              if "the project" in extracted.values() else "")
     rest = (" and every other block from its schematic"
             if len(extracted) < len(SUBCIRCUIT.findall(text)) else "")
-    return f"{NETLISTS_FIRST}{names} as extracted{rest}, at commit {commit}."
+    return f"{NETLISTS_FIRST}{names} as extracted{merged}{rest}, at commit {commit}."
 
 
 # ------------------------------------------------------------------------------

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import importlib.util
+import re
+import statistics
 from pathlib import Path
 
 import pytest
@@ -54,16 +56,32 @@ def test_record_of_a_run(tmp_path):
     assert mismatch_record.rewrite(text) == text
 
 
+def test_netlists_of_the_projects_extraction(tmp_path):
+    folder = tmp_path / "residual" / "fast_hot_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(
+        "* The cells of bench residual\n* sink_array, extracted by the project\n* sink_array\n"
+        ".subckt sink_array a b\n* source_array, extracted by the project\n"
+        "* source_array, extracted by Magic\n.subckt source_array a b\n")
+    assert mismatch_record.netlists(tmp_path / "residual", "abc1234") == (
+        "The run simulated the sink array and the source array as extracted with each "
+        "device's fingers merged, at commit abc1234.")
+
+
 def test_committed_record_is_its_writers():
     text = RECORD.read_text()
     assert mismatch_record.rewrite(text) == text
-    assert "The run simulated the sink array as extracted" in text
+    assert "The run simulated the sink array and the source array as extracted" in text
     assert "runs/mismatch_record.py" in text.split("| Row |")[0]
 
-    # 50 seeds, sample standard deviation, as signoff's own line gives it (3.45)
+    # 50 seeds, and the sample standard deviation of the seed table, which
+    # signoff's own line also gives (to three figures)
     result = mismatch_result(text, "residual_mismatch.md")
     assert (result["ran"], result["seeds"]) == (50, 50)
-    assert result["sigma"] == pytest.approx(3.449)
+    figures = mismatch_record.read_record(text)["figures"]
+    assert result["sigma"] == pytest.approx(statistics.stdev(figures.values()), abs=0.001)
+    signoff_sigma = re.search(r"max_abs_mv=\S+\(sigma ([0-9.]+)\)", text)
+    assert signoff_sigma and float(signoff_sigma.group(1)) == pytest.approx(result["sigma"], abs=0.01)
 
 
 def test_rewrite_of_a_record_without_netlists():

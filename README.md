@@ -167,13 +167,14 @@ their fingers merged, with reltol 3e-4 in the 60-cycle benches and the
 logic's input synchronisers. make peak-sweep, which runs no logic, and the
 two model runs ran on both arrays extracted finger by finger, before the
 merge, and have not been rerun on the merged netlists. make
-residual-mismatch ran earlier still, on the extracted sink array with the
-source array schematic, and is to be rerun.
+residual-mismatch ran on the merged netlists after the clean-clone run of
+98199c2, so the committed datasheet, written from that run, still lists the
+record that it replaced (worst 35.3 mV, sink array alone extracted).
 
 | run | make target | record | result |
 |---|---|---|---|
 | the shortest bench of each block (fullscale, compliance, stability, settling, settling_low, window, level, quiescent, powerup, channel) at ss, 0 C, 3.6 V; ff, 70 C, 3.0 V; and rppd and cap_cmim at bcs with ss MOS and at wcs with ff MOS | `make crossings` | doc/crossings.md | run of 2026-12-26 on the merged array netlists: all 40 runs exited 0 and every row was met (both arrays extracted, other blocks schematic); worst against its limit: source phase margin 67.5 deg (ff, 70 C, 3.0 V), sink peak 4.41 % (code 63, ff MOS, wcs passives), source peak at code 1 2.25 % (ss MOS, bcs passives), charge error 0.197 % (ff MOS, wcs passives). The settling benches at ss, 0 C, 3.6 V had found no operating point in the run before this one (doc/failures.rst, note 33) |
-| the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | run with the sink array extracted and the source array schematic, before the source array was drawn; not yet rerun on both arrays. All 50 seeds ran through at ngspice's default charge tolerance: worst 35.3 mV (seed 38), least 14.5 mV, mean 32.9 mV, sigma 3.4 mV, none above the 40 mV stretch goal; the run at 0.1 pC had lost seeds 11, 34, 49 and 50 (doc/failures.rst, notes 14 and 15) |
+| the residual bench at fast_hot over 50 fixed mismatch seeds | `make residual-mismatch` | doc/residual_mismatch.md | run of 2026-12-26 on both arrays extracted with their fingers merged, at reltol 3e-4, with the 100 fF logic output loads and the input synchronisers: all 50 seeds ran through, worst 35.97 mV (seed 21), least 21.79 mV, mean 33.30 mV, sigma 2.16 mV (sample standard deviation), none above the 40 mV stretch goal |
 | bench settling_low at every code from 1 to 63 at the three corners | `make peak-sweep` | doc/peak_sweep.md | all three corners exited 0 (both arrays extracted finger by finger); largest sink peak 4.44 % (code 50, fast_hot), largest source peak 1.94 % (code 1, fast_hot), against 20 % |
 | the residual bench over 18 cases: nine codes from 1 to 63, trim starts -3 to +3, a 10 kOhm and 47 nF electrode, the four range crossings, slow_cold and fast_hot | `make cycle-sweep` | doc/cycle_sweep.md | run of 2026-12-26 on the merged array netlists at reltol 3e-4: all 18 cases ran through, all within the 40 mV stretch goal, 27.7 mV (ff_hot_low) to 39.3 mV (fast_hot, code 63, trim start +3), in 761 to 1,112 s of CPU each with nine at once |
 | the Verilog-A model, characterised at tt, for 2000 cycles in 18 cases: eight seeded cases of codes, trim start, start residual and source gain error (sigma 1 %), and the cases of review findings R1, R2 (source 0.6 % weak at code 63) and S2 (code 63 to 3 and back, source 3.9 % weak, window at +-32.7 mV) | `make model-cycles` | doc/model_cycles.md | run of 2026-12-25, characterised on both arrays extracted finger by finger, with the input synchronisers: all 18 cases ran through and every one kept its residual within 50 mV once inside the window; worst 37.95 mV (S2), seeded cases 30.53 mV to 35.64 mV (model) |

@@ -8,7 +8,7 @@ can also rewrite the record from its own seed table without running anything.
 
 The residual bench was run at fast_hot over 50 fixed mismatch seeds with
 runs/mismatch.toml (signoff sim exited with 0).
-The run simulated the sink array as extracted and every other block, the source array included, from its schematic. It was recorded at commit 6c7f796, before the 100 fF logic output loads (commit 3e40a0b) and the input synchronisers (commit 1b2a4ae) were added.
+The run simulated the sink array and the source array as extracted with each device's fingers merged and every other block from its schematic, at commit 258ed11, with the 100 fF logic output loads, the input synchronisers and reltol 3e-4.
 
 The first table is signoff's own. The second gives each seed's largest
 end-of-cycle residual as the bench printed it (max_abs_mv), or the first error
@@ -17,70 +17,70 @@ figure, and its sigma is the sample standard deviation.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest end-of-cycle electrode residual over 60 cycles, anodic DAC starting one code high | at most 50 | 33.428 | mV | fast_hot | 33.428 | 33.428 | met on the schematic |
-| largest end-of-cycle electrode residual over 60 cycles, anodic DAC starting one code high | at most 40 | 33.428 | mV | fast_hot | 33.428 | 33.428 | met on the schematic (stretch) |
-| largest end-of-cycle residual over 60 cycles, anodic one code high, every seed | at most 50 | 35.329 | mV | fast_hot sample 38 | 14.479 | 35.329 | met on the schematic |
-| as residual_mismatch, against the stretch goal | at most 40 | 35.329 | mV | fast_hot sample 38 | 14.479 | 35.329 | met on the schematic (stretch) |
+| largest end-of-cycle electrode residual over 60 cycles, anodic DAC starting one code high | at most 50 | 33.398 | mV | fast_hot | 33.398 | 33.398 | met on the schematic |
+| largest end-of-cycle electrode residual over 60 cycles, anodic DAC starting one code high | at most 40 | 33.398 | mV | fast_hot | 33.398 | 33.398 | met on the schematic (stretch) |
+| largest end-of-cycle residual over 60 cycles, anodic one code high, every seed | at most 50 | 35.967 | mV | fast_hot sample 21 | 21.786 | 35.967 | met on the schematic |
+| as residual_mismatch, against the stretch goal | at most 40 | 35.967 | mV | fast_hot sample 21 | 21.786 | 35.967 | met on the schematic (stretch) |
 
 | Seed | max_abs_mv | Status |
 |---|---|---|
-| 1 | 32.763 | ran |
-| 2 | 33.323 | ran |
-| 3 | 32.347 | ran |
-| 4 | 33.328 | ran |
-| 5 | 34.660 | ran |
-| 6 | 35.113 | ran |
-| 7 | 33.495 | ran |
-| 8 | 33.247 | ran |
-| 9 | 32.825 | ran |
-| 10 | 33.676 | ran |
-| 11 | 33.072 | ran |
-| 12 | 34.255 | ran |
-| 13 | 32.591 | ran |
-| 14 | 33.091 | ran |
-| 15 | 33.767 | ran |
-| 16 | 33.032 | ran |
-| 17 | 34.440 | ran |
-| 18 | 33.697 | ran |
-| 19 | 34.969 | ran |
-| 20 | 19.646 | ran |
-| 21 | 33.577 | ran |
-| 22 | 34.072 | ran |
-| 23 | 33.385 | ran |
-| 24 | 35.190 | ran |
-| 25 | 14.479 | ran |
-| 26 | 31.469 | ran |
-| 27 | 34.043 | ran |
-| 28 | 33.612 | ran |
-| 29 | 33.132 | ran |
-| 30 | 33.358 | ran |
-| 31 | 34.660 | ran |
-| 32 | 33.388 | ran |
-| 33 | 33.892 | ran |
-| 34 | 33.416 | ran |
-| 35 | 34.916 | ran |
-| 36 | 34.191 | ran |
-| 37 | 35.090 | ran |
-| 38 | 35.329 | ran |
-| 39 | 32.579 | ran |
-| 40 | 32.978 | ran |
-| 41 | 32.651 | ran |
-| 42 | 33.013 | ran |
-| 43 | 33.755 | ran |
-| 44 | 34.568 | ran |
-| 45 | 30.499 | ran |
-| 46 | 33.101 | ran |
-| 47 | 32.718 | ran |
-| 48 | 33.281 | ran |
-| 49 | 34.506 | ran |
-| 50 | 34.760 | ran |
+| 1 | 32.136 | ran |
+| 2 | 35.155 | ran |
+| 3 | 34.182 | ran |
+| 4 | 33.157 | ran |
+| 5 | 32.741 | ran |
+| 6 | 35.034 | ran |
+| 7 | 35.690 | ran |
+| 8 | 34.105 | ran |
+| 9 | 32.359 | ran |
+| 10 | 31.922 | ran |
+| 11 | 32.951 | ran |
+| 12 | 35.122 | ran |
+| 13 | 34.580 | ran |
+| 14 | 32.859 | ran |
+| 15 | 31.756 | ran |
+| 16 | 32.959 | ran |
+| 17 | 34.627 | ran |
+| 18 | 32.892 | ran |
+| 19 | 34.206 | ran |
+| 20 | 32.627 | ran |
+| 21 | 35.967 | ran |
+| 22 | 34.588 | ran |
+| 23 | 34.160 | ran |
+| 24 | 33.791 | ran |
+| 25 | 27.649 | ran |
+| 26 | 34.616 | ran |
+| 27 | 34.981 | ran |
+| 28 | 34.178 | ran |
+| 29 | 33.653 | ran |
+| 30 | 33.651 | ran |
+| 31 | 34.543 | ran |
+| 32 | 32.056 | ran |
+| 33 | 32.426 | ran |
+| 34 | 34.356 | ran |
+| 35 | 32.619 | ran |
+| 36 | 21.786 | ran |
+| 37 | 31.961 | ran |
+| 38 | 33.218 | ran |
+| 39 | 33.985 | ran |
+| 40 | 31.882 | ran |
+| 41 | 33.457 | ran |
+| 42 | 35.525 | ran |
+| 43 | 33.463 | ran |
+| 44 | 34.663 | ran |
+| 45 | 33.087 | ran |
+| 46 | 34.479 | ran |
+| 47 | 32.551 | ran |
+| 48 | 32.607 | ran |
+| 49 | 34.089 | ran |
+| 50 | 33.719 | ran |
 
 Seeds with a figure: 50 of 50; failed: 0.
-Worst: 35.329 mV (seed 38); least: 14.479 mV; spread: 20.850 mV; mean: 32.939 mV; sigma: 3.449 mV.
+Worst: 35.967 mV (seed 21); least: 21.786 mV; spread: 14.181 mV; mean: 33.295 mV; sigma: 2.160 mV.
 Over 50 mV: 0; over 40 mV: 0.
 
 ```
-residual fast_hot: anod_code_start=63, anod_code_end=61, trim_rise=-2, max_abs_mv=33.428, final_mv=9.5913, cycles=60
-residual fast_hot mismatch: anod_code_start=63, anod_code_end=61..63(sigma 0.563), trim_rise=-2..0(sigma 0.563), max_abs_mv=14.479..35.329(sigma 3.45), final_mv=6.2171..34.756(sigma 9.44), cycles=60
-Not a sign-off. Schematic of bias, level_up, source_array, opamp_pin, opamp_nin and 3 more; runs in build/signoff/mismatch/spec
+residual fast_hot: anod_code_start=63, anod_code_end=61, trim_rise=-2, max_abs_mv=33.398, final_mv=9.5242, cycles=60
+residual fast_hot mismatch: anod_code_start=63, anod_code_end=61..63(sigma 0.551), trim_rise=-2..0(sigma 0.551), max_abs_mv=21.786..35.967(sigma 2.16), final_mv=5.4429..34.651(sigma 9.14), cycles=60
+Not a sign-off. Schematic of bias, level_up, opamp_pin, opamp_nin, ladder and 2 more; runs in build/signoff/mismatch/spec
 ```
