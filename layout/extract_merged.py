@@ -207,6 +207,16 @@ def rewrite(raw, cell, ports):
     if not fingers:
         fail("no device extracted")
 
+    # Two of Magic's names made alike would short their nets
+    raw_nodes = {word for line in lines if line and line[0] in "XxCc"
+                 for word in line.split("$", 1)[0].split()[1:5 if line[0] in "Xx" else 3]}
+    renamed = {}
+    for name in raw_nodes:
+        renamed.setdefault(node_name(name, ports), set()).add(name)
+    joined = [" and ".join(sorted(names)) for names in renamed.values() if len(names) > 1]
+    if joined:
+        fail(f"nets that would be joined by their new names: {'; '.join(joined)}")
+
     nodes_seen = {finger[key] for finger in fingers for key in "dgsb"}
     nodes_seen.update(word for line in capacitors for word in line.split()[1:3])
     missing = [port for port in ports if port not in nodes_seen]

@@ -72,6 +72,7 @@ def test_capacitors_in_a_fixed_order():
     (FINGERS.replace("C0 b a 1.5f", "R0 b a 10"), "unexpected netlist line"),
     (FINGERS.replace(".subckt cell\n", ""), "Magic wrote no subcircuit"),
     (".subckt cell\nC0 a b 1f\n.ends\n", "no device extracted"),
+    (FINGERS.replace("C1 a n1# 0.25f", "C1 a n1_ 0.25f"), "would be joined by their new names: n1# and n1_"),
     (FINGERS.replace("ad=0.34p", "ad=many"), "not a number"),
 ])
 def test_bad_netlists_fail(netlist, message):
