@@ -531,3 +531,9 @@ finding of this review and is withdrawn.
        deviation and states the netlists of its run.
      - tests/test_mismatch_record.py. make residual-mismatch on both drawn
        arrays: 50 of 50 seeds ran through, worst 35.97 mV, sigma 2.16 mV.
+   * - C7
+     - The documents set no order between ``ibias`` and ``stim_en``.
+     - minor
+     - The pin table and doc/logic.rst ask that ``stim_en`` rise only once
+       ``ibias`` is present.
+     - None; a change of the documents only.

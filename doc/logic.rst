@@ -77,10 +77,14 @@ acts on the level that ``stim_en`` had at the rising edge two clocks earlier. A
 cycle starts on a rising edge at which this synchronised enable is high and the
 logic is idle or at the end of clock 39. ``cath_code`` is registered on that
 edge and holds for the whole cycle. A cycle that has started always completes
-with both phases, whatever ``stim_en`` does meanwhile. A low or high pulse of
-``stim_en`` that no rising edge samples is not seen, and a high pulse that one
-rising edge samples while the counter idles starts one cycle. While
-``stim_en`` is low between cycles the counter idles and the trim is frozen.
+with both phases, whatever ``stim_en`` does meanwhile. ``stim_en`` must rise
+only once ``ibias`` is present. A bias current that arrives while ``stim_en``
+is high releases the switches in the middle of a cycle, so an anodic phase can
+run without its cathodic phase and leave the electrode outside ±50 mV. A low
+or high pulse of ``stim_en`` that no rising edge samples is not seen, and a
+high pulse that one rising edge samples while the counter idles starts one
+cycle. While ``stim_en`` is low between cycles the counter idles and the trim
+is frozen.
 The update at the end of the last completed cycle still applies. In idle every
 bit and ``on`` line is 0 whatever ``cath_code`` holds, because units left
 dumping would draw up to 126 uA from the supply.
