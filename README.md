@@ -47,9 +47,9 @@ schematic, model, RTL or flow layout. It fails on a file that is missing or
 garbled, and outside a draft (`--draft`) on a work tree with local changes or
 on runs whose input files differ from the work tree's. The committed
 datasheet comes from the sign-off runs of `.ci/run` on a clean clone of
-commit 98199c2 (2026-12-26) with an empty HOME, written at commit 9ea857a,
-which changes only the datasheet generator and its tests, so every input file
-that the reports list matches. In that run `signoff run
+commit 12820da (2026-12-26) with an empty HOME. Every figure that it prints
+from those runs is the same as in the run of 98199c2, which the rest of this
+section quotes. In both runs `signoff run
 signoff/stimdriver.toml`, `signoff run signoff/sink_array.toml` and `signoff
 run signoff/source_array.toml` each ended SIGNOFF PASS, with every row met at
 every corner and every planted fault caught. Every channel bench simulated
@@ -119,7 +119,12 @@ reltol 3e-4 in the 60-cycle benches (doc/failures.rst, notes 31 to 33). A
 60-cycle run now takes about 970 s of one core. The 30 minutes aimed at, and
 the 240 CPU minutes that a machine of two cores can finish inside the
 120-minute landing limit, stand on `signoff/pending` with what the rest
-would need.
+would need. The run of `.ci/run` on a clean clone of 12820da, with the same
+benches and the same figures, took 65.0 minutes of wall time and 470.8 CPU
+minutes (`/usr/bin/time`), with eight cores and nothing else running. Its
+sampler read 1.57 times the CPU of the table in all, and 1.57 to 1.61 times
+for each of the table's five largest benches, which ran the same
+simulations, so CPU minutes compare only between runs on one machine.
 
 ## 3. Layout
 
@@ -167,9 +172,7 @@ their fingers merged, with reltol 3e-4 in the 60-cycle benches and the
 logic's input synchronisers. make peak-sweep, which runs no logic, and the
 two model runs ran on both arrays extracted finger by finger, before the
 merge, and have not been rerun on the merged netlists. make
-residual-mismatch ran on the merged netlists after the clean-clone run of
-98199c2, so the committed datasheet, written from that run, still lists the
-record that it replaced (worst 35.3 mV, sink array alone extracted).
+residual-mismatch ran on the merged netlists.
 
 | run | make target | record | result |
 |---|---|---|---|
