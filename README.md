@@ -56,7 +56,7 @@ every corner and every planted fault caught. Every channel bench simulated
 both arrays as extracted from their layouts (capacitance only), each device's
 fingers merged. The only verdict that is signed off is SIGNOFF PASS.
 
-The main figures are the following, from that run. The window, the
+The main figures are the following, from the run of 98199c2. The window, the
 amplifiers, the bias and the level shifters are schematics in every one.
 
 | figure | limit | result | run |
